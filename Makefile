@@ -1,40 +1,57 @@
 # prasubharmonic build and benches
 
 CONFIG := signoff/prasubharmonic.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all tables vlib mixer test signoff sim clean
+.PHONY: all setup tables vlib mixer sim test check clean
 
 all: tables vlib
+
+# packages the project uses, once per machine
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ patch >/dev/null
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
 
 tables: build/tables/nfet_tt.csv
 
 build/tables/nfet_tt.csv: python/prasubharmonic/tables.py python/prasubharmonic/kit.py
 	$(PYTHON) -m prasubharmonic.tables build/tables
 
-# Verilator library for d_cosim; ngspice's vlnggen runs Verilator and g++
+# Verilator library for d_cosim; ngspice's vlnggen runs Verilator and g++.
+# vlnggen names the library after the first *.v source it is given, so the
+# wrapper goes in under a .v link (Verilator reads it as SystemVerilog still).
 vlib: build/vlib/sar_cosim.so
 
 build/vlib/sar_cosim.so: rtl/sar_search.sv rtl/sar_cosim.sv
 	rm -rf build/vlib && mkdir -p build/vlib
+	ln -s $(CURDIR)/rtl/sar_cosim.sv build/vlib/sar_cosim.v
 	cd build/vlib && ngspice -b vlnggen -- --top-module sar_cosim \
-	    $(CURDIR)/rtl/sar_search.sv $(CURDIR)/rtl/sar_cosim.sv
-	mv build/vlib/verilated.so $@
+	    $(CURDIR)/rtl/sar_search.sv sar_cosim.v
+	test -f $@
 
 # main job: the whole circuit at one corner, printing its figures
-mixer: vlib
+mixer: setup vlib
 	signoff sim $(CONFIG) mixer --corner $(CORNER)
 
-sim: vlib
+sim: setup vlib
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: vlib
-	signoff run $(CONFIG)
+# the test command: unit tests, then sign-off of every configuration
+check: test tables vlib
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -17,9 +17,10 @@ xbuf_rst rst_n vss vss vdd vdd rst_b sky130_fd_sc_hd__buf_2
 acmp_in [clk_b rst_b cmp] [clk_d rst_d cmp_d] logic_in
 .model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=50p fall_delay=50p)
 
-* search logic, one input and one output vector
-asearch [clk_d rst_d cmp_d] [c0_d c1_d c2_d c3_d c4_d c5_d strobe_d done_d] search_logic
-.model search_logic d_cosim(simulation="$ROOT/build/vlib/sar_cosim.so")
+* Search logic, one input and one output vector. d_cosim maps each node list
+* MSB first, so din = {cmp, rst_n, clk} and dout = {done, strobe, code[5:0]}.
+asearch [cmp_d rst_d clk_d] [done_d strobe_d c5_d c4_d c3_d c2_d c1_d c0_d] search_logic
+.model search_logic d_cosim(simulation="$ROOT/build/vlib/sar_cosim.so" delay=50p)
 
 * logic outputs
 alogic_out [c0_d c1_d c2_d c3_d c4_d c5_d strobe_d done_d] [c0 c1 c2 c3 c4 c5 strobe_l done_l] logic_out

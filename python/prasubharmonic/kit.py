@@ -27,4 +27,13 @@ def corner_lib_lines(corner):
     ]
     for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {COMBINED}/continuous/models_{name}.spice")
+    lines.append(f".include {COMBINED}/corners/{process}.spice")
+    lines.append(f".include {COMBINED}/corners/{process}/specialized_cells.spice")
+    legacy = {"nom": "typical"}.get(rescap, rescap)
+    lines.append(f".include {COMBINED}/rescap/res_{legacy}__cap_{legacy}.spice")
+    lines.append(f".include {COMBINED}/rescap/res_{legacy}__cap_{legacy}__lin.spice")
     return lines
+
+
+# ngspice settings that the kit's models expect; goes into .spiceinit beside a deck
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"

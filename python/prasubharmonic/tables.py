@@ -10,7 +10,7 @@ import tempfile
 
 import numpy as np
 
-from .kit import corner_lib_lines, CORNERS
+from .kit import corner_lib_lines, CORNERS, SPICEINIT
 
 LENGTHS_UM = [0.15, 0.25, 0.5, 1.0, 2.0]
 WIDTH_UM = 2.0
@@ -23,6 +23,8 @@ def _run(deck, workdir):
     path = os.path.join(workdir, "deck.sp")
     with open(path, "w") as handle:
         handle.write(deck)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
     result = subprocess.run(
         ["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True, timeout=600
     )

@@ -1,0 +1,80 @@
+prasubharmonic mixer bench: calibration from reset with the LO idle, then downconversion
+.include spice/prasubharmonic.spice
+
+.param ton=4.6u
+.param tsettle=320n
+.param twindow=80n
+.param tend={ton+tsettle+twindow}
+.csparam ton={ton}
+.csparam wstart={ton+tsettle}
+.csparam tend={tend}
+.csparam supply={vdd}
+
+* supply ramp and reference
+vsup vdd 0 pwl(0 0 10n 0 1.01u {vdd})
+iref_src iref 0 pwl(0 0 1.01u 0 1.11u 10u)
+
+* calibration clock and reset, from 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclk clk_s clk 50
+* released between clock edges
+vrst rst_s 0 pwl(0 0 1.52u 0 1.521u {vdd})
+rrst rst_s rst_n 50
+
+* LO and RF from 50 ohm, both idle until ton
+vlo lo_s 0 dc 0 sin(0 0.632 1.2g {ton} 0 0)
+rlo lo_s lo 50
+vrf rf_s 0 dc 0 sin(0 0.02 2.425g {ton} 0 0)
+rrf rf_s rf 50
+
+* IF load
+cload if_out 0 2p
+rload if_out 0 5k
+
+xdut rf lo if_out clk rst_n iref done vdd 0 prasubharmonic
+
+* Step control only, connected to nothing else: its edges are breakpoints every 5 ps once the LO
+* runs, so the calibration before it can take long steps.
+vgrid grid 0 pulse(0 1 {ton} 5p 5p 0 10p)
+rgrid grid 0 1k
+
+* Pumped IF source resistance: a bench-side splitter and core on their own supply, the same
+* LO and the calibrated vbias (buffered so the DUT is not loaded), with a 25 MHz test source at if_port
+* and no RF, so the tone at if_port is the test source alone.
+vsup_copy vdd_copy 0 pwl(0 0 10n 0 1.01u {vdd})
+rlo_copy lo_s lo_copy 50
+xsplit_copy lo_copy lo_p_copy lo_n_copy vdd_copy 0 lo_splitter
+xcore_copy rf_copy lo_p_copy lo_n_copy vbias_copy ift 0 mixer_core
+rrf_copy rf_copy 0 50
+ebias_copy vbias_copy 0 xdut.vbias 0 1
+vift ift 0 dc 0 sin(0 1m 25meg {ton} 0 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(if_out) v(rf) i(vsup) v(ift) i(vift) v(done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
+tran 1n $&tend 0 1n uic
+
+* calibration must be done before the LO starts
+let half = supply/2
+let t_done = -1
+meas tran t_done when v(done)=half rise=1
+if t_done > 0
+  if t_done < ton
+    let code = 0
+    let weight = 1
+    foreach bit 0 1 2 3 4 5
+      meas tran level find v(xdut.d$bit) at=$&ton
+      if level > half
+        let code = code + weight
+      end
+      let weight = weight * 2
+    end
+    echo "code = $&code"
+    echo "$&wstart" > mixer_window.txt
+    wrdata mixer_wave.txt v(if_out) v(rf) i(vsup) v(ift) i(vift)
+  end
+end
+.endc
+.end

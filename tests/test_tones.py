@@ -1,0 +1,195 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from prasubharmonic import tones
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+POST = os.path.join(ROOT, "benches", "mixer_post.py")
+
+RF = 2.425e9
+LO = 1.2e9
+IF = 25e6
+
+
+def uneven_time(stop, mean_step, seed=7):
+    generator = np.random.default_rng(seed)
+    steps = mean_step * generator.uniform(0.2, 1.8, int(1.3 * stop / mean_step))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def signal(time):
+    return (
+        0.3 * np.cos(2 * math.pi * IF * time + 0.4)
+        + 0.02 * np.cos(2 * math.pi * RF * time - 1.1)
+        + 0.005 * np.sin(2 * math.pi * LO * time)
+        + 0.1
+    )
+
+
+def test_known_amplitudes_and_phase():
+    time = np.linspace(0, 100e-9, 200001)
+    values = signal(time)
+    if_tone = tones.tone(time, values, IF, 10e-9, 90e-9)
+    rf_tone = tones.tone(time, values, RF, 10e-9, 90e-9)
+    lo_tone = tones.tone(time, values, LO, 10e-9, 90e-9)
+    assert abs(if_tone) == pytest.approx(0.3, rel=1e-4)
+    assert np.angle(if_tone) == pytest.approx(0.4, abs=1e-3)
+    assert abs(rf_tone) == pytest.approx(0.02, rel=1e-3)
+    assert np.angle(rf_tone) == pytest.approx(-1.1, abs=1e-2)
+    assert abs(lo_tone) == pytest.approx(0.005, rel=1e-3)
+    assert tones.mean(time, values, 10e-9, 90e-9) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_uneven_steps_match_the_exact_answer():
+    time = uneven_time(100e-9, 5e-12)
+    values = signal(time)
+    assert abs(tones.tone(time, values, IF, 10e-9, 90e-9)) == pytest.approx(0.3, rel=1e-3)
+    assert abs(tones.tone(time, values, RF, 10e-9, 90e-9)) == pytest.approx(0.02, rel=1e-2)
+    assert tones.mean(time, values, 10e-9, 90e-9) == pytest.approx(0.1, abs=1e-4)
+
+
+def test_repeated_time_points_are_harmless():
+    time = np.linspace(0, 100e-9, 40001)
+    time = np.sort(np.concatenate((time, time[1000:1010])))
+    values = signal(time)
+    assert abs(tones.tone(time, values, IF, 10e-9, 90e-9)) == pytest.approx(0.3, rel=1e-4)
+
+
+def test_gain_ratio_keeps_its_order():
+    time = np.linspace(0, 100e-9, 200001)
+    values = signal(time)
+    if_tone = tones.tone(time, values, IF, 10e-9, 90e-9)
+    rf_tone = tones.tone(time, values, RF, 10e-9, 90e-9)
+    assert tones.amplitude_db(if_tone, rf_tone) == pytest.approx(20 * math.log10(15), abs=0.01)
+    assert tones.amplitude_db(rf_tone, if_tone) == pytest.approx(-20 * math.log10(15), abs=0.01)
+
+
+def test_dbm_of_a_known_sinusoid():
+    # 0.632 V peak in 50 ohm is 4 mW
+    assert tones.dbm(0.632) == pytest.approx(6.01, abs=0.01)
+    # 10 mV peak, the -30 dBm RF tone across a matched load
+    assert tones.dbm(0.01) == pytest.approx(-30.0, abs=0.01)
+
+
+def test_strongest_tone_in_both_orders():
+    time = np.linspace(0, 80e-9, 64001)
+    first = 0.2 * np.cos(2 * math.pi * 25e6 * time) + 0.1 * np.cos(2 * math.pi * 50e6 * time)
+    second = 0.1 * np.cos(2 * math.pi * 25e6 * time) + 0.2 * np.cos(2 * math.pi * 50e6 * time)
+    assert tones.strongest(time, first, [25e6, 50e6], 0, 80e-9)[0] == 25e6
+    assert tones.strongest(time, first, [50e6, 25e6], 0, 80e-9)[0] == 25e6
+    assert tones.strongest(time, second, [25e6, 50e6], 0, 80e-9)[0] == 50e6
+    assert tones.strongest(time, second, [50e6, 25e6], 0, 80e-9)[0] == 50e6
+
+
+def test_incoherent_window_fails():
+    time = np.linspace(0, 100e-9, 20001)
+    with pytest.raises(tones.WaveformError, match="whole number"):
+        tones.tone(time, signal(time), IF, 10e-9, 70e-9)
+
+
+def test_window_outside_waveform_fails():
+    time = np.linspace(0, 50e-9, 20001)
+    with pytest.raises(tones.WaveformError, match="outside"):
+        tones.tone(time, signal(time), IF, 10e-9, 90e-9)
+
+
+def test_coarse_steps_fail():
+    time = np.linspace(0, 100e-9, 301)
+    with pytest.raises(tones.WaveformError, match="too coarse"):
+        tones.tone(time, signal(time), RF, 10e-9, 90e-9)
+
+
+def write_case(folder, start, time, columns):
+    names = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)"]
+    with open(os.path.join(folder, "mixer_wave.txt"), "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        for index, moment in enumerate(time):
+            handle.write(f" {moment:.9e} " + " ".join(f"{columns[name][index]:.9e}" for name in names) + "\n")
+    with open(os.path.join(folder, "mixer_window.txt"), "w") as handle:
+        handle.write(f"{start:.9e}\n")
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, POST], env=environment, capture_output=True, text=True, timeout=120)
+
+
+def test_post_prints_the_mixer_figures(tmp_path):
+    time = uneven_time(120e-9, 4e-12, seed=3)
+    if_out = 0.05 * np.cos(2 * math.pi * IF * time) + 0.001 * np.cos(2 * math.pi * 50e6 * time)
+    rf = 0.02 * np.cos(2 * math.pi * RF * time) + 1e-3 * np.cos(2 * math.pi * LO * time)
+    test_voltage = 1e-3 * np.sin(2 * math.pi * IF * time)
+    # a 1 kohm source: the current into the port is v / 1000, so i(vift) is its negative
+    write_case(tmp_path, 20e-9, time, {
+        "v(if_out)": if_out,
+        "v(rf)": rf,
+        "i(vsup)": np.full_like(time, -2.1e-3),
+        "v(ift)": test_voltage,
+        "i(vift)": -test_voltage / 1000.0,
+    })
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(values["cg_db"]) == pytest.approx(20 * math.log10(0.05 / 0.02), abs=0.02)
+    assert float(values["lo_rf_dbm"]) == pytest.approx(tones.dbm(1e-3), abs=0.05)
+    assert float(values["idd_ma"]) == pytest.approx(2.1, abs=1e-3)
+    assert float(values["rs_if_ohm"]) == pytest.approx(1000.0, rel=1e-2)
+
+
+def test_post_refuses_a_wrong_strongest_tone(tmp_path):
+    time = np.linspace(0, 120e-9, 40001)
+    if_out = 0.001 * np.cos(2 * math.pi * IF * time) + 0.05 * np.cos(2 * math.pi * 50e6 * time)
+    zero = np.zeros_like(time)
+    write_case(tmp_path, 20e-9, time, {
+        "v(if_out)": if_out, "v(rf)": 0.02 * np.cos(2 * math.pi * RF * time),
+        "i(vsup)": zero, "v(ift)": zero, "i(vift)": zero,
+    })
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "strongest" in result.stderr
+    assert "cg_db" not in result.stdout
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "cannot read"),
+    ("short_wave.txt", "only 2 samples"),
+    ("ragged_wave.txt", "has 5 fields"),
+    ("garbled_wave.txt", "unparsed number|nan"),
+])
+def test_post_fails_on_bad_files(tmp_path, case, message):
+    if case is not None:
+        shutil.copy(os.path.join(CASES, case), os.path.join(tmp_path, "mixer_wave.txt"))
+    with open(os.path.join(tmp_path, "mixer_window.txt"), "w") as handle:
+        handle.write("0\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    assert "mixer_post:" in result.stderr
+    import re
+    assert re.search(message, result.stderr)
+
+
+def test_post_fails_without_window_file(tmp_path):
+    time = np.linspace(0, 120e-9, 40001)
+    zero = np.zeros_like(time)
+    write_case(tmp_path, 20e-9, time, {name: zero for name in ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)"]})
+    os.remove(os.path.join(tmp_path, "mixer_window.txt"))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "window" in result.stderr
+
+
+def test_missing_column_is_named(tmp_path):
+    path = os.path.join(tmp_path, "wave.txt")
+    with open(path, "w") as handle:
+        handle.write("time v(a)\n0 1\n1e-9 1\n2e-9 1\n")
+    with pytest.raises(tones.WaveformError, match=r"no column for v\(b\)"):
+        tones.read_wrdata(path, ["v(a)", "v(b)"])
