@@ -1,0 +1,63 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation, and fixed. A second reading of the plan and the specification raised two more cases (S1 and S2). This table keeps every finding with the test or run that covers it and what that run has shown so far. All results are from ngspice runs of the schematic (first cut), through ``signoff run signoff/prasubharmonic.toml`` (the five corners) or ``signoff sim`` of one bench, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 24 20 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result so far
+   * - R1
+     - Square gate drive through C_lo makes the conversion follow the drivers' edge rate, which moves two to three times over the corners and which the LO-idle calibration cannot see.
+     - blocking
+     - Near-sinusoidal gate drive set by kit R and C, third harmonic at most 4 %. Because of S2 this is now a three-section RC ladder per phase and a linear NMOS pair (see ``doc/plan_changes.md``).
+     - ``gate_shape`` bench at the five corners (``signoff sim``); mixer bench at the five corners.
+     - Gate third harmonic 1.12 % (tt), 1.00 % (ss_cold), 0.14 % (ss_hot), 3.34 % (ff_cold), 2.21 % (ff_hot): met. Conversion does not stay within 1 dB: the gate swing runs from 0.19 V (ss_hot) to 0.44 V (ff_cold), and the whole-circuit gain spreads 5.4 dB (4.7 to 10.1 dB). Open, listed in ``signoff/pending``. Not run: the crossings.
+   * - R2
+     - An NMOS-input StrongARM cannot compare rep and tgt near 15 mV, so the search walks to a rail.
+     - blocking
+     - PMOS-input StrongARM resetting while clk is low, tgt = 15 mV with the replica in triode, rep and tgt loaded alike (dummy fingers on tgt).
+     - ``strongarm`` bench (15 mV common mode, half an LSB each way, both orders) at ss_cold and ff_hot; calib at the five corners.
+     - 16 of 16 decisions right at tt, ss_cold and ff_hot. calib holds the code equal to the swept crossing at all five corners (24, 26, 14, 39, 26 at tt, ss_cold, ss_hot, ff_cold, ff_hot). Offset from eight fixed-seed mismatch runs at tt: sigma about 0.45 mV, too few samples to bound 3 sigma.
+   * - R3
+     - IF amplifier benches with an LO-idle source see 5 to 70 times the pumped source resistance, so noise and phase margin are judged at the wrong point.
+     - blocking (noise), serious (phase margin)
+     - Both benches find the calibrated code, measure the pumped if_port resistance in a short LO run, and bias the switches through gate_bias and R_b at the code whose idle resistance matches it. Each prints ``rs_ohm``, and the mixer bench prints ``rs_if_ohm``.
+     - ``ifamp_noise``, ``ifamp_loop`` and ``mixer`` at the five corners.
+     - Source resistance of the amplifier benches against the mixer bench: 1254/1259 (tt), 1326/1328 (ss_cold), 1396/1394 (ss_hot), 1078/1086 (ff_cold), 1151/1156 ohm (ff_hot), all within 1 %. if_noise and if_phase_margin met at all five corners.
+   * - R4
+     - NMOS flicker noise dominates a short first stage at 25 MHz, and the budget mixed temperatures.
+     - serious
+     - First stage chosen from a .noise sweep of the 1/f and thermal terms: a PMOS (1/f at 3 % of channel noise at L = 0.15 um, tt), budget taken at ss_hot with resistors high.
+     - .noise sweep in scratch (nfet 1/f over thermal at 25 MHz: 8.5, 0.93, 0.25, 0.07 at L = 0.15, 0.5, 1, 2 um, tt); ``ifamp_noise`` at the five corners.
+     - Flicker share of the amplifier's own noise 4.7 % (tt) and 3.5 % (ss_hot). en_nv 2.27 (tt) to 2.80 nV/rtHz (ss_hot): met.
+   * - R5
+     - C_blk and C_c against the moving pumped resistance, and a current-mode IF, spread the gain by up to 4 dB.
+     - serious
+     - Voltage-mode IF with R_lp = 1.2 kohm, about fifteen times 1/g0; C_blk 10.5 pF (0.17 of the drain node at ff_cold); C_c 48 pF on stacked MIM.
+     - AC run of the IF path with the pumped-equivalent source: the ``ifamp_noise`` bench's gain from the series source to if_out at 25 MHz, five corners.
+     - 18.55 (tt), 18.49 (ss_cold), 18.10 (ss_hot), 18.76 (ff_cold), 18.35 dB (ff_hot): 0.66 dB peak to peak, inside the 0.8 dB allowed. The AC run covers C_c, the IF low-pass and the amplifier, not C_blk. Not run: the passives-against-transistors crossing.
+   * - R6
+     - cal_cycles is fixed by the state machine, so the calibration row cannot fail.
+     - serious
+     - calib prints cal_cycles only if done rose, the code is off both rails, rep - tgt at the held code agrees with the last decision, the code is within one of a DC-swept crossing, the swept vbias rises at every step, and the circuit's vbias matches the sweep at the held code.
+     - calib at the five corners; the planted fault ``tests/faults/swap_comparator_inputs.patch`` (a ``[[fault]]`` on cal_time); an inverted DAC bit, run once by hand in a scratch copy.
+     - cal_time met at all corners (50 cycles). Swapped inputs: code 63, no cal_cycles, and the sign-off fault check passes. Inverted bit 3: the first bench version still printed cal_cycles (the swept copy carries the same fault); with the rising-vbias check it prints none.
+   * - S1
+     - The noise bench divided by the gain from if_port, a low-impedance node under shunt feedback, and could pass an amplifier far over 3 nV/rtHz. The budget also left out the noise gain 1 + Rs/Rf.
+     - serious
+     - A zero-volt AC source in series between if_port and the amplifier input. en_nv is the amplifier's own output noise over the gain from that source, and it is printed only if the subtraction agrees within 1 % with the sum of the cell's per-device noise vectors.
+     - ``ifamp_noise`` at the five corners.
+     - The case held for the plan's bench. Fixed; if_noise met at every corner (worst 2.80 nV/rtHz at ss_hot).
+   * - S2
+     - One RC section cannot bring a square's third harmonic under 4 %, so the spread budget relied on a gate shape the plan could not give.
+     - serious
+     - RC ladder of three sections per phase and a linear pair, rebudgeted for swing, 1/g0 and current (``doc/plan_changes.md``).
+     - A single-section run in scratch at tt; ``gate_shape`` at the five corners.
+     - The case held: one section left 13.8 % at tt. With the ladder the third harmonic is at most 3.3 %, but the swing now moves with the pair's bias (see R1).

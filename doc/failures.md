@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry is a failure met in simulation while the first cut was built, with its cause and the fix that went in. Numbers are from ngspice runs at the corner named.
+
+## LO splitter and gate drive
+
+**Single RC section left 13.8 % third harmonic at the gate (tt).** A square's third harmonic is attenuated at most three times more than its fundamental by one pole, so one section can never reach 4 %. Fixed by a three-section RC ladder per phase (2 k/50 f, 4 k/25 f, 8 k/10 f) followed by a linear NMOS pair, see the plan change in `doc/plan_changes.md`.
+
+**RC-only networks could not give both swing and 4 %.** Ladders and twin-T notches fed straight from the square drivers into the gates could not hold at least 0.25 V of gate swing with the third harmonic under 4 % over the RC corners, because the gate capacitance loads the last section and getting close needed 1 to 1.4 mA per phase. Fixed by buffering the ladder output through the linear pair.
+
+**Distorted squares from weak pull-up (tt).** Drivers with Wp = 1.4 Wn gave 86 ps rising and 37 ps falling edges. Fixed with Wp = 3 Wn.
+
+**Sinusoidal splitter output at ss_cold.** The input inverter alone has too little gain there, leaving 18 % second harmonic. Fixed with a 2/6 input inverter and a second gain stage.
+
+**Slow driver edges at ss_cold.** 66 ps edges were more than a third of the first ladder section's time constant. Fixed by drivers of 4/12 and path stages of 2/6.
+
+## Mixer core
+
+**Pumped switch resistance near 80 ohm, not 50 ohm.** Within the splitter's current the gate swing is 0.24 to 0.43 V, which gives 1/g0 of 75 to 83 ohm. R_lp was raised to 1.2 kohm to keep it ten times 1/g0.
+
+**C_blk had to grow to 10.5 pF.** The drain node is lowest at ff_cold (about 42 ohm at 2.425 GHz), and C_blk must stay under 0.18 of it.
+
+## IF amplifier
+
+**Self-biased inverter stages starve at ss_cold.** 1.62 V barely covers Vthn + |Vthp|, so the current fell 17 times and gm 6 times from tt. Replaced by resistor-loaded common-source stages, see `doc/plan_changes.md`.
+
+**Long PMOS have a threshold of 0.88 to 1.1 V.** pfet_01v8 at L of 0.25 um or more leaves no headroom at 1.62 V, so the PMOS stages use L = 0.15 to 0.18 um (0.18 um lifts gm/gds from 8 to 21).
+
+**14 degrees of phase margin in the first three-stage cut.** Crossover was at 720 MHz. Fixed with a dominant pole C_o at the output, a small strong-inversion output device and C_f across R_f.
+
+**A pole near 350 MHz on the first drain (ss_cold, 46 degrees).** M2 at 60/1 um loaded it. Changed to 40/0.5 um.
+
+**A lead zero in series with C_o pushed crossover to 600 to 900 MHz.** The loop gain flattened near 0 dB. The resistor was dropped.
+
+**Noise at 3.01 nV/rtHz after R_lp doubled (tt).** The source rose from 0.76 to about 1.3 kohm, and R_f's current noise scales with the source resistance over the gain. R_f was raised to 12.7 kohm and the first device widened, which gives 2.27 nV/rtHz at tt and 2.77 at ss_hot.
+
+## Calibrator
+
+**A kit PMOS bin fails its parameter check.** A pfet_01v8 of w = 4 um, l = 2 um lands in a bin with negative vsat. Every DAC bit is built from repeated 2/2 um unit devices.
+
+**Clocked tail pulled the StrongARM's internal nodes to -0.6 V.** The large input pair's channel charge left through p and q, and the latch never decided. The tail is now always on.
+
+**No regeneration with long latch PMOS.** p and q only reach the tail voltage (about 1.3 V). Short latch PMOS fixed it.
+
+**No decision within the 25 ns strobe at ss_cold.** A 2/2 um tail was too weak. Widened to 6/2 um, which decides in about 22 ns.
+
+**Reset released on a clock edge.** A release at exactly 1.5 us raced the clock and one run counted 49 cycles. The benches release reset at 1.52 us, between edges.
+
+**An inverted DAC bit passed the first calib bench.** The bench-side copy of gate_bias used for the DC sweep carries the same fault, so its crossing agreed with the faulty search (code 31, crossing 31, cal_cycles 50). The bench now also requires vbias to rise at every code step of the sweep, which catches it.
+
+## Tables
+
+**Stand-alone decks disagreed with sign-off.** The first model lines in `python/prasubharmonic/kit.py` left out the kit's corner and rescap files and the `ngbehavior=hsa` setting, which moved the calibrated code by 5 and the DAC step by 20 %. The lines and a `.spiceinit` now match what sign-off simulates, and the tables were rebuilt.
