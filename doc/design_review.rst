@@ -59,5 +59,5 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - One RC section cannot bring a square's third harmonic under 4 %, so the spread budget relied on a gate shape the plan could not give.
      - serious
      - RC ladder of three sections per phase and a linear pair, rebudgeted for swing, 1/g0 and current (``doc/plan_changes.md``).
-     - A single-section run in scratch at tt; ``gate_shape`` at the five corners.
+     - A single-section run in scratch at tt; ``gate_shape`` at the five corners, kept as the project's own row ``gate_h3`` (at most 4 %) in the sign-off configuration.
      - The case held: one section left 13.8 % at tt. With the ladder the third harmonic is at most 3.3 %, but the swing now moves with the pair's bias (see R1).

@@ -5,6 +5,7 @@
 * RF feed and drain return
 xcblk rf d sky130_fd_pr__cap_mim_m3_1 w=72.31 l=72.31 $ C_blk 10.5 pF, 0.17 of the 42 ohm node at ff_cold and 2.425 GHz
 xrd d vss vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ R_d 5 kohm, holds d at vss with the LO idle
+cw_d d vss 15f $ wire across the 48 drain fingers
 
 * gate network 1
 xrsh1 lo_p sh1 vss sky130_fd_pr__res_high_po w=1.41 l=0.14 $ R_sh 300 ohm
@@ -79,5 +80,6 @@ xrlp d m vss sky130_fd_pr__res_high_po w=1.41 l=4.00 $ R_lp 1.2 kohm, ten times 
 xclp m vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ C_lp 1 pF
 xr m if_port vss sky130_fd_pr__res_high_po w=5.73 l=0.48 $ R 100 ohm
 xc if_port vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C 500 fF
+cw_if if_port vss 20f $ wire to the IF amplifier
 
 .ends mixer_core
