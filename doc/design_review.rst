@@ -16,9 +16,9 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R1
      - Square gate drive through C_lo makes the conversion follow the drivers' edge rate, which moves two to three times over the corners and which the LO-idle calibration cannot see.
      - blocking
-     - Near-sinusoidal gate drive set by kit R and C, third harmonic at most 4 %. Because of S2 this is now a three-section RC ladder per phase and a linear NMOS pair (see ``doc/plan_changes.md``).
+     - Near-sinusoidal gate drive set by kit R and C, third harmonic at most 4 %. Because of S2 this is now a three-section RC ladder per phase and a linear NMOS pair (see Changes from the plan, Gate drive).
      - ``gate_shape`` bench at the five corners (``signoff sim``); mixer bench at the five corners.
-     - Gate third harmonic 1.12 % (tt), 1.00 % (ss_cold), 0.14 % (ss_hot), 3.34 % (ff_cold), 2.21 % (ff_hot): met. Conversion does not stay within 1 dB: the gate swing runs from 0.19 V (ss_hot) to 0.44 V (ff_cold), and the whole-circuit gain spreads 5.4 dB (4.7 to 10.1 dB). Open, listed in ``signoff/pending``. Not run: the crossings.
+     - Gate third harmonic 1.12 % (tt), 1.00 % (ss_cold), 0.14 % (ss_hot), 3.34 % (ff_cold), 2.21 % (ff_hot): met. Conversion does not stay within 1 dB: the gate swing runs from 0.19 V (ss_hot) to 0.44 V (ff_cold), and the whole-circuit gain spreads 5.39 dB (4.72 to 10.10 dB). Open, listed in ``signoff/pending``. Not run: the crossings.
    * - R2
      - An NMOS-input StrongARM cannot compare rep and tgt near 15 mV, so the search walks to a rail.
      - blocking
@@ -30,7 +30,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - blocking (noise), serious (phase margin)
      - Both benches find the calibrated code, measure the pumped if_port resistance in a short LO run, and bias the switches through gate_bias and R_b at the code whose idle resistance matches it. Each prints ``rs_ohm``, and the mixer bench prints ``rs_if_ohm``.
      - ``ifamp_noise``, ``ifamp_loop`` and ``mixer`` at the five corners.
-     - Source resistance of the amplifier benches against the mixer bench: 1254/1259 (tt), 1326/1328 (ss_cold), 1396/1394 (ss_hot), 1078/1086 (ff_cold), 1151/1156 ohm (ff_hot), all within 1 %. if_noise and if_phase_margin met at all five corners.
+     - Source resistance of the amplifier benches against the mixer bench: 1251/1256 (tt), 1322/1324 (ss_cold), 1390/1388 (ss_hot), 1076/1084 (ff_cold), 1149/1154 ohm (ff_hot), all within 1 %. if_noise and if_phase_margin met at all five corners.
    * - R4
      - NMOS flicker noise dominates a short first stage at 25 MHz, and the budget mixed temperatures.
      - serious
@@ -42,7 +42,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - serious
      - Voltage-mode IF with R_lp = 1.2 kohm, about fifteen times 1/g0; C_blk 10.5 pF (0.17 of the drain node at ff_cold); C_c 48 pF on stacked MIM.
      - AC run of the IF path with the pumped-equivalent source: the ``ifamp_noise`` bench's gain from the series source to if_out at 25 MHz, five corners.
-     - 18.55 (tt), 18.49 (ss_cold), 18.10 (ss_hot), 18.76 (ff_cold), 18.35 dB (ff_hot): 0.66 dB peak to peak, inside the 0.8 dB allowed. The AC run covers C_c, the IF low-pass and the amplifier, not C_blk. Not run: the passives-against-transistors crossing.
+     - 18.56 (tt), 18.50 (ss_cold), 18.12 (ss_hot), 18.77 (ff_cold), 18.36 dB (ff_hot): 0.65 dB peak to peak, inside the 0.8 dB allowed. The AC run covers C_c, the IF low-pass and the amplifier, not C_blk. Not run: the passives-against-transistors crossing.
    * - R6
      - cal_cycles is fixed by the state machine, so the calibration row cannot fail.
      - serious
@@ -58,6 +58,6 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - S2
      - One RC section cannot bring a square's third harmonic under 4 %, so the spread budget relied on a gate shape the plan could not give.
      - serious
-     - RC ladder of three sections per phase and a linear pair, rebudgeted for swing, 1/g0 and current (``doc/plan_changes.md``).
+     - RC ladder of three sections per phase and a linear pair, rebudgeted for swing, 1/g0 and current (Changes from the plan, Gate drive).
      - A single-section run in scratch at tt; ``gate_shape`` at the five corners, kept as the project's own row ``gate_h3`` (at most 4 %) in the sign-off configuration.
      - The case held: one section left 13.8 % at tt. With the ladder the third harmonic is at most 3.3 %, but the swing now moves with the pair's bias (see R1).

@@ -27,18 +27,19 @@ Every figure below comes from `signoff run signoff/prasubharmonic.toml`, the run
 
 | Row | Limit | Worst | Where | Range over the corners | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at typical (function_tt) | at least -3 dB | 8.65 dB | tt | | schematic | met |
-| Conversion gain after calibration (conv_gain) | at least -3 dB | 4.72 dB | ss_hot | 4.72 to 10.13 dB | schematic | met (extracted core not yet built) |
-| Gain spread over the corners (cg_spread_db) | at most 3 dB | 5.41 dB | | | schematic | missed, pending |
-| Highest gain (conv_gain_high, stretch) | at most 0 dB | 10.13 dB | ff_cold | | schematic | missed, gates nothing |
-| LO at the RF pin under mismatch (lo_leak) | at most -45 dBm | -77.2 dBm | tt sample 3 | -105.2 to -77.2 dBm | schematic | met (extracted core not yet built) |
+| Conversion gain at typical (function_tt) | at least -3 dB | 8.64 dB | tt | | schematic | met |
+| Conversion gain after calibration (conv_gain) | at least -3 dB | 4.72 dB | ss_hot | 4.72 to 10.10 dB | schematic | met (extracted core not yet built) |
+| Gain spread over the corners (cg_spread_db) | at most 3 dB | 5.39 dB | | | schematic | missed, pending |
+| Highest gain (conv_gain_high, stretch) | at most 0 dB | 10.10 dB | ff_cold | | schematic | missed, gates nothing |
+| LO at the RF pin under mismatch (lo_leak) | at most -45 dBm | -77.3 dBm | tt sample 3 | -104.3 to -77.3 dBm | schematic | met (extracted core not yet built) |
 | Supply current with the LO running (supply_current) | at most 2.8 mA | 2.63 mA | tt | | schematic | met |
 | Calibration time (cal_time) | at most 64 cycles | 50 cycles | every corner | | schematic with logic | met |
 | IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.80 nV/rtHz | ss_hot | 1.80 to 2.80 | schematic, .noise | met |
-| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 60.2 deg | ss_cold | 60.2 to 76.9 | schematic | met |
+| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 60.2 deg | ss_cold | 60.2 to 76.7 | schematic | met |
 | LO splitter phase margin (losplit_phase_margin) | at least 55 deg | 83.3 deg | ss_hot | 83.3 to 94.2 | schematic | met |
 | IF amplifier start-up (ifamp_startup) | at most 1000 ns | 385 ns | ss_hot | 65 to 385 | schematic | met |
 | LO splitter start-up (losplit_startup) | at most 1000 ns | 0 ns | every corner | | schematic | met |
+| Gate third harmonic (gate_h3, project row) | at most 4 % | 3.34 % | ff_cold | 0.14 to 3.34 | schematic | met |
 | Model against transistors, noise figure, IIP3 | | | | | model | not built, pending |
 | Logic bench, reset test, OpenROAD flow | | | | | | not built, pending |
 

@@ -4,7 +4,7 @@ Each entry is a failure met in simulation while the first cut was built, with it
 
 ## LO splitter and gate drive
 
-**Single RC section left 13.8 % third harmonic at the gate (tt).** A square's third harmonic is attenuated at most three times more than its fundamental by one pole, so one section can never reach 4 %. Fixed by a three-section RC ladder per phase (2 k/50 f, 4 k/25 f, 8 k/10 f) followed by a linear NMOS pair, see the plan change in `doc/plan_changes.md`.
+**Single RC section left 13.8 % third harmonic at the gate (tt).** A square's third harmonic is attenuated at most three times more than its fundamental by one pole, so one section can never reach 4 %. Fixed by a three-section RC ladder per phase (2 k/50 f, 4 k/25 f, 8 k/10 f) followed by a linear NMOS pair, see Changes from the plan (Gate drive).
 
 **RC-only networks could not give both swing and 4 %.** Ladders and twin-T notches fed straight from the square drivers into the gates could not hold at least 0.25 V of gate swing with the third harmonic under 4 % over the RC corners, because the gate capacitance loads the last section and getting close needed 1 to 1.4 mA per phase. Fixed by buffering the ladder output through the linear pair.
 
@@ -22,7 +22,7 @@ Each entry is a failure met in simulation while the first cut was built, with it
 
 ## IF amplifier
 
-**Self-biased inverter stages starve at ss_cold.** 1.62 V barely covers Vthn + |Vthp|, so the current fell 17 times and gm 6 times from tt. Replaced by resistor-loaded common-source stages, see `doc/plan_changes.md`.
+**Self-biased inverter stages starve at ss_cold.** 1.62 V barely covers Vthn + |Vthp|, so the current fell 17 times and gm 6 times from tt. Replaced by resistor-loaded common-source stages, see Changes from the plan (IF amplifier).
 
 **Long PMOS have a threshold of 0.88 to 1.1 V.** pfet_01v8 at L of 0.25 um or more leaves no headroom at 1.62 V, so the PMOS stages use L = 0.15 to 0.18 um (0.18 um lifts gm/gds from 8 to 21).
 

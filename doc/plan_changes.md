@@ -6,13 +6,13 @@ The first cut leaves the plan (architecture and its fixes after the design revie
 
 The plan drives each gate with the splitter's squares through one R_sh/C_sh section and expects at most 4 % third harmonic at the gate. One pole attenuates the third harmonic of a square at most three times more than the fundamental, so one section leaves at least 11 % (13.8 % simulated at tt). Ladders and notches of kit R and C driven straight into the gates could not hold 0.25 V of gate swing with 4 % over the RC corners, because the 24 gate fingers load the last section.
 
-We keep the squaring splitter, so the phase split stays digital and matched. Each phase now goes through a high-impedance three-section RC ladder (2 k/50 f, 4 k/25 f, 8 k/10 f, sections near 1.6 GHz), whose shape is set by kit passives and not by driver edges. An NMOS differential pair with a mirrored tail and 2.5 kohm loads re-amplifies the two near-sinusoids onto lo_p and lo_n. mixer_core keeps its own R_sh, C_sh, C_lo and R_b. The third harmonic at the gates is 1.0 to 2.2 % at tt, ss_cold and ff_hot (gate_shape bench).
+We keep the squaring splitter, so the phase split stays digital and matched. Each phase now goes through a high-impedance three-section RC ladder (2 k/50 f, 4 k/25 f, 8 k/10 f, sections near 1.6 GHz), whose shape is set by kit passives and not by driver edges. An NMOS differential pair with a mirrored tail and 2.5 kohm loads re-amplifies the two near-sinusoids onto lo_p and lo_n. mixer_core keeps its own R_sh, C_sh, C_lo and R_b. The third harmonic at the gates is at most 3.3 % at the five corners (gate_shape bench in signoff run, schematic).
 
 What this costs: the gate swing now follows the pair's tail current and gain (0.24 V at ss_cold to 0.43 V at ff_cold), and that is where most of the mixer's conversion spread comes from. Both gates also carry 3 to 6 % second harmonic, in phase, that no row measures.
 
 ## Calibration point and DAC range
 
-The plan puts vbias between 0.2 and 0.8 V. The kit's nfet_01v8 of 2 um by 0.15 um has its threshold near 0.72 V at tt and 0.8 V at ss_cold, so the DAC now spans about 0.45 to 1.07 V (9.7 to 9.9 mV a step at tt). The replica holds 13 fingers to 1/R_t = 1/1.5 kohm, an idle conductance of 0.05 mS a finger, which the gate_shape sweeps at 0.04, 0.07 and 0.1 mS showed to give the least spread near -10 dB of mixer conversion.
+The plan puts vbias between 0.2 and 0.8 V. The kit's nfet_01v8 of 2 um by 0.15 um has its threshold near 0.72 V at tt and 0.8 V at ss_cold, so the DAC now spans about 0.45 to 1.07 V (9.7 to 9.9 mV a step at tt). The replica holds 13 fingers to 1/R_t = 1/1.5 kohm, an idle conductance of 0.05 mS a finger, which scratch runs of the gate_shape bench at 0.04, 0.07 and 0.1 mS a finger showed to give the least spread near -10 dB of mixer conversion.
 
 ## IF amplifier: resistor-loaded stages instead of inverters
 
