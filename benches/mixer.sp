@@ -33,9 +33,10 @@ rload if_out 0 5k
 
 xdut rf lo if_out clk rst_n iref done vdd 0 prasubharmonic
 
-* Step control only, connected to nothing else: its edges are breakpoints every 5 ps once the LO
-* runs, so the calibration before it can take long steps.
-vgrid grid 0 pulse(0 1 {ton} 5p 5p 0 10p)
+* Step control only, connected to nothing else. Its corners are breakpoints every 40 ps
+* through the window, so no step there exceeds 40 ps at any corner (a pulse of zero width
+* sets none). The calibration before it keeps its long steps.
+vgrid grid 0 pwl(0 0 40p 1 80p 0 r=0 td={ton+tsettle-1n})
 rgrid grid 0 1k
 
 * Pumped IF source resistance: a bench-side splitter and core on their own supply, the same
