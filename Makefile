@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib mixer sim test check clean
+.PHONY: all setup tables vlib mixer sim crossings offset test check clean
 
 all: tables vlib
 
@@ -36,12 +36,29 @@ build/vlib/sar_cosim.so: rtl/sar_search.sv rtl/sar_cosim.sv
 	    $(CURDIR)/rtl/sar_search.sv sar_cosim.v
 	test -f $@
 
-# main job: the whole circuit at one corner, printing its figures
+# main job: the whole circuit at one corner, printing its figures; the
+# mismatch samples belong to make check
 mixer: setup vlib
-	signoff sim $(CONFIG) mixer --corner $(CORNER)
+	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
 
 sim: setup vlib
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI; recorded in doc/crossings.md
+CROSSINGS := ss_hv_cold_phigh,ff_lv_hot_plow,ss_lv_hot_plow,ff_hv_cold_phigh
+CROSSING_BENCHES := gate_shape losplit_loop startup ifamp_noise ifamp_loop strongarm calib mixer
+JOBS ?= 4
+
+crossings: setup vlib
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j $(JOBS) --out build/crossings
+
+# StrongARM offset, 30 fixed-seed samples at tt and ss_cold, outside CI;
+# recorded in doc/strongarm_offset.md
+offset: setup
+	signoff sim records/strongarm_offset.toml strongarm_offset --corner tt,ss_cold \
+	    -j $(JOBS) --out build/offset
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-prasubharmonic strongarm bench: decisions at 15 mV common mode, half an LSB at rep each way
+prasubharmonic strongarm bench: decisions at 15 mV common mode, half an LSB at rep each way, from the rep and tgt impedances
 .include spice/strongarm.spice
 
 * Half an LSB at rep: one code step moves rep by about 3 mV near the crossing at tt.
@@ -6,32 +6,62 @@ prasubharmonic strongarm bench: decisions at 15 mV common mode, half an LSB at r
 
 vsup vdd 0 {vdd}
 
-* 20 MHz strobe from 50 ohm through a kit buffer
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+* One strobe per case, as the search fires it: each case is held for eight
+* 50 ns cycles and the strobe is high for 24 ns at the end of the eighth.
+vclk clk_s 0 pulse(0 {vdd} 750n 1n 1n 24n 400n)
 rclk clk_s clk_in 50
 xbuf_clk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 
-* Inputs from 50 ohm, changed while the strobe is low. Each of the four
-* cases (rep or tgt side, above or below) comes twice per pass, in both
-* orders, and the expected answer alternates so that a stale latch fails.
+* Inputs, changed just after each strobe. Each of the four cases (rep or tgt
+* side, above or below) comes twice per pass, in both orders, and the expected
+* answer alternates so that a stale latch fails.
 vinp inp_s 0 pwl(
-+ 0 0.015 40n 0.015 41n {0.015+hl} 90n {0.015+hl} 91n {0.015-hl} 140n {0.015-hl}
-+ 141n 0.015 190n 0.015 191n 0.015 240n 0.015 241n {0.015-hl} 290n {0.015-hl}
-+ 291n {0.015+hl} 340n {0.015+hl} 341n 0.015 390n 0.015 391n 0.015 440n 0.015
-+ 441n {0.015+hl} 490n {0.015+hl} 491n {0.015-hl} 540n {0.015-hl} 541n 0.015 590n 0.015
-+ 591n 0.015 640n 0.015 641n {0.015-hl} 690n {0.015-hl} 691n {0.015+hl} 740n {0.015+hl}
-+ 741n 0.015 790n 0.015 791n 0.015
++ 0 0.015 400n 0.015 401n {0.015+hl} 800n {0.015+hl} 801n {0.015-hl} 1200n {0.015-hl}
++ 1201n 0.015 1600n 0.015 1601n 0.015 2000n 0.015 2001n {0.015-hl} 2400n {0.015-hl}
++ 2401n {0.015+hl} 2800n {0.015+hl} 2801n 0.015 3200n 0.015 3201n 0.015 3600n 0.015
++ 3601n {0.015+hl} 4000n {0.015+hl} 4001n {0.015-hl} 4400n {0.015-hl} 4401n 0.015 4800n 0.015
++ 4801n 0.015 5200n 0.015 5201n {0.015-hl} 5600n {0.015-hl} 5601n {0.015+hl} 6000n {0.015+hl}
++ 6001n 0.015 6400n 0.015 6401n 0.015
 + )
-rinp inp_s inp 50
 vinn inn_s 0 pwl(
-+ 0 0.015 40n 0.015 41n 0.015 90n 0.015 91n 0.015 140n 0.015
-+ 141n {0.015+hl} 190n {0.015+hl} 191n {0.015-hl} 240n {0.015-hl} 241n 0.015 290n 0.015
-+ 291n 0.015 340n 0.015 341n {0.015-hl} 390n {0.015-hl} 391n {0.015+hl} 440n {0.015+hl}
-+ 441n 0.015 490n 0.015 491n 0.015 540n 0.015 541n {0.015+hl} 590n {0.015+hl}
-+ 591n {0.015-hl} 640n {0.015-hl} 641n 0.015 690n 0.015 691n 0.015 740n 0.015
-+ 741n {0.015-hl} 790n {0.015-hl} 791n {0.015+hl}
++ 0 0.015 400n 0.015 401n 0.015 800n 0.015 801n 0.015 1200n 0.015
++ 1201n {0.015+hl} 1600n {0.015+hl} 1601n {0.015-hl} 2000n {0.015-hl} 2001n 0.015 2400n 0.015
++ 2401n 0.015 2800n 0.015 2801n {0.015-hl} 3200n {0.015-hl} 3201n {0.015+hl} 3600n {0.015+hl}
++ 3601n 0.015 4000n 0.015 4001n 0.015 4400n 0.015 4401n {0.015+hl} 4800n {0.015+hl}
++ 4801n {0.015-hl} 5200n {0.015-hl} 5201n 0.015 5600n 0.015 5601n 0.015 6000n 0.015
++ 6001n {0.015-hl} 6400n {0.015-hl} 6401n {0.015+hl}
 + )
-rinn inn_s inn 50
+
+* Source impedance of rep and tgt: R_t (1.5 kohm, the replica's conductance
+* at the crossing) and the drains of the 13 replica or dummy fingers
+xrsrc_p inp_s inp 0 sky130_fd_pr__res_high_po w=1.41 l=5.3
+xrsrc_n inn_s inn 0 sky130_fd_pr__res_high_po w=1.41 l=5.3
+xmload_p0 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p1 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p2 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p3 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p4 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p5 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p6 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p7 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p8 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p9 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p10 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p11 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_p12 inp 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n0 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n1 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n2 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n3 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n4 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n5 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n6 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n7 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n8 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n9 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n10 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n11 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_n12 inn 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xdut strobe inp inn out vdd 0 strongarm
 
@@ -40,7 +70,7 @@ xload out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2
 
 .control
 save v(strobe) v(out) v(xdut.outa) v(xdut.outb)
-tran 0.1n 860n
+tran 0.1n 6800n
 linearize v(strobe) v(out) v(xdut.outa) v(xdut.outb)
 compose expect values 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0
 let half = maximum(v(strobe))/2
@@ -49,9 +79,9 @@ let decisions = 0
 let correct = 0
 let k = 1
 while k <= 16
-  * latch state just before the strobe falls, held output before the next strobe
-  let i_latch = floor((10n + 50n*k + 23n)/step + 0.5)
-  let i_out = floor((10n + 50n*k + 45n)/step + 0.5)
+  * latch state just before the strobe falls, held output before the inputs change
+  let i_latch = floor((400n*k + 373n)/step + 0.5)
+  let i_out = floor((400n*k + 398n)/step + 0.5)
   let split = v(xdut.outb)[i_latch] - v(xdut.outa)[i_latch]
   if abs(split) > half
     let decisions = decisions + 1
