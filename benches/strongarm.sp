@@ -33,7 +33,7 @@ vinn inn_s 0 pwl(
 + )
 
 * rep and tgt source impedance
-.include benches/cmp_source.inc
+.include $ROOT/benches/cmp_source.inc
 
 xdut strobe inp inn out vdd 0 strongarm
 
