@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib mixer sim test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim test check clean
 
 all: tables vlib
 
@@ -36,18 +36,25 @@ build/vlib/sar_cosim.so: rtl/sar_search.sv rtl/sar_cosim.sv
 	    $(CURDIR)/rtl/sar_search.sv sar_cosim.v
 	test -f $@
 
+# drawn cells: kit devices from Magic's generators, placed and wired by the scripts
+layout:
+	$(PYTHON) layout/mixer_core.py
+
+layout-png: layout
+	$(PYTHON) layout/plot.py
+
 # main job: the whole circuit at one corner, printing its figures
-mixer: setup vlib
+mixer: setup vlib layout
 	signoff sim $(CONFIG) mixer --corner $(CORNER)
 
-sim: setup vlib
+sim: setup vlib layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the test command: unit tests, then sign-off of every configuration
-check: test tables vlib
+check: test tables vlib layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

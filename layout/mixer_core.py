@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""Draws mixer_core into build/gds/mixer_core.gds."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kitcells as kit  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Device sizes in um. Keep spice/mixer_core.spice in step with every change here.
+SWITCH = {"w": 2, "l": 0.15, "units": 12}  # two-finger units a switch, 24 fingers
+C_BLK = {"w": 29.41, "units": 6}            # 10.5 pF in equal units, wmax is 30 um
+R_D = {"w": 0.35, "l": 4.05}                # 5 kohm
+R_SH = {"w": 2.85, "l": 1.49}               # 300 ohm
+C_SH = {"w": 2.09}                          # 10 fF
+C_LO = {"w": 12.1}                          # 300 fF
+R_B = {"w": 0.35, "l": 9.07}                # 10 kohm
+R_LP = {"w": 1.41, "l": 4.0}                # 1.2 kohm
+C_LP = {"w": 22.21}                         # 1 pF
+R_IF = {"w": 5.73, "l": 0.55}               # 103 ohm, Magic flags the generated l = 0.5
+C_IF = {"w": 15.66}                         # 500 fF
+
+# ABBA BAAB keeps the centroid and makes the row mirror-antisymmetric
+PATTERN = "ABBABAAB"
+
+TRACK_WIDTH = 0.5
+
+# a MIM bottom plate keeps 1.2 um from other met3 and its top plate 1.34 um
+MIM_CLEAR = 1.6
+TRACK_GAP = 0.4
+
+
+def devices():
+    return {
+        "switch": kit.nfet(SWITCH["w"], SWITCH["l"], 2, viagb=100),
+        "c_blk": kit.cap_mim(C_BLK["w"], C_BLK["w"]),
+        "r_d": kit.res_high_po(R_D["w"], R_D["l"]),
+        "r_sh": kit.res_high_po(R_SH["w"], R_SH["l"]),
+        "c_sh": kit.cap_mim(C_SH["w"], C_SH["w"]),
+        "c_lo": kit.cap_mim(C_LO["w"], C_LO["w"]),
+        "r_b": kit.res_high_po(R_B["w"], R_B["l"]),
+        "r_lp": kit.res_high_po(R_LP["w"], R_LP["l"]),
+        "c_lp": kit.cap_mim(C_LP["w"], C_LP["w"]),
+        "r_if": kit.res_high_po(R_IF["w"], R_IF["l"]),
+        "c_if": kit.cap_mim(C_IF["w"], C_IF["w"]),
+    }
+
+
+def switch_geometry(cell):
+    ring = kit.layer_box(cell, "li")
+    tall = sorted((b for b in kit.layer_boxes(cell, "met1") if b[3] - b[1] > 1.0), key=lambda b: b[0])
+    small = [b for b in kit.layer_boxes(cell, "met1") if b[3] - b[1] < 0.5 and b[2] - b[0] < 1.0]
+    ring_met1 = [b for b in kit.layer_boxes(cell, "met1") if b[2] - b[0] > 1.5]
+    poly = kit.layer_boxes(cell, "poly")
+    fingers = sorted((b for b in poly if b[3] - b[1] > 1.0), key=lambda b: b[0])
+    heads = [b for b in poly if b[3] - b[1] < 1.0]
+    if len(tall) != 3 or len(small) != 2 or len(ring_met1) != 1 or len(fingers) != 2 or len(heads) != 2:
+        raise ValueError("unexpected switch unit from the generator")
+    return {
+        "ring": ring,
+        "source_left": tall[0],
+        "drain": tall[1],
+        "source_right": tall[2],
+        "pad_top": max(small, key=lambda b: b[1]),
+        "pad_bottom": min(small, key=lambda b: b[1]),
+        "ring_met1": ring_met1[0],
+        "finger_left": fingers[0],
+        "head_top": max(heads, key=lambda b: b[1]),
+    }
+
+
+def draw_row(top, unit, geometry):
+    """Switch row: dummies at both ends, ABBA BAAB between, sources and rings on vss."""
+    ring = geometry["ring"]
+    pitch = kit.snap(ring[2] - ring[0] - 0.17)  # neighbours share a guard ring column
+    count = 2 * SWITCH["units"]
+    if count % len(PATTERN):
+        raise ValueError("the switch units must fill whole ABBA BAAB groups")
+    order = "D" + PATTERN * (count // len(PATTERN)) + "D"
+    xs = [(i - (len(order) - 1) / 2) * pitch for i in range(len(order))]
+
+    inner = (ring[3] + 0.28, ring[3] + 0.28 + TRACK_WIDTH)
+    outer = (inner[1] + TRACK_GAP, inner[1] + TRACK_GAP + TRACK_WIDTH)
+    ring_met1 = geometry["ring_met1"]
+    vss_bus = (ring_met1[1] - 0.05, ring_met1[3] + 0.05)
+    drain_bus = (vss_bus[0] - 2.65, vss_bus[0] - 0.65)
+
+    drain = geometry["drain"]
+    pad_top, pad_bottom = geometry["pad_top"], geometry["pad_bottom"]
+    finger, head = geometry["finger_left"], geometry["head_top"]
+    column = ring[2] - 0.23  # met1 over the shared ring column
+    for x, kind in zip(xs, order):
+        top.place(unit, x, 0)
+
+        # one gate contact each: strap the left finger to the top head
+        top.rect("poly", x + finger[0], head[1], x + head[2], head[3])
+        top.rect("met1", x + pad_bottom[0], pad_bottom[1], x + pad_bottom[2] + 0.3, pad_bottom[3])
+
+        if kind == "D":
+            top.rect("met1", x - column - 0.29, ring_met1[1], x + column + 0.29, pad_top[3])
+            continue
+
+        # sources to the ring columns, which join the vss bus
+        for side in (-1, 1):
+            top.rect("met1", x + side * 0.365, drain[1], x + side * (column + 0.29), drain[3])
+            top.rect("met1", x + side * column, ring_met1[1], x + side * (column + 0.29), drain[3])
+
+        # drain down to the drain bus on met2
+        top.rect("met1", x - 0.15, drain[1], x + 0.15, drain[3])
+        top.cuts("met1", (x - 0.15, drain[1] + 0.05, x + 0.15, drain[3] - 0.05), margin=(0.075, 0.1))
+        top.rect("met2", x - 0.15, drain_bus[0] + 0.4, x + 0.15, drain[3])
+
+        # gate riser to its track; the tracks change places at the axis
+        left = x < 0
+        track = inner if (kind == "A") == left else outer
+        riser = (x + pad_top[0] - 0.035, pad_top[1], x + pad_top[2] + 0.035, track[1])
+        top.rect("met1", *riser)
+        top.cuts("met1", (riser[0], track[0], riser[2], track[1]))
+
+    edge = xs[-1] + ring[2]
+    return {"xs": xs, "order": order, "edge": edge, "inner": inner, "outer": outer,
+            "vss_bus": vss_bus, "drain_bus": drain_bus, "pitch": pitch}
+
+
+def draw_tracks(top, row):
+    """Gate tracks: g1 inner on the left and outer on the right, g2 the other way round."""
+    xs = row["xs"]
+    inner, outer = row["inner"], row["outer"]
+    first, last = xs[1] - 0.2, xs[-2] + 0.6
+
+    # g2 crosses on met2, g1 jumps over it on met3
+    top.rect("met2", first, outer[0], 0.35, outer[1])
+    top.rect("met2", -0.15, inner[0], 0.35, outer[1])
+    top.rect("met2", -0.15, inner[0], last, inner[1])
+    top.rect("met2", first, inner[0], -0.45, inner[1])
+    top.rect("met2", 0.65, outer[0], last, outer[1])
+    top.stack("met2", "met3", (-0.95, inner[0], -0.45, inner[1]))
+    top.stack("met2", "met3", (0.65, outer[0], 1.15, outer[1]))
+    top.rect("met3", -0.95, inner[0], -0.45, outer[1])
+    top.rect("met3", -0.95, outer[0], 1.15, outer[1])
+
+
+def gate_network(cells, row, top_margin=1.5):
+    """Network of the right-hand gate (lo_n, sh2, g2); the left one is its mirror image."""
+    drawing = kit.Drawing("mixer_core_gate")
+    base = row["outer"][1] + 1.0
+
+    # R_b beside the axis, vbias at its top
+    r_b = cells["r_b"]
+    rb_ring = kit.layer_box(r_b, "li")
+    rb_low, rb_high = kit.resistor_terminals(r_b)
+    rb_x, rb_y = 3.0, base + 0.3 - rb_ring[1]
+    drawing.place(r_b, rb_x, rb_y)
+
+    # g drop from C_lo's top plate to the inner track
+    drop = (rb_x + rb_ring[2] + 1.2, rb_x + rb_ring[2] + 2.2)
+    c_lo = cells["c_lo"]
+    lo_met3, lo_top, lo_strip = kit.mim_parts(c_lo)
+    clo_x, clo_y = drop[1] + MIM_CLEAR - lo_met3[0], base - lo_met3[1]
+    drawing.place(c_lo, clo_x, clo_y)
+    drawing.rect("met4", drop[0], clo_y - 1.0, clo_x + lo_top[0] + 1.0, clo_y + 1.0)
+    drawing.stack("met3", "met4", (drop[0], clo_y - 1.0, drop[1], clo_y + 1.0))
+    drawing.rect("met3", drop[0], row["inner"][0], drop[1], clo_y + 1.0)
+    drawing.stack("met2", "met3", (drop[0], row["inner"][0], drop[1], row["inner"][1]))
+
+    strap_y = rb_y + rb_low[1]
+    drawing.rect("met1", rb_x + rb_low[0], strap_y, drop[1], strap_y + 0.6)
+    drawing.stack("met1", "met3", (drop[0], strap_y, drop[1], strap_y + 0.6))
+
+    # R_sh beyond C_lo's strip, lo_n up from its top head
+    r_sh = cells["r_sh"]
+    sh_ring = kit.layer_box(r_sh, "li")
+    sh_low, sh_high = kit.resistor_terminals(r_sh)
+    rsh_x = clo_x + lo_met3[2] + MIM_CLEAR + 0.3 - sh_ring[0]
+    rsh_y = clo_y + 1.5
+    drawing.place(r_sh, rsh_x, rsh_y)
+    sh_node = kit.shift(sh_low, rsh_x, rsh_y)
+    drawing.stack("met1", "met4", sh_node)
+    drawing.rect("met4", clo_x + lo_strip[0], sh_node[1], sh_node[2], sh_node[3])
+
+    # C_sh under R_sh, bottom plate to vss
+    c_sh = cells["c_sh"]
+    cs_met3, cs_top, cs_strip = kit.mim_parts(c_sh)
+    csh_x = rsh_x
+    csh_y = rsh_y + sh_ring[1] - 0.8 - cs_met3[3]
+    if csh_y + cs_met3[1] < base:
+        raise ValueError("C_sh runs into the gate tracks")
+    drawing.place(c_sh, csh_x, csh_y)
+    drawing.rect("met4", csh_x + cs_top[0], csh_y + cs_top[1], csh_x + cs_top[0] + 1.0, sh_node[1] + 0.5)
+
+    vss_x = max(row["edge"] + 0.5, rsh_x + sh_ring[2] + 0.8, csh_x + cs_met3[2] + 0.5)
+    drawing.rect("met3", csh_x + cs_met3[2] - 0.5, csh_y - 0.5, vss_x + 1.0, csh_y + 0.5)
+    vss_bus = row["vss_bus"]
+    drawing.rect("met3", vss_x, vss_bus[0] - 0.35, vss_x + 1.0, csh_y + 0.5)
+    drawing.stack("met1", "met3", (vss_x, vss_bus[0] - 0.35, vss_x + 1.0, vss_bus[1] + 0.42))
+
+    # vbias and lo_n run to the top edge
+    top_y = max(rsh_y + sh_high[3], rb_y + rb_high[3], clo_y + lo_met3[3]) + top_margin
+    vbias_y = rb_y + rb_high[3]
+    drawing.rect("met1", -0.2, vbias_y - 0.6, rb_x + rb_high[2], vbias_y)
+    drawing.rect("met1", -0.2, vbias_y - 0.6, 0.2, top_y)
+    drawing.rect("met1", rsh_x - 0.5, rsh_y + sh_high[1], rsh_x + 0.5, top_y)
+
+    return drawing.cell, {"top_y": top_y, "lo_x": rsh_x, "vss_x": vss_x}
+
+
+def draw_drain_side(top, cells, row):
+    """C_blk array under the drain bus, the IF low-pass and R_d to its right."""
+    drain_bus, vss_bus = row["drain_bus"], row["vss_bus"]
+    d_m4 = (drain_bus[0] - 1.0, drain_bus[0] + 1.0)
+    half = row["edge"] - 3.0
+    top.rect("met2", -half, drain_bus[0], half, drain_bus[1])
+    top.stack("met2", "met4", (-half, drain_bus[0], half, d_m4[1]))
+    top.rect("met4", -half, d_m4[0], half, d_m4[1])
+
+    # C_blk: bottom plates merged into one rf plate, top plates strapped to d
+    c_blk = cells["c_blk"]
+    cb_met3, cb_top, _ = kit.mim_parts(c_blk)
+    columns = C_BLK["units"] // 2
+    if columns * 2 != C_BLK["units"]:
+        raise ValueError("C_blk units come in two rows")
+    pitch_x = cb_met3[2] - cb_met3[0]
+    pitch_y = cb_met3[3] - cb_met3[1] + 0.5
+    array_top = d_m4[0] - 0.9
+    centres_x = [(c - (columns - 1) / 2) * pitch_x - (cb_met3[0] + cb_met3[2]) / 2 for c in range(columns)]
+    centres_y = [array_top - cb_met3[3] - r * pitch_y for r in range(2)]
+    for x in centres_x:
+        for y in centres_y:
+            top.place(c_blk, x, y)
+        top.rect("met4", x + cb_top[0] + 1.0, centres_y[-1] + cb_top[1] + 1.0,
+                 x + cb_top[2] - 1.0, d_m4[1])
+    array = (centres_x[0] + cb_met3[0], centres_y[-1] + cb_met3[1], centres_x[-1] + cb_met3[2], array_top)
+    top.rect("met3", *array)
+    top.rect("met4", min(-half, centres_x[0] + cb_top[0] + 1.0), d_m4[0],
+             max(half, centres_x[-1] + cb_top[2] - 1.0), d_m4[1])
+    top.label("met3", "rf", 0, array[1] + 1.0)
+
+    # vss spine down the right side of the array
+    spine = (array[2] + MIM_CLEAR, array[2] + MIM_CLEAR + 1.0)
+    top.stack("met1", "met3", (spine[0], vss_bus[0] - 0.35, spine[1], vss_bus[1] + 0.42))
+
+    # R_d and R_lp hang from the drain bus
+    r_d, r_lp, r_if = cells["r_d"], cells["r_lp"], cells["r_if"]
+    rd_ring, rlp_ring, rif_ring = (kit.layer_box(c, "li") for c in (r_d, r_lp, r_if))
+    rd_x = spine[1] + 0.8 - rd_ring[0]
+    rd_y = drain_bus[0] - 1.0 - rd_ring[3]
+    rlp_x = rd_x + rd_ring[2] + 0.8 - min(rlp_ring[0], rif_ring[0])
+    rlp_y = drain_bus[0] - 1.0 - rlp_ring[3]
+    top.place(r_d, rd_x, rd_y)
+    top.place(r_lp, rlp_x, rlp_y)
+    top.rect("met2", half, drain_bus[0], rlp_x + 0.5, drain_bus[1])
+    for x, y, cell in ((rd_x, rd_y, r_d), (rlp_x, rlp_y, r_lp)):
+        head = kit.resistor_terminals(cell)[1]
+        top.rect("met1", x - 0.3, y + head[1], x + 0.3, drain_bus[1] - 0.1)
+        top.cuts("met1", (x - 0.3, drain_bus[0] + 0.1, x + 0.3, drain_bus[1] - 0.1))
+
+    rd_low = kit.shift(kit.resistor_terminals(r_d)[0], rd_x, rd_y)
+    top.rect("met1", spine[0], rd_low[1], rd_low[2], rd_low[1] + 0.8)
+    top.stack("met1", "met3", (spine[0], rd_low[1], spine[1], rd_low[1] + 0.8))
+
+    # C_lp beside R_lp, C under it, R between them
+    c_lp, c_if = cells["c_lp"], cells["c_if"]
+    lp_met3, lp_top, _ = kit.mim_parts(c_lp)
+    if_met3, if_top, _ = kit.mim_parts(c_if)
+    clp_x = rlp_x + max(rlp_ring[2], rif_ring[2]) + 1.5 - lp_met3[0]
+    clp_y = drain_bus[0] - 1.0 - lp_met3[3]
+    cif_x = clp_x
+    cif_y = clp_y + lp_met3[1] - MIM_CLEAR - if_met3[3]
+    top.place(c_lp, clp_x, clp_y)
+    top.place(c_if, cif_x, cif_y)
+
+    rif_low, rif_high = kit.resistor_terminals(r_if)
+    rif_x = rlp_x
+    rif_y = cif_y - (rif_low[1] + rif_low[3]) / 2
+    if rif_y + rif_ring[3] > rlp_y + rlp_ring[1] - 0.8:
+        raise ValueError("R runs into R_lp")
+    top.place(r_if, rif_x, rif_y)
+
+    m_node = kit.shift(kit.resistor_terminals(r_lp)[0], rlp_x, rlp_y)
+    top.rect("met1", rlp_x - 0.5, rif_y + rif_high[1], rlp_x + 0.5, m_node[3])
+    top.stack("met1", "met4", m_node)
+    top.rect("met4", m_node[0], m_node[1], clp_x + lp_top[0] + 2.0, m_node[3])
+
+    if_node = kit.shift(rif_low, rif_x, rif_y)
+    top.stack("met1", "met4", if_node)
+    top.rect("met4", if_node[0], if_node[1], cif_x + if_top[0] + 2.0, if_node[3])
+    top.label("met4", "if_port", cif_x + (if_top[0] + if_top[2]) / 2, cif_y + (if_top[1] + if_top[3]) / 2)
+
+    # bottom plates of C_lp and C to the spine
+    right = (clp_x + lp_met3[2] - 0.2, clp_x + lp_met3[2] + 0.8)
+    floor = (cif_y + if_met3[1] - MIM_CLEAR - 1.0, cif_y + if_met3[1] - MIM_CLEAR)
+    top.rect("met3", right[0], floor[0], right[1], clp_y)
+    top.rect("met3", cif_x + if_met3[2] - 0.2, cif_y - 0.5, right[1], cif_y + 0.5)
+    top.rect("met3", spine[0], floor[0], right[1], floor[1])
+    top.rect("met3", spine[0], floor[0], spine[1], vss_bus[1] + 0.42)
+    return spine
+
+
+def main():
+    cells = kit.generate(devices(), os.path.join(ROOT, "build", "layout", "mixer_core"))
+    top = kit.Drawing("mixer_core")
+
+    row = draw_row(top, cells["switch"], switch_geometry(cells["switch"]))
+    draw_tracks(top, row)
+
+    network, place = gate_network(cells, row)
+    top.place(network, 0, 0)
+    top.place(network, 0, 0, mirror=True)
+
+    spine = draw_drain_side(top, cells, row)
+    vss_bus = row["vss_bus"]
+    top.rect("met1", -place["vss_x"] - 1.0, vss_bus[0], spine[1], vss_bus[1])
+
+    label_y = place["top_y"] - 0.3
+    top.label("met1", "vbias", 0, label_y)
+    top.label("met1", "lo_p", -place["lo_x"], label_y)
+    top.label("met1", "lo_n", place["lo_x"], label_y)
+    top.label("met1", "vss", 0, (vss_bus[0] + vss_bus[1]) / 2)
+
+    kit.write(top.cell, os.path.join(ROOT, "build", "gds", "mixer_core.gds"))
+
+
+if __name__ == "__main__":
+    main()
