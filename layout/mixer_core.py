@@ -30,7 +30,7 @@ TRACK_WIDTH = 0.5
 
 # a MIM bottom plate keeps 1.2 um from other met3 and its top plate 1.34 um
 MIM_CLEAR = 1.6
-TRACK_GAP = 0.4
+TRACK_GAP = 1.0
 
 
 def devices():

@@ -28,10 +28,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, zoom=None):
-    top = gdstk.read_gds(gds).top_level()[0]
-    polygons = top.get_polygons()
-    figure, axes = plt.subplots(figsize=(8, 6.4), dpi=90)
+def draw(axes, polygons, labels, window, title):
     handles = []
     for (layer, datatype), name, colour in LAYERS:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == (layer, datatype)]
@@ -39,23 +36,32 @@ def main(gds, png, zoom=None):
             continue
         axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor=colour, alpha=0.35, linewidth=0.2))
         handles.append(Patch(facecolor=colour, alpha=0.5, label=name))
-    for label in top.get_labels():
-        axes.annotate(label.text, label.origin, fontsize=8, ha="center", va="center", weight="bold")
-    (x0, y0), (x1, y1) = top.bounding_box()
-    if zoom:
-        x0, y0, x1, y1 = zoom
-    axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
+    x0, y0, x1, y1 = window
+    for label in labels:
+        if x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1:
+            axes.annotate(label.text, label.origin, fontsize=8, ha="center", va="center", weight="bold")
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_ylabel("um")
-    axes.set_title("mixer_core")
-    axes.legend(handles=handles, loc="upper right", fontsize=7, ncol=3)
+    axes.set_title(title, fontsize=10)
+    return handles
+
+
+def main(gds, png):
+    top = gdstk.read_gds(gds).top_level()[0]
+    polygons, labels = top.get_polygons(), top.get_labels()
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure, (whole, centre) = plt.subplots(1, 2, figsize=(11, 4.6), dpi=80,
+                                           gridspec_kw={"width_ratios": [1.5, 1]})
+    handles = draw(whole, polygons, labels, (x0 - 1, y0 - 1, x1 + 1, y1 + 1), "mixer_core")
+    draw(centre, polygons, labels, (-9, -6, 9, 6), "switch row at the axis (g1 and g2 tracks cross)")
+    whole.set_ylabel("um")
+    whole.legend(handles=handles, loc="upper right", fontsize=7, ncol=3)
     figure.tight_layout()
     figure.savefig(png)
 
 
 if __name__ == "__main__":
-    zoom = [float(v) for v in sys.argv[3:7]] if len(sys.argv) >= 7 else None
     main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "mixer_core.gds"),
-         sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "mixer_core_layout.png"), zoom)
+         sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "mixer_core_layout.png"))

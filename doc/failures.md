@@ -51,3 +51,19 @@ Each entry is a failure met in simulation while the first cut was built, with it
 ## Tables
 
 **Stand-alone decks disagreed with sign-off.** The first model lines in `python/prasubharmonic/kit.py` left out the kit's corner and rescap files and the `ngbehavior=hsa` setting, which moved the calibrated code by 5 and the DAC step by 20 %. The lines and a `.spiceinit` now match what sign-off simulates, and the tables were rebuilt.
+
+## Layout
+
+Numbers in this section come from `signoff run signoff/mixer_core.toml` (DRC in Magic and KLayout, LVS in netgen, capacitance extraction) and from `signoff sim signoff/mixer_core.toml core_leak` on the extracted core, at the corner named.
+
+**MIM spacing (DRC).** The first placement kept 1.0 um between C_lo's bottom plate and the g drop on met3, 1.3 um between C_sh's top plate and C_lo's bottom plate, and 1.0 um between the bottom plates of C_lp and C. Magic reported 47 markers of capm.11 (top plate to unrelated met3 under 1.34 um), and KLayout capm.2b (bottom plates under 1.2 um apart, 1 marker) and capm.2b_a (bottom plate to met3 under 1.2 um, 2 markers). Every MIM now keeps 1.6 um of clearance around its bottom plate (MIM_CLEAR in the layout script), and both decks are clean.
+
+**A generated res_high_po_5p73 of l = 0.5 um fails Magic's P+poly.1a (DRC).** The generator's own cell, read back from its GDS and checked alone, leaves a 0.01 um sliver of resistor poly that Magic reads as a resistor narrower than 0.35 um. Lengths of 0.52 and 0.55 um are clean. R is drawn at l = 0.55 um (about 103 ohm instead of 100 ohm), and the schematic follows.
+
+**Two resistors could not be drawn at their schematic lengths.** R_sh (w = 1.41 um, l = 0.14 um) and R (l = 0.48 um) are shorter than the generator's 0.5 um minimum. R_sh is now 2.85 um by 1.49 um, which gives 305 ohm at tt in an ngspice operating point against 308 ohm for the old size.
+
+**Magic could not rewrite the generated devices.** Generating into a folder that still held the previous run's cells made Magic report "I/O error in writing file switch.gds" for every device but one, and gdstk then failed on the empty files. The script now empties the folder before it runs the generators.
+
+**Label beside its metal (LVS).** In a first version of the layout fault the lo_p label sat 2 um outside the met2 feed it was meant to name. netgen then found lo_p without its res_high_po end and one extra net (the resistor's head). A port label must lie on its own metal, in the top cell.
+
+**Gate-to-gate coupling (extraction).** With the two gate tracks 0.4 um apart the extraction gave 6.4 fF from g1 to g2, which loads each gate by about twice that in antiphase. A 1.0 um gap brings it to 4.9 fF. The mirrored gate networks extract to within 1 % of each other (g1 to d 2.57 fF, g2 to d 2.56 fF, each gate to vss 13.5 fF), and C_blk's straps add 0.48 pF from d to rf in parallel with C_blk.
