@@ -75,6 +75,8 @@ def generate(devices, folder):
     with open(os.path.join(folder, "gen.tcl"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
+    if "PDK_ROOT" not in os.environ:
+        raise RuntimeError("PDK_ROOT is not set; Magic's generators come from the sky130A kit under it")
     rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     with open(os.path.join(folder, "gen.log"), "w") as log:
         subprocess.run(

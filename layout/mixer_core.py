@@ -26,11 +26,12 @@ C_IF = {"w": 15.66}                         # 500 fF
 # ABBA BAAB keeps the centroid and makes the row mirror-antisymmetric
 PATTERN = "ABBABAAB"
 
+# gate tracks on met2, 1 um apart to keep g1 to g2 coupling down
 TRACK_WIDTH = 0.5
+TRACK_GAP = 1.0
 
 # a MIM bottom plate keeps 1.2 um from other met3 and its top plate 1.34 um
 MIM_CLEAR = 1.6
-TRACK_GAP = 1.0
 
 
 def devices():
@@ -61,9 +62,8 @@ def switch_geometry(cell):
         raise ValueError("unexpected switch unit from the generator")
     return {
         "ring": ring,
-        "source_left": tall[0],
         "drain": tall[1],
-        "source_right": tall[2],
+        "source": tall[2],
         "pad_top": max(small, key=lambda b: b[1]),
         "pad_bottom": min(small, key=lambda b: b[1]),
         "ring_met1": ring_met1[0],
@@ -88,14 +88,15 @@ def draw_row(top, unit, geometry):
     vss_bus = (ring_met1[1] - 0.05, ring_met1[3] + 0.05)
     drain_bus = (vss_bus[0] - 2.65, vss_bus[0] - 0.65)
 
-    drain = geometry["drain"]
+    drain, source = geometry["drain"], geometry["source"]
     pad_top, pad_bottom = geometry["pad_top"], geometry["pad_bottom"]
     finger, head = geometry["finger_left"], geometry["head_top"]
     column = ring[2] - 0.23  # met1 over the shared ring column
     for x, kind in zip(xs, order):
         top.place(unit, x, 0)
 
-        # one gate contact each: strap the left finger to the top head
+        # The generator contacts one finger at the top and the other at the bottom. Both are
+        # strapped to the top head in poly, and the unused bottom pad is widened to met1's least area.
         top.rect("poly", x + finger[0], head[1], x + head[2], head[3])
         top.rect("met1", x + pad_bottom[0], pad_bottom[1], x + pad_bottom[2] + 0.3, pad_bottom[3])
 
@@ -105,7 +106,7 @@ def draw_row(top, unit, geometry):
 
         # sources to the ring columns, which join the vss bus
         for side in (-1, 1):
-            top.rect("met1", x + side * 0.365, drain[1], x + side * (column + 0.29), drain[3])
+            top.rect("met1", x + side * source[0], drain[1], x + side * (column + 0.29), drain[3])
             top.rect("met1", x + side * column, ring_met1[1], x + side * (column + 0.29), drain[3])
 
         # drain down to the drain bus on met2
@@ -121,8 +122,7 @@ def draw_row(top, unit, geometry):
         top.cuts("met1", (riser[0], track[0], riser[2], track[1]))
 
     edge = xs[-1] + ring[2]
-    return {"xs": xs, "order": order, "edge": edge, "inner": inner, "outer": outer,
-            "vss_bus": vss_bus, "drain_bus": drain_bus, "pitch": pitch}
+    return {"xs": xs, "edge": edge, "inner": inner, "outer": outer, "vss_bus": vss_bus, "drain_bus": drain_bus}
 
 
 def draw_tracks(top, row):
@@ -143,7 +143,7 @@ def draw_tracks(top, row):
     top.rect("met3", -0.95, outer[0], 1.15, outer[1])
 
 
-def gate_network(cells, row, top_margin=1.5):
+def gate_network(cells, row):
     """Network of the right-hand gate (lo_n, sh2, g2); the left one is its mirror image."""
     drawing = kit.Drawing("mixer_core_gate")
     base = row["outer"][1] + 1.0
@@ -166,6 +166,7 @@ def gate_network(cells, row, top_margin=1.5):
     drawing.rect("met3", drop[0], row["inner"][0], drop[1], clo_y + 1.0)
     drawing.stack("met2", "met3", (drop[0], row["inner"][0], drop[1], row["inner"][1]))
 
+    # R_b's lower head joins the drop
     strap_y = rb_y + rb_low[1]
     drawing.rect("met1", rb_x + rb_low[0], strap_y, drop[1], strap_y + 0.6)
     drawing.stack("met1", "met3", (drop[0], strap_y, drop[1], strap_y + 0.6))
@@ -183,7 +184,7 @@ def gate_network(cells, row, top_margin=1.5):
 
     # C_sh under R_sh, bottom plate to vss
     c_sh = cells["c_sh"]
-    cs_met3, cs_top, cs_strip = kit.mim_parts(c_sh)
+    cs_met3, cs_top, _ = kit.mim_parts(c_sh)
     csh_x = rsh_x
     csh_y = rsh_y + sh_ring[1] - 0.8 - cs_met3[3]
     if csh_y + cs_met3[1] < base:
@@ -198,7 +199,7 @@ def gate_network(cells, row, top_margin=1.5):
     drawing.stack("met1", "met3", (vss_x, vss_bus[0] - 0.35, vss_x + 1.0, vss_bus[1] + 0.42))
 
     # vbias and lo_n run to the top edge
-    top_y = max(rsh_y + sh_high[3], rb_y + rb_high[3], clo_y + lo_met3[3]) + top_margin
+    top_y = max(rsh_y + sh_high[3], rb_y + rb_high[3], clo_y + lo_met3[3]) + 1.5
     vbias_y = rb_y + rb_high[3]
     drawing.rect("met1", -0.2, vbias_y - 0.6, rb_x + rb_high[2], vbias_y)
     drawing.rect("met1", -0.2, vbias_y - 0.6, 0.2, top_y)

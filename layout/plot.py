@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # Generates doc/mixer_core_layout.png from build/gds/mixer_core.gds (make layout first).
 
 import os
