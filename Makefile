@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib mixer sim crossings offset test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim crossings offset test check clean
 
 all: tables vlib
 
@@ -36,12 +36,19 @@ build/vlib/sar_cosim.so: rtl/sar_search.sv rtl/sar_cosim.sv
 	    $(CURDIR)/rtl/sar_search.sv sar_cosim.v
 	test -f $@
 
+# drawn cells: kit devices from Magic's generators, placed and wired by the scripts
+layout:
+	$(PYTHON) layout/mixer_core.py
+
+layout-png: layout
+	$(PYTHON) layout/plot.py
+
 # main job: the whole circuit at one corner, printing its figures; the
 # mismatch samples belong to make check
-mixer: setup vlib
+mixer: setup vlib layout
 	signoff sim $(CONFIG) mixer --corner $(CORNER) --samples 0
 
-sim: setup vlib
+sim: setup vlib layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench once at the crossings of the specification's
@@ -50,7 +57,7 @@ CROSSINGS := ss_hv_cold_phigh,ff_lv_hot_plow,ss_lv_hot_plow,ff_hv_cold_phigh
 CROSSING_BENCHES := gate_shape losplit_loop startup ifamp_noise ifamp_loop strongarm calib mixer
 JOBS ?= 4
 
-crossings: setup vlib
+crossings: setup vlib layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings
 
@@ -64,7 +71,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the test command: unit tests, then sign-off of every configuration
-check: test tables vlib
+check: test tables vlib layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
