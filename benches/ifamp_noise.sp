@@ -7,7 +7,8 @@ vsup vdd 0 dc {vdd}
 
 * amplifier behind a zero-impedance series source, into its load
 vseries if_port amp_in dc 0 ac 0
-xamp amp_in if_out vdd 0 if_amplifier
+vsup_amp vdd_amp 0 dc {vdd}
+xamp amp_in if_out vdd_amp 0 if_amplifier
 cload if_out 0 2p
 rload if_out 0 5k
 
@@ -24,6 +25,11 @@ iprobe_thev 0 if_thev dc {iprobe}
 .control
 source $ROOT/benches/pumped_source.ngs
 
+* amplifier supply current
+op
+let amp_ua = -i(vsup_amp) * 1e6
+set amp_ua = "$&amp_ua"
+
 * gain from the series source and the source resistance, at 25 MHz
 alter vseries acmag = 1
 ac lin 1 25meg 25meg
@@ -39,10 +45,16 @@ set rs_ohm = "$&rs_ohm"
 noise v(if_out) vseries lin 1 25meg 25meg 1
 let total2 = onoise_spectrum^2
 let load2 = onoise_rload^2
-let listed2 = onoise.m.xamp.xm1.msky130_fd_pr__pfet_01v8^2 + onoise.m.xamp.xm2.msky130_fd_pr__nfet_01v8^2 + onoise.m.xamp.xm3.msky130_fd_pr__pfet_01v8^2
-let listed2 = listed2 + onoise_r.xamp.xrd1.rbody^2 + onoise_r.xamp.xrd1.rhead^2 + onoise_r.xamp.xrd2.rbody^2 + onoise_r.xamp.xrd2.rhead^2
-let listed2 = listed2 + onoise_r.xamp.xrd3.rbody^2 + onoise_r.xamp.xrd3.rhead^2 + onoise_r.xamp.xrf.rbody^2 + onoise_r.xamp.xrf.rhead^2
-let flicker2 = onoise.m.xamp.xm1.msky130_fd_pr__pfet_01v8.1overf^2 + onoise.m.xamp.xm2.msky130_fd_pr__nfet_01v8.1overf^2 + onoise.m.xamp.xm3.msky130_fd_pr__pfet_01v8.1overf^2
+let listed2 = onoise.m.xamp.xm1n.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xamp.xm1p.msky130_fd_pr__pfet_01v8^2
+let listed2 = listed2 + onoise.m.xamp.xm2n.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt^2
+let listed2 = listed2 + onoise.m.xamp.xm3n.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xamp.xm3p.msky130_fd_pr__pfet_01v8_lvt^2
+let listed2 = listed2 + onoise.m.xamp.xmref.msky130_fd_pr__pfet_01v8^2 + onoise.m.xamp.xmbn.msky130_fd_pr__pfet_01v8^2
+let listed2 = listed2 + onoise.m.xamp.xmrefn.msky130_fd_pr__nfet_01v8_lvt^2
+let listed2 = listed2 + onoise_r.xamp.xrf.rbody^2 + onoise_r.xamp.xrf.rhead^2 + onoise_r.xamp.xr1p.rbody^2 + onoise_r.xamp.xr1p.rhead^2
+let listed2 = listed2 + onoise_r.xamp.xr3n.rbody^2 + onoise_r.xamp.xr3n.rhead^2 + onoise_r.xamp.xrref.rbody^2 + onoise_r.xamp.xrref.rhead^2
+let flicker2 = onoise.m.xamp.xm1n.msky130_fd_pr__nfet_01v8_lvt.1overf^2 + onoise.m.xamp.xm1p.msky130_fd_pr__pfet_01v8.1overf^2
+let flicker2 = flicker2 + onoise.m.xamp.xm2n.msky130_fd_pr__nfet_01v8_lvt.1overf^2 + onoise.m.xamp.xm2p.msky130_fd_pr__pfet_01v8_lvt.1overf^2
+let flicker2 = flicker2 + onoise.m.xamp.xm3n.msky130_fd_pr__nfet_01v8_lvt.1overf^2 + onoise.m.xamp.xm3p.msky130_fd_pr__pfet_01v8_lvt.1overf^2
 set total2 = "$&total2"
 set load2 = "$&load2"
 set listed2 = "$&listed2"
@@ -57,6 +69,7 @@ let flicker_pct = 100 * $flicker2 / own2
 let mismatch = abs($listed2 / own2 - 1)
 echo "gain_db = $gain_db"
 echo "rs_ohm = $rs_ohm"
+echo "amp_ua = $amp_ua"
 if mismatch < 0.01
   echo "en_nv = $&en_nv"
   echo "flicker_pct = $&flicker_pct"

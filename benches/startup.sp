@@ -24,23 +24,32 @@ rload if_out 0 5k
 xdut rf lo if_out clk rst_n iref done vdd 0 prasubharmonic
 
 .control
-save v(xdut.xifamp.sb) v(xdut.xlosplit.sb)
+save v(xdut.xifamp.sb) v(xdut.xifamp.g1p) v(xdut.xifamp.g3n) v(xdut.xlosplit.sb)
 tran 1n $&tend uic
 
 * settling time: the last sample outside 20 mV of the final value, counted from the end of the ramp;
 * no figure if the node still drifts by over 5 mV in the last 500 ns
 let index = vector(length(time))
 
-let node = v(xdut.xifamp.sb)
-let final = node[length(node)-1]
-let deviation = abs(node - final)
-let drift = vecmax((time gt tend-500n) * deviation)
-let t_last = time[vecmax((deviation gt 0.02) * index)]
-let ifamp_settle_ns = (t_last - tramp)*1e9
-if ifamp_settle_ns < 0
-  let ifamp_settle_ns = 0
+* The amplifier has three self-biased nodes: sb through the loop, and the split
+* gates g1p and g3n through their own resistors. The figure is the slowest of them.
+let ifamp_settle_ns = 0
+let ifamp_drift = 0
+foreach name sb g1p g3n
+  let node = v(xdut.xifamp.$name)
+  let final = node[length(node)-1]
+  let deviation = abs(node - final)
+  let drift = vecmax((time gt tend-500n) * deviation)
+  let t_last = time[vecmax((deviation gt 0.02) * index)]
+  let settle = (t_last - tramp)*1e9
+  if settle > ifamp_settle_ns
+    let ifamp_settle_ns = settle
+  end
+  if drift > ifamp_drift
+    let ifamp_drift = drift
+  end
 end
-if drift < 0.005
+if ifamp_drift < 0.005
   echo "ifamp_settle_ns = $&ifamp_settle_ns"
 else
   echo "if_amplifier bias still drifting at the end of the run: no figure"

@@ -1,4 +1,4 @@
-* if_amplifier: three resistor-loaded common-source stages in one shunt-feedback loop
+* if_amplifier: complementary current-reuse stages in one shunt-feedback loop
 
 .subckt if_amplifier in out vdd vss
 
@@ -7,27 +7,41 @@ xcc1 in sb sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xcc2 in sb sky130_fd_pr__cap_mim_m3_2 w=110 l=110
 cw_sb sb vss 10f
 
-* First stage, PMOS common source into R_D1 (980 ohm), 0.75 mA, gm/ID 14 at tt.
-* PMOS because its 1/f noise at 25 MHz is 3 % of its channel noise, where a 1 um
-* NMOS has 25 %. L = 0.18 um raises gm/gds from 8 to 21, for a stage gain of 7.
-xm1 drain1 sb vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.18 nf=54 ad=78.3 as=81.2 pd=555.7 ps=576.2
-xrd1 drain1 vss vss sky130_fd_pr__res_high_po w=2 l=4.8
-cw_drain1 drain1 vss 10f
+* bias reference, 11 uA at tt
+xmref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrref vbp vss vss sky130_fd_pr__res_high_po w=0.35 l=85
+xmbn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrefn vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage, NMOS common source into R_D2 (5.6 kohm), 0.18 mA, gm/ID 13 at tt
-xm2 drain2 drain1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7
-xrd2 vdd drain2 vss sky130_fd_pr__res_high_po w=1 l=16
+* First stage. M1n and M1p carry one current and both take the input. M1n's gate
+* sits on sb, which the loop holds at M1n's own Vgs through R_f. M1p's gate is split
+* off through C_1p and biased from vbp, so Vthn + |Vthp| never meets the supply.
+* Together about 16 mS for 0.54 mA at tt.
+xm1n d1 sb vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+xm1p d1 g1p vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18
+xc1p sb g1p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* R_1p trades noise against start-up: its current noise into the source and onto
+* the gate is about 0.9 nV/rtHz at ss_hot, and R_1p (C_1p + gate) is about 0.25 us.
+xr1p g1p vbp vss sky130_fd_pr__res_high_po w=0.35 l=100
+cw_d1 d1 vss 5f
 
-* Output stage, PMOS in strong inversion (gm/ID 6), 0.24 mA with the 5 kohm load.
-* A small gm here sets the crossover against C_o.
-xm3 out drain2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xrd3 out vss vss sky130_fd_pr__res_high_po w=1 l=60
+* second stage, NMOS into a PMOS diode that M3p mirrors
+xm2n d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xm2p d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* shunt feedback R_f, 12.7 kohm; C_f (210 fF) cancels the pole of the source and M1's input capacitance
+* Output stage, M3p a 2x mirror of M2p into the 5 kohm load. M3n is small and only
+* holds out down when the load is missing; C_3n gives it the signal too.
+xm3p out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xm3n out g3n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3n d2 g3n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xr3n g3n vbn vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* Shunt feedback R_f, 12.7 kohm. C_f (0.14 pF) adds a lead near 90 MHz and is not
+* matched to the input capacitance: half or twice C_f still leaves near 60 degrees.
 xrf out sb vss sky130_fd_pr__res_high_po w=1 l=38
-xcf out sb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcf out sb sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* dominant pole, C_o 7.7 pF
-xco out vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62
+* dominant pole with the 2 pF load, C_o 0.5 pF
+xco out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .ends if_amplifier

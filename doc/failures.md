@@ -34,6 +34,22 @@ Each entry is a failure met in simulation while the first cut was built, with it
 
 **Noise at 3.01 nV/rtHz after R_lp doubled (tt).** The source rose from 0.76 to about 1.3 kohm, and R_f's current noise scales with the source resistance over the gain. R_f was raised to 12.7 kohm and the first device widened, which gives 2.27 nV/rtHz at tt and 2.77 at ss_hot.
 
+### Back to complementary stages (design review T5, T7)
+
+Each attempt below changed the amplifier towards the specification's inverter-based topology. Runs named "scratch" used a stand-alone deck with a fixed 1.3 kohm source resistor in place of the pumped mixer source (build/ only, never committed), the others are `signoff sim` of the project's benches.
+
+**Attempt 1: a latched second operating point (scratch, tt).** The first try put a local feedback resistor from the second stage's output back to its input to set that stage's gain. With M1n lengthened to 0.5 um the operating point came out latched (d1 at 17 mV, out at 1.17 V): once M2n is off, the resistor carries d1 straight to d2 without inversion, and the loop turns positive. The resistor was dropped. The second stage now drives a PMOS diode that the output stage mirrors, so no passive path bypasses an inversion.
+
+**Attempt 2: low-threshold PMOS too weak for the noise (ifamp_noise, ss_hot).** The first complete cell used pfet_01v8_lvt 120/0.35 um for M1p and nfet_01v8_lvt 80/0.15 um for M1n. It gave 2.97 nV/rtHz at ss_hot (source 1390 ohm, 0.59 mA), against 3. At L = 0.35 um the lvt PMOS only reaches gm/ID 5.5 at 0.3 mA, so M1n carried most of the gm and its channel noise dominated. Because M1p's gate is split off and biased from its own mirror, its threshold no longer enters the headroom, so M1p became a standard pfet_01v8 240/0.18 um (gm/ID 14 at 0.3 mA), see the device sweep in the IF amplifier noise sweep note.
+
+**Attempt 3: phase margin under 55 degrees with a plain output pole (scratch).** With C_o alone (5.1 pF, no C_f) the margin was 51.9 degrees at ss_hv_cold_phigh and 52.7 degrees at ss_lv_hot_plow, where slow devices leave the input and first-stage poles lowest. A small C_f (0.15 pF) across R_f now adds a lead near 100 MHz. It is not matched to the input capacitance: in scratch the margin stayed above 75 degrees at the six corners and crossings run, so C_o could shrink to 0.5 pF and the loop gain at 25 MHz rise to 8 to 18 dB.
+
+**Attempt 4: the split gate settled too slowly (startup, tt).** With C_1p at 3.3 pF and R_1p at 150 kohm, g1p settled with a time constant near 0.85 us and still moved 11.6 mV in the last 500 ns at tt, so the bench gave no figure. R_1p is now 100 kohm and C_1p 1.8 pF, which gives 627 ns at tt and at most 640 ns over the corners. R_1p's noise then rises to about 0.9 nV/rtHz at ss_hot (10 % of the amplifier's own noise power), because a bias resistor on the split gate trades noise against start-up time.
+
+**Attempt 5: second stage too weak at fast, hot, 1.62 V (scratch, ff_lv_hot_plow).** With M2n at 4 um and 30 uA the second stage gave 16 % of the noise and the loop gain at 25 MHz fell to 5 dB. M2n and M2p were doubled (mirror ratio into M3p 2 instead of 4).
+
+**More current buys little noise (ifamp_noise, tt and ss_hot).** Raising the reference by 18 % took the amplifier from 0.77 to 0.87 mA at tt and the noise at ss_hot only from 2.91 to 2.84 nV/rtHz, since R_f (39 % of the amplifier's own noise power there) and R_1p (11 %) do not scale with current. The reference stayed at 85 um of res_high_po.
+
 ## Calibrator
 
 **A kit PMOS bin fails its parameter check.** A pfet_01v8 of w = 4 um, l = 2 um lands in a bin with negative vsat. Every DAC bit is built from repeated 2/2 um unit devices.
