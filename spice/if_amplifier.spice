@@ -16,8 +16,8 @@ xmrefn vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 * First stage. M1n and M1p carry one current and both take the input. M1n's gate
 * sits on sb, which the loop holds at M1n's own Vgs through R_f. M1p's gate is split
 * off through C_1p and biased from vbp, so Vthn + |Vthp| never meets the supply.
-* Together about 16 mS for 0.54 mA at tt.
-xm1n d1 sb vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+* Together about 18 mS for 0.55 mA at tt.
+xm1n d1 sb vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=80 ad=23.2 as=23.78 pd=183.2 ps=187.78
 xm1p d1 g1p vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.18 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18
 xc1p sb g1p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * R_1p trades noise against start-up: its current noise into the source and onto

@@ -44,7 +44,7 @@ Each attempt below changed the amplifier towards the specification's inverter-ba
 
 **Attempt 3: phase margin under 55 degrees with a plain output pole (scratch).** With C_o alone (5.1 pF, no C_f) the margin was 51.9 degrees at ss_hv_cold_phigh and 52.7 degrees at ss_lv_hot_plow, where slow devices leave the input and first-stage poles lowest. A small C_f (0.15 pF) across R_f now adds a lead near 100 MHz. It is not matched to the input capacitance: in scratch the margin stayed above 75 degrees at the six corners and crossings run, so C_o could shrink to 0.5 pF and the loop gain at 25 MHz rise to 8 to 18 dB.
 
-**Attempt 4: the split gate settled too slowly (startup, tt).** With C_1p at 3.3 pF and R_1p at 150 kohm, g1p settled with a time constant near 0.85 us and still moved 11.6 mV in the last 500 ns at tt, so the bench gave no figure. R_1p is now 100 kohm and C_1p 1.8 pF, which gives 627 ns at tt and at most 640 ns over the corners. R_1p's noise then rises to about 0.9 nV/rtHz at ss_hot (10 % of the amplifier's own noise power), because a bias resistor on the split gate trades noise against start-up time.
+**Attempt 4: the split gate settled too slowly (startup, tt).** With C_1p at 3.3 pF and R_1p at 150 kohm, g1p settled with a time constant near 0.85 us and still moved 11.6 mV in the last 500 ns at tt, so the bench gave no figure. R_1p is now 100 kohm and C_1p 1.8 pF, which gives at most 646 ns over the corners and 874 ns at ff_hv_cold_phigh. Larger C_1p with smaller R_1p, or the reverse, moved the noise at ss_hot by at most 0.1 nV/rtHz for the same or a slower start-up. R_1p's noise then rises to about 0.9 nV/rtHz at ss_hot (10 % of the amplifier's own noise power), because a bias resistor on the split gate trades noise against start-up time.
 
 **Attempt 5: second stage too weak at fast, hot, 1.62 V (scratch, ff_lv_hot_plow).** With M2n at 4 um and 30 uA the second stage gave 16 % of the noise and the loop gain at 25 MHz fell to 5 dB. M2n and M2p were doubled (mirror ratio into M3p 2 instead of 4).
 

@@ -20,32 +20,32 @@ The first cut used three resistor-loaded common-source stages, because a self-bi
 
 | Stage | Devices | Bias |
 |---|---|---|
-| First | M1n nfet_01v8_lvt 80/0.15 um, M1p pfet_01v8 240/0.18 um, one current (0.54 mA at tt) | M1n's gate is sb, held at M1n's own Vgs by the loop through R_f. M1p's gate is split off through C_1p (1.8 pF) and biased from vbp through R_1p (100 kohm). |
+| First | M1n nfet_01v8_lvt 160/0.15 um, M1p pfet_01v8 240/0.18 um, one current (0.55 mA at tt) | M1n's gate is sb, held at M1n's own Vgs by the loop through R_f. M1p's gate is split off through C_1p (1.8 pF) and biased from vbp through R_1p (100 kohm). |
 | Second | M2n nfet_01v8_lvt 8/0.15 um into the diode M2p pfet_01v8_lvt 8/0.35 um | M2n's gate is d1, set by the loop |
 | Output | M3p pfet_01v8_lvt 16/0.35 um (2x mirror of M2p) into the load, M3n nfet_01v8_lvt 2/0.15 um | M3n's gate is split off through C_3n and biased from vbn. M3n carries only a few uA and holds out down if the load is missing. |
 | Reference | pfet_01v8 diode into 85 um of res_high_po (vbp, about 11 uA at tt), mirrored into an nfet_01v8_lvt diode (vbn) | |
 
-The split gate is what keeps the first stage alive at ss_cold: the NMOS and PMOS gates no longer share one DC level, so Vthn + |Vthp| never has to fit under the supply. Because M1p's threshold no longer matters, M1p is a standard pfet_01v8 at 0.18 um, which reaches gm/ID 13.4 at tt where the low-threshold PMOS (L of at least 0.35 um) reaches 7.4 to 9.9. The choice came from the device sweep in the IF amplifier noise sweep note. The first stage gives about 16 mS of gm at tt for 0.54 mA.
+The split gate is what keeps the first stage alive at ss_cold: the NMOS and PMOS gates no longer share one DC level, so Vthn + |Vthp| never has to fit under the supply. Because M1p's threshold no longer matters, M1p is a standard pfet_01v8 at 0.18 um, which reaches gm/ID 13.4 at tt where the low-threshold PMOS (L of at least 0.35 um) reaches 7.4 to 9.9. The choice came from the device sweep in the IF amplifier noise sweep note. The first stage gives about 18 mS of gm at tt for 0.55 mA.
 
-Compensation does not rely on passives tracking transistor capacitance. The output node, with the 2 pF load and C_o (0.5 pF), is the dominant pole, and a small C_f (0.14 pF) across R_f adds a lead near 90 MHz that is not matched to the input capacitance. In scratch runs at the slow corners (a stand-alone deck with a 1.3 kohm resistor as source), half or twice that C_f still left about 60 degrees, and without it the margin fell to 40 degrees. The loop gain at 25 MHz is 12 to 19 dB at the five corners.
+Compensation does not rely on passives tracking transistor capacitance. The output node, with the 2 pF load and C_o (0.5 pF), is the dominant pole, and a small C_f (0.14 pF) across R_f adds a lead near 90 MHz that is not matched to the input capacitance. In scratch runs at the slow corners (a stand-alone deck with a 1.3 kohm resistor as source), half or twice that C_f still left about 60 degrees, and without it the margin fell to 40 degrees. The loop gain at 25 MHz is 11.5 to 18.3 dB at the five corners.
 
-The amplifier draws 0.77 mA at tt (1.17 mA in the first cut). The price of the split gate is R_1p. A bias resistor on the first stage's gate adds its current noise at the input, and its time constant with C_1p sets the start-up, so it is a compromise (about 0.9 nV/rtHz at ss_hot, start-up at most 871 ns).
+The amplifier draws 0.76 mA at tt (1.17 mA in the first cut). The price of the split gate is R_1p. A bias resistor on the first stage's gate adds its current noise at the input, and its time constant with C_1p sets the start-up, so it is a compromise (about 0.9 nV/rtHz at ss_hot, start-up at most 874 ns).
 
 The figures below come from `signoff sim signoff/prasubharmonic.toml ifamp_noise ifamp_loop startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the same three benches through crossings/crossings.toml at the four crossings (schematic, pumped source). Gain is the ifamp_noise bench's gain from the series source into the load at 25 MHz, and current is the amplifier's own supply.
 
 | Corner | Source (ohm) | Current (mA) | Gain (dB) | Noise (nV/rtHz) | Loop gain at 25 MHz (dB) | Phase margin (deg) | Start-up (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 1251 | 0.77 | 18.49 | 2.39 | 16.1 | 75.8 | 627 |
-| ss_cold | 1322 | 0.49 | 18.73 | 2.21 | 19.0 | 69.6 | 374 |
-| ss_hot | 1390 | 0.62 | 18.46 | 2.91 | 16.6 | 72.1 | 366 |
-| ff_cold | 1076 | 1.08 | 18.27 | 1.93 | 14.9 | 80.2 | 550 |
-| ff_hot | 1149 | 1.24 | 17.87 | 2.62 | 12.2 | 81.7 | 640 |
-| ss_hv_cold_phigh | 1312 | 0.77 | 18.86 | 2.01 | 20.4 | 73.6 | 680 |
-| ff_lv_hot_plow | 1174 | 0.78 | 17.53 | 2.84 | 11.0 | 81.7 | 502 |
-| ss_lv_hot_plow | 1163 | 0.76 | 18.26 | 2.74 | 17.4 | 66.9 | 346 |
-| ff_hv_cold_phigh | 1330 | 0.87 | 18.35 | 2.03 | 14.5 | 85.0 | 871 |
+| tt | 1251 | 0.76 | 18.51 | 2.34 | 15.4 | 73.6 | 646 |
+| ss_cold | 1322 | 0.48 | 18.76 | 2.17 | 18.3 | 68.4 | 362 |
+| ss_hot | 1390 | 0.61 | 18.50 | 2.85 | 15.7 | 70.6 | 346 |
+| ff_cold | 1076 | 1.08 | 18.26 | 1.89 | 14.4 | 77.9 | 524 |
+| ff_hot | 1149 | 1.23 | 17.83 | 2.57 | 11.5 | 79.7 | 614 |
+| ss_hv_cold_phigh | 1312 | 0.76 | 18.88 | 1.96 | 19.6 | 72.6 | 717 |
+| ff_lv_hot_plow | 1174 | 0.77 | 17.49 | 2.79 | 10.3 | 79.7 | 509 |
+| ss_lv_hot_plow | 1163 | 0.74 | 18.29 | 2.67 | 16.7 | 64.4 | 385 |
+| ff_hv_cold_phigh | 1330 | 0.87 | 18.35 | 2.00 | 13.9 | 83.3 | 874 |
 
-The noise is closest to its limit at ss_hot (3 % margin) and the start-up at ff_hv_cold_phigh (13 %). The gain spreads 0.86 dB over the five corners (17.87 to 18.73 dB), against 0.7 dB for the first cut, because the loop gain at 25 MHz is lower at the fast corners.
+The noise is closest to its limit at ss_hot (5 % margin) and the start-up at ff_hv_cold_phigh (13 %). The gain spreads 0.93 dB over the five corners (17.83 to 18.76 dB), against 0.7 dB for the first cut, because the loop gain at 25 MHz is lower at the fast corners.
 
 ## Source resistance and gain
 
