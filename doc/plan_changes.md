@@ -29,7 +29,7 @@ The split gate is what keeps the first stage alive at ss_cold: the NMOS and PMOS
 
 Compensation does not rely on passives tracking transistor capacitance. The output node, with the 2 pF load and C_o (0.5 pF), is the dominant pole, and a small C_f (0.14 pF) across R_f adds a lead near 90 MHz that is not matched to the input capacitance. In scratch runs at the slow corners (a stand-alone deck with a 1.3 kohm resistor as source), half or twice that C_f still left about 60 degrees, and without it the margin fell to 40 degrees. The loop gain at 25 MHz is 11.5 to 18.3 dB at the five corners.
 
-The amplifier draws 0.76 mA at tt (1.17 mA in the first cut). The price of the split gate is R_1p. A bias resistor on the first stage's gate adds its current noise at the input, and its time constant with C_1p sets the start-up, so it is a compromise (about 0.9 nV/rtHz at ss_hot, start-up at most 874 ns).
+The amplifier draws 0.76 mA at tt (1.17 mA in the first cut), and the whole circuit with the LO running 2.22 mA (mixer bench at tt, conversion gain 8.59 dB), against 2.63 mA before. The price of the split gate is R_1p. A bias resistor on the first stage's gate adds its current noise at the input, and its time constant with C_1p sets the start-up, so it is a compromise (about 0.9 nV/rtHz at ss_hot, start-up at most 874 ns).
 
 The figures below come from `signoff sim signoff/prasubharmonic.toml ifamp_noise ifamp_loop startup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and the same three benches through crossings/crossings.toml at the four crossings (schematic, pumped source). Gain is the ifamp_noise bench's gain from the series source into the load at 25 MHz, and current is the amplifier's own supply.
 
