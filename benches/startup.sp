@@ -24,7 +24,7 @@ rload if_out 0 5k
 xdut rf lo if_out clk rst_n iref done vdd 0 prasubharmonic
 
 .control
-save v(xdut.xifamp.sb) v(xdut.xlosplit.sb)
+save v(xdut.xifamp.sb) v(xdut.xlosplit.sb) v(xdut.xlosplit.trim)
 tran 1n $&tend uic
 
 * settling time: the last sample outside 20 mV of the final value, counted from the end of the ramp;
@@ -59,6 +59,23 @@ if drift < 0.005
   echo "losplit_settle_ns = $&losplit_settle_ns"
 else
   echo "lo_splitter bias still drifting at the end of the run: no figure"
+end
+
+* The swing loop's integrator, here with the LO idle as during calibration: it goes to the
+* top of its range. Its start-up with the LO running is the splitter_startup bench.
+let node = v(xdut.xlosplit.trim)
+let final = node[length(node)-1]
+let deviation = abs(node - final)
+let drift = vecmax((time gt tend-500n) * deviation)
+let t_last = time[vecmax((deviation gt 0.02) * index)]
+let swing_settle_ns = (t_last - tramp)*1e9
+if swing_settle_ns < 0
+  let swing_settle_ns = 0
+end
+if drift < 0.005
+  echo "swing_settle_ns = $&swing_settle_ns"
+else
+  echo "swing loop integrator still drifting at the end of the run: no figure"
 end
 .endc
 .end

@@ -61,3 +61,22 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - RC ladder of three sections per phase and a linear pair, rebudgeted for swing, 1/g0 and current (Changes from the plan, Gate drive).
      - A single-section run in scratch at tt; ``gate_shape`` at the five corners, kept as the project's own row ``gate_h3`` (at most 4 %) in the sign-off configuration.
      - The case held: one section left 13.8 % at tt. With the ladder the third harmonic is at most 3.3 %, but the swing now moves with the pair's bias (see R1).
+   * - T1
+     - The gate swing follows absolute R and C through a ladder in its stopband, and the gain follows the swing (5.39 dB of spread in the first cut).
+     - blocking
+     - A swing loop in lo_splitter: a follower peak detector on lo_p and lo_n against a follower reference three times wider, an OTA integrator, and the linear pair's tail, capped by a supply-over-R mirror. The target is a multiple of nkT/q at the taps.
+     - ``gate_shape`` (swing_err_pct, row gate_swing) at the corners and crossings; ``swing_loop`` (row swing_phase_margin); ``splitter_startup`` (rows swing_startup, splitter_startup); mixer bench at the five corners; decomposition in the gain spread record.
+     - cg_spread_db 2.72 dB (5.47 to 8.20 dB, mixer, five corners). Swing within 10 % of target at tt, ss_cold, ff_cold, ff_hot; -48 % at ss_hot, where the loop is at the top of its range. Phase margin 82 deg at ff_cold, tt reading unreliable. Open, listed in ``signoff/pending``.
+   * - T2
+     - The calibration point was chosen with a 100 ohm IF load, not the voltage-mode IF.
+     - blocking
+     - ``gate_shape`` now loads if_port with the real IF amplifier into 2 pF || 5 kohm and takes its code from gate_bias's own replica by the search's rule.
+     - ``gate_shape`` at the corners; two scratch points of R_t.
+     - The bench's rf-to-if_out figure agrees with the mixer bench within 0.5 dB at the five corners. R_t of 1.0 and 2.2 kohm moved both ends of the spread alike, so the point was not changed. Open.
+   * - T3
+     - In-phase second harmonic on both gates moves the conversion, and no row sees it; gate_h3 missed at two crossings.
+     - serious
+     - Rows gate_h2 (at most 1.5 %) and gate_h3; R_sh down to 100 ohm, since the gates' own capacitance makes 1.8 % against 300 ohm with an ideal drive.
+     - ``gate_shape`` at the corners and crossings.
+     - h2 4 to 8 % at the five corners, gate_h3 10.9 % at ff_cold with the loop. Open, listed in ``signoff/pending``.
+

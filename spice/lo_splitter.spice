@@ -35,16 +35,16 @@ xr1a sqa la1 vss sky130_fd_pr__res_high_po w=0.35 l=1.04 $ 2 kohm
 xc1a la1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
 xr2a la1 la2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm
 xc2a la2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 $ 25 fF
-xr3a la2 la3 vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ 8 kohm
-xc3a la3 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ 10 fF
+xr3a la2 la3 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm, low against the pair's gate load
+xc3a la3 vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 20 fF
 xcaca la3 ga sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF coupling
 xrbia ga vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10 $ 20 kohm
 xr1b sqb lb1 vss sky130_fd_pr__res_high_po w=0.35 l=1.04
 xc1b lb1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xr2b lb1 lb2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 xc2b lb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.35 l=7.06
-xc3b lb3 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
+xc3b lb3 vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xcacb lb3 gb sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xrbib gb vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10
 
@@ -53,13 +53,54 @@ xrcm1 vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=11.08 $ 12 kohm
 xrcm2 vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=29.14 $ 30 kohm
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 
-* linear output pair, resistive loads
-xmda lo_p ga tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.45 mA a side, linear over the ladder swing
+* linear output pair, resistive loads, tail current set by the swing loop
+xmda lo_p ga tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ limits, so the swing follows the tail current
 xmdb lo_n gb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrla lo_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=4.19 $ R_L 2.5 kohm
-xrlb lo_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=4.19
-xmtail tail bt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8x the reference
-xmref bt bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrref vdd bt vss sky130_fd_pr__res_high_po w=0.35 l=5.05 $ 6 kohm, about 0.15 mA
+xrla lo_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03 $ R_L 1.5 kohm, headroom for 1 mA at 1.62 V
+xrlb lo_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03
+xmtail tail trim tx vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ set by the swing loop, a switch at the top of trim
+
+* Cap on the tail, nine times a supply-over-R reference, so the load's drop stays under
+* about 0.6 of (vdd - Vgs) at any corner. With the LO idle the integrator rails, and an
+* uncapped tail at 1.98 V puts the pair in triode, where the swing falls and the loop latches.
+xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=13.92 pd=77.16 ps=96.32
+xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the current follows supply over R
+xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ 8 kohm, about 0.13 mA
+
+* loop bias, about 15 uA at tt
+xrref vdd bt vss sky130_fd_pr__res_high_po w=0.35 l=59.2 $ 60 kohm, sets only the loop's small currents
+xmref bt bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* Swing detector: capacitive taps of lo_p and lo_n into a pair of followers biased from vcm.
+* The taps' DC comes from vcm and not from the outputs, so with the tail off at power-up
+* the OTA's inputs still sit in its range.
+xcdp1 lo_p dp sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15 fF over 25 fF and the follower gate, a third of the swing
+xcdp2 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xrdp vcm dp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, far above the tap at 1.2 GHz
+xcdn1 lo_n dn sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+xcdn2 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xrdn vcm dn vss sky130_fd_pr__res_high_po w=0.35 l=49.21
+xmdp vdd dp pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA
+xmdn vdd dn pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF hold, 4 mV droop between peaks
+xmspk pk bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, a sixteenth of the bias
+
+* Reference follower, three times the detector pair's width at the same current. In weak
+* inversion the loop then holds I0(A/nVt) = 3 at the taps (I0 the modified Bessel function),
+* a swing of about 2.2 nkT/q there, so the gate swing keeps its ratio to the switches'
+* subthreshold knee and scales with absolute temperature.
+xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=27.87 ps=37.16
+xcrs rs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xmsrs rs bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* integrator: PMOS-input OTA into C_int on the tail gate
+xmsp pb bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpt ot pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 oa rs ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain of about 100, so the offset from trim's level stays small
+xmp2 trim pk ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2 trim oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ C_int 0.1 pF, crossover near 10 MHz
 
 .ends lo_splitter

@@ -8,16 +8,16 @@ xrd d vss vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ R_d 5 kohm, holds d at v
 cw_d d vss 15f $ wire across the 48 drain fingers
 
 * gate network 1
-xrsh1 lo_p sh1 vss sky130_fd_pr__res_high_po w=1.41 l=0.14 $ R_sh 300 ohm
-xcsh1 sh1 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF, pole near 9 GHz with the gate load
+xrsh1 lo_p sh1 vss sky130_fd_pr__res_high_po w=5.73 l=0.48 $ R_sh 100 ohm, low so the gates' own 2.4 GHz current makes little in-phase h2
+xcsh1 sh1 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF
 xclo1 sh1 g1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_lo 300 fF, five times the gate
 xrb1 g1 vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ R_b 10 kohm, matched in the replica
 cw_lop lo_p vss 10f $ wire
 cw_g1 g1 vss 5f $ wire
 
 * gate network 2
-xrsh2 lo_n sh2 vss sky130_fd_pr__res_high_po w=1.41 l=0.14 $ R_sh 300 ohm
-xcsh2 sh2 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF, pole near 9 GHz with the gate load
+xrsh2 lo_n sh2 vss sky130_fd_pr__res_high_po w=5.73 l=0.48 $ R_sh 100 ohm
+xcsh2 sh2 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF
 xclo2 sh2 g2 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_lo 300 fF, five times the gate
 xrb2 g2 vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ R_b 10 kohm, matched in the replica
 cw_lon lo_n vss 10f $ wire

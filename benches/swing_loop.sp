@@ -1,0 +1,116 @@
+swing_loop: LO splitter swing loop, loop gain by voltage injection at the integrator's input, LO running
+
+* swing_loop.py places the models, the cells and a copy of lo_splitter above this line.
+* In that copy the OTA's input on the detector output pk moves to a port pk_in, and the
+* probe below sits in series between them. That gate draws no current, so the voltage
+* ratio alone is the loop gain. The loop only exists with the LO running, so the probe
+* is a transient one: six tones on one 500 ns window.
+
+vdd vdd 0 {vdd}
+vlo lo_src 0 sin(0 0.632 1.2g)
+rlo lo_src lo 50
+rrf rf 0 50
+
+xdut lo lo_p lo_n vdd 0 pk pk_in lo_splitter_swing
+xmixer rf lo_p lo_n vbias if_port 0 mixer_core
+
+* gate bias from the calibrator at its calibrated code
+iref_cal iref 0 dc 10u
+xbias iref c0 c1 c2 c3 c4 c5 vbias rep tgt vdd 0 gate_bias
+vc0 c0_s 0 dc 0
+rc0 c0_s c0 50
+vc1 c1_s 0 dc 0
+rc1 c1_s c1 50
+vc2 c2_s 0 dc 0
+rc2 c2_s c2 50
+vc3 c3_s 0 dc 0
+rc3 c3_s c3 50
+vc4 c4_s 0 dc 0
+rc4 c4_s c4 50
+vc5 c5_s 0 dc 0
+rc5 c5_s c5 50
+
+* probe tones at 2, 4, 6, 10, 16 and 30 MHz, 1 mV each, from 200 ns
+vprobe pk_in pk_mid sin(0 1m 2meg 200n)
+vprobe2 pk_mid pk_mid2 sin(0 1m 4meg 200n)
+vprobe3 pk_mid2 pk_mid3 sin(0 1m 6meg 200n)
+vprobe4 pk_mid3 pk_mid4 sin(0 1m 10meg 200n)
+vprobe5 pk_mid4 pk_mid5 sin(0 1m 16meg 200n)
+vprobe6 pk_mid5 pk sin(0 1m 30meg 200n)
+
+.control
+set noaskquit
+let high = @vdd[dc]
+
+* calibrated code by the search's own rule
+foreach bit 5 4 3 2 1 0
+  alter vc$bit dc = $&high
+  op
+  if v(rep) <= v(tgt)
+    alter vc$bit dc = 0
+  end
+end
+destroy all
+
+* 300 ns for the loop to settle and the tones to start, then 500 ns of window
+save v(pk) v(pk_in)
+tran 5p 800n 300n
+linearize v(pk) v(pk_in)
+let n = length(time)
+let last = n - 2
+let phase = 2*pi*(time[0,last] - time[0])/500n
+let ret = v(pk)[0,last]
+let inj = v(pk_in)[0,last]
+
+* loop gain -v(pk)/v(pk_in) at each tone
+let bins = vector(6)
+let bins[0] = 1
+let bins[1] = 2
+let bins[2] = 3
+let bins[3] = 5
+let bins[4] = 8
+let bins[5] = 15
+let loop_mag = vector(6)
+let loop_deg = vector(6)
+let k = 0
+while k < 6
+  let b = bins[k]
+  let ret_c = mean(ret*cos(b*phase)) - j(mean(ret*sin(b*phase)))
+  let inj_c = mean(inj*cos(b*phase)) - j(mean(inj*sin(b*phase)))
+  let ratio = -ret_c/inj_c
+  let loop_mag[k] = mag(ratio)
+  let loop_deg[k] = 180/pi*cph(ratio)
+  let k = k + 1
+end
+print bins loop_mag loop_deg
+
+* crossover between tones, interpolated on log frequency
+let found = 0
+let k = 0
+while k < 5
+  if found = 0
+    if loop_mag[k] >= 1
+      if loop_mag[k+1] < 1
+        let x = ln(loop_mag[k])/(ln(loop_mag[k]) - ln(loop_mag[k+1]))
+        let f_cross = 2e6*exp(ln(bins[k]) + x*(ln(bins[k+1]) - ln(bins[k])))
+        let deg_cross = loop_deg[k] + x*(loop_deg[k+1] - loop_deg[k])
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+if found = 1
+  let pm = 180 + deg_cross
+  let f_cross_mhz = f_cross/1e6
+  let loop_low = loop_mag[0]
+  echo "loop_low = $&loop_low"
+  echo "f_cross_mhz = $&f_cross_mhz"
+  echo "pm_deg = $&pm"
+else
+  echo "no crossover between 2 and 30 MHz"
+end
+quit
+.endc
+
+.end

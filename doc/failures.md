@@ -14,6 +14,37 @@ Each entry is a failure met in simulation while the first cut was built, with it
 
 **Slow driver edges at ss_cold.** 66 ps edges were more than a third of the first ladder section's time constant. Fixed by drivers of 4/12 and path stages of 2/6.
 
+**The ladder's stopband set the gate swing (T1).** The first cut's swing ran from 0.19 V (ss_hot) to 0.44 V (ff_cold), and the gain with it (gate_shape, five corners, prasubharmonic). The linear pair's tail is now set by a swing loop, see the gain spread record.
+
+**A wider linear pair loaded the ladder (tt, dev run of the splitter into the core).** Doubling the pair to 20 um lowered the ladder's output at the pair's gates from 0.17 to 0.11 V and the gate swing from 0.31 to 0.20 V, because the gate capacitance adds to the last 10 fF section. The pair stays at 10 um.
+
+**The integrator's OTA had a 26 mV systematic offset (tt).** With 0.18 um input devices the two drains sat 0.6 V apart (the mirror diode against the tail gate) and the gain of about 20 turned that into 26 mV at the inputs, 20 % of the detected swing. Inputs of 0.5 um and a 2 um mirror raise the gain to about 100.
+
+**A resistive swing trim across the pair's inputs raised the third harmonic (ff_cold).** A PMOS shunt between ga and gb divides against the 150 fF coupling MIMs, which pass the third harmonic three times better than the fundamental. At ff_cold the gate third harmonic reached 6.7 % (gate_shape, scratch copy). The shunt moved to the ladder's middle nodes was too weak at 16 um, and a PMOS in series with 150 fF MIMs (a flat, capacitive divider) still gave 6.6 % at ff_cold, because there the ladder already passes 11 % at the pair's gates. None of these went in.
+
+**A trimmed tail without a cap latched in triode at 1.98 V and -40 C.** With the LO idle the integrator rails. A tail at full gate voltage then puts the pair in triode, where the swing falls below the loop's target, so the loop stays there. In a scratch copy with a PMOS trim it drew 3.2 mA at ff_cold and left 0.22 V at the gates. The tail-only loop of attempt 1 below did the same at two crossings (gate_shape, crossings): 0.22 V and 2.43 mA at ss_hv_cold_phigh, 0.046 V and 2.70 mA at ff_hv_cold_phigh. A 1.2 kohm degeneration starved ss_hot instead (0.16 V). The fix is a cap of nine times a supply-over-R reference in series with the tail (attempt 2), which keeps the load's drop under about 0.6 of vdd - Vgs at any corner.
+
+**The swing loop cannot reach its target at ss_hot.** With the tail at the top of its range the pair gives 0.22 V at the gates against a target of 0.42 V, and swing_err_pct reads -48 % there (gate_shape, attempt 2). The ladder's output at ss_hot (0.11 V at the pair's gates, passives high) and the pair's headroom at 1.62 V set that limit. A stronger ladder output (third section 4 kohm and 20 fF instead of 8 kohm and 10 fF) gained 10 % there and stayed in.
+
+**Clipping in the pair raised the third harmonic at the fast corners.** Where the loop holds a small swing against a large ladder output (ff_cold, 0.24 V at the gates) the pair runs at a low tail current and clips, and gate_h3 reads 11.4 % at ff_cold and 4.8 % at ff_hot (gate_shape, prasubharmonic). A floor of three times a supply-over-R reference under the tail (0.55 mA at ff_cold) still gave 9.9 % there (scratch copy). This is open.
+
+**The gates' own capacitance makes in-phase second harmonic (tt).** Driven by an ideal antiphase sine of 0.41 V at lo_p and lo_n, the gates still carried 1.76 % second harmonic with R_sh at 300 ohm, and 1.18 % with R_sh at 100 ohm (dev run with ideal sources in place of the splitter, bench side only). The gate capacitance of 24 fingers changes with the gate voltage, and its 2.4 GHz current is the same on both gates. R_sh is now 100 ohm. The splitter adds 3 to 4 % more at lo_p, so h2 stays at 4 to 7 % at the five corners (open).
+
+**More filtering in the gate network starved ss_hot.** R_sh of 500 ohm with C_sh of 100 fF took the ss_hot swing from 0.24 to 0.13 V, with the tail already at its top (gate_shape, scratch copy).
+
+## Gain spread attempts
+
+Each attempt gives the whole-circuit gain at the five corners from `signoff sim signoff/prasubharmonic.toml mixer --corner X --samples 0` (schematic), and cg_spread_db is the highest minus the lowest. The first cut spread 5.39 dB (4.72 dB at ss_hot to 10.10 dB at ff_cold, sign-off run in the README).
+
+| Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | cg_spread_db |
+|---|---|---|---|---|---|---|
+| 1: swing loop on the tail alone | 7.60 | 7.98 | 6.17 | 7.09 | 7.24 | 1.81 |
+| 2: the same with the tail capped | 8.11 | 8.20 | 5.47 | 6.97 | 7.32 | 2.72 |
+
+**Attempt 1, swing loop on the tail.** The linear pair's tail is set by the loop (detector, follower reference, OTA integrator, see the gain spread record), R_L went from 2.5 to 1.5 kohm for headroom, the ladder's third section from 8 kohm and 10 fF to 4 kohm and 20 fF, and R_sh in mixer_core from 300 to 100 ohm. The spread closed to 1.81 dB, but the loop holds a small swing at the fast corners by starving a clipping pair, and gate_h3 went to 11.4 % at ff_cold and 4.76 % at ff_hot (gate_shape, five corners). The loop also latched in triode at two crossings (above). Not kept.
+
+**Attempt 2, tail capped.** A mirror of a supply-over-R reference (nine times 0.13 mA at tt) under the loop's tail device caps the current. The latch is gone at the crossings (0.36 V at ss_hv_cold_phigh, 0.35 V at ff_hv_cold_phigh, gate_shape), and the spread is 2.72 dB, inside 3 dB. The cap costs ss_hot 0.7 dB, where the loop already sits at the top of its range. gate_h3 is 3.6 % at ff_hot but still 10.9 % at ff_cold, and h2 stays at 5 to 8 %. This is the state of the branch.
+
 ## Mixer core
 
 **Pumped switch resistance near 80 ohm, not 50 ohm.** Within the splitter's current the gate swing is 0.24 to 0.43 V, which gives 1/g0 of 75 to 83 ohm. R_lp was raised to 1.2 kohm to keep it ten times 1/g0.

@@ -10,6 +10,8 @@ We keep the squaring splitter, so the phase split stays digital and matched. Eac
 
 What this costs: the gate swing now follows the pair's tail current and gain (0.24 V at ss_cold to 0.43 V at ff_cold), and that is where most of the mixer's conversion spread comes from. Both gates also carry 3 to 6 % second harmonic, in phase, that no row measures.
 
+The pair's tail is now set by the plan's swing loop (gain spread record). For it R_L fell from 2.5 to 1.5 kohm, the ladder's third section went from 8 kohm and 10 fF to 4 kohm and 20 fF, and mixer_core's R_sh from 300 to 100 ohm, since the gates' own capacitance makes in-phase second harmonic against it. C_blk, R_lp, C_sh, C_lo and R_b are unchanged.
+
 ## Calibration point and DAC range
 
 The plan puts vbias between 0.2 and 0.8 V. The kit's nfet_01v8 of 2 um by 0.15 um has its threshold near 0.72 V at tt and 0.8 V at ss_cold, so the DAC now spans about 0.45 to 1.07 V (9.7 to 9.9 mV a step at tt). The replica holds 13 fingers to 1/R_t = 1/1.5 kohm, an idle conductance of 0.05 mS a finger, which scratch runs of the gate_shape bench at 0.04, 0.07 and 0.1 mS a finger showed to give the least spread near -10 dB of mixer conversion.
