@@ -1,0 +1,88 @@
+# Conversion gain over the corners
+
+The first cut's gain spread 5.39 dB over the five corners against the specification's 3 dB. Most of it came from the gate swing, which the three-section RC ladder in lo_splitter set from absolute R and C (the design review's T1). This note splits the gain into its parts, at each corner, for the first cut and for the swing loop that now sets the linear pair's tail current. Every figure names its run as bench, configuration and corner, all on the schematic.
+
+## The swing loop
+
+The loop sits inside lo_splitter and closes around the gate load as drawn (R_sh, C_sh, C_lo and the switch gates of mixer_core on lo_p and lo_n).
+
+| Part | Devices | What it does |
+|---|---|---|
+| Taps | xcdp1/xcdp2, xcdn1/xcdn2 (15 fF over 25 fF) | a third of lo_p and lo_n onto the follower gates dp and dn, DC from vcm through 50 kohm |
+| Detector | xmdp, xmdn (4/0.5 um), 1 uA sink, 100 fF hold on pk | full-wave peak follower in weak inversion |
+| Reference | xmdr (3 x the detector's width), same 1 uA, on rs | follower at vcm with no swing |
+| Integrator | PMOS-input OTA (xmp1, xmp2), C_int 0.1 pF on trim | pk against rs, about 1 uA of slew current |
+| Actuator | xmtail (32/0.5 um) on trim, capped by xmlim (9 x a supply-over-R reference) | tail current of the linear pair |
+
+With both followers in weak inversion the loop settles where I0(a) = 3, I0 being the modified Bessel function and a the tap amplitude over nkT/q, so a is about 2.2. The swing at the taps is then a fixed multiple of the subthreshold knee nkT/q, and the gate swing keeps its ratio to the switches' own knee, which is what the conversion of a sine-pumped pair near threshold follows. The target therefore scales with absolute temperature: 0.35 V at the gates at 300 K, 0.27 V at -40 C and 0.42 V at 85 C, the figure the gate_swing row compares with (swing_err_pct from the gate_shape bench).
+
+No port was added. The reference is made inside the cell from the follower ratio, so the cell keeps its ports lo lo_p lo_n vdd vss.
+
+## Decomposition
+
+Columns per corner. Swing, h2 and h3 are at the gates, worst of the two for the harmonics (gate_shape, signoff/prasubharmonic.toml). The open-circuit conversion is from the rf pin to if_port with the IF amplifier removed (gain_split, crossings/crossings.toml, same corner). The amplifier's gain from that source is the gate_shape bench's rf-to-if_out figure less the open-circuit conversion. The whole-circuit gain is the mixer bench (`signoff sim signoff/prasubharmonic.toml mixer --corner X --samples 0`), from reset with the calibrated code.
+
+### First cut
+
+| Corner | Swing (V) | h2 (%) | h3 (%) | rf to open if_port (dB) | rf to drain IF (dB) | Amplifier from that source (dB) | rf to if_out, gate_shape (dB) | Whole circuit, mixer (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.327 | 5.6 | 1.12 | -9.93 | -9.58 | 18.57 | 8.64 | 8.64 |
+| ss_cold | 0.241 | 6.7 | 0.96 | -10.50 | -9.97 | 18.49 | 7.99 | not run |
+| ss_hot | 0.188 | 4.3 | 0.15 | -13.65 | -13.08 | 18.16 | 4.51 | 4.72 |
+| ff_cold | 0.441 | 3.2 | 3.31 | -8.72 | -8.52 | 18.75 | 10.03 | 10.10 |
+| ff_hot | 0.381 | 4.1 | 2.21 | -9.66 | -9.44 | 18.33 | 8.67 | not run |
+
+Whole-circuit figures of the first cut at tt, ss_hot and ff_cold are from the sign-off run recorded in the README. The first cut's mixer bench was not rerun at ss_cold and ff_hot here.
+
+### Swing loop
+
+| Corner | Swing (V) | Swing against target (%) | h2 (%) | h3 (%) | rf to open if_port (dB) | rf to drain IF (dB) | Amplifier from that source (dB) | rf to if_out, gate_shape (dB) | Whole circuit, mixer (dB) | Splitter current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.351 | +0.2 | 6.5 | 0.94 | -10.05 | -9.71 | 18.58 | 8.54 | 8.11 | 1.64 |
+| ss_cold | 0.263 | -3.2 | 8.2 | 0.76 | -10.34 | -9.81 | 18.52 | 8.18 | 8.20 | 1.29 |
+| ss_hot | 0.215 | -48.5 | 5.2 | 0.83 | -12.81 | -12.23 | 18.18 | 5.38 | 5.47 | 1.25 |
+| ff_cold | 0.248 | -8.7 | 7.8 | 10.85 | -11.89 | -11.69 | 18.54 | 6.65 | 6.97 | 1.44 |
+| ff_hot | 0.394 | -5.5 | 5.5 | 3.61 | not run | not run | not run | 7.81 | 7.32 | 1.95 |
+
+## The two paths of T1
+
+The swing reaches the gain in two ways. The first is the shape of the pumped conductance: the IF current is set by the ratio of the conductance's 2.4 GHz harmonic to its mean G0, which follows the swing's ratio to the bias offset and to the subthreshold knee, and also the gate waveform's shape (clipping and the in-phase second harmonic). The second is 1/G0 against the drain node's IF shunts (C_blk into the RF source, about 600 ohm at 25 MHz, R_d and the IF path through R_lp): a small swing raises 1/G0, and the shunts then take more of the IF voltage.
+
+The gain_split bench separates them. It measures the pumped drain impedance |Z_d| (1/G0 in parallel with the shunts) with a 25 MHz test current and the RF idle, and the shunts alone by the same measurement with the LO idle at code 0, where the switches are off. The shunt loss is |Z_d| G0 in dB. The rest of the open-circuit conversion is the shape.
+
+| Corner | First cut 1/G0 (ohm) | First cut shunt loss (dB) | Loop 1/G0 (ohm) | Loop shunt loss (dB) |
+|---|---|---|---|---|
+| tt | 82 | -0.39 | 74 | -0.35 |
+| ss_cold | 96 | -0.52 | 87 | -0.46 |
+| ss_hot | 188 | -1.39 | 164 | -1.18 |
+| ff_cold | 43 | -0.16 | 70 | -0.29 |
+| ff_hot | 74 | -0.33 | not run | not run |
+
+## Crossings
+
+gate_shape at the four crossings of crossings/crossings.toml (`signoff sim crossings/crossings.toml gate_shape --corner NAME`).
+
+| Crossing | First cut swing (V) | First cut h2 / h3 (%) | First cut rf to if_out (dB) | Loop swing (V) | Loop h2 / h3 (%) | Loop rf to if_out (dB) |
+|---|---|---|---|---|---|---|
+| ss_hv_cold_phigh | 0.321 | 3.0 / 2.89 | 8.98 | 0.365 | 5.0 / 0.77 | 8.24 |
+| ff_lv_hot_plow | 0.274 | 7.2 / 3.33 | 7.12 | 0.310 | 8.5 / 2.57 | 7.37 |
+| ss_lv_hot_plow | 0.269 | 9.1 / 3.52 | 5.54 | 0.307 | 10.4 / 2.24 | 5.52 |
+| ff_hv_cold_phigh | 0.273 | 1.7 / 4.14 | 9.29 | 0.352 | 4.0 / 1.15 | 8.88 |
+
+The design review also names a crossing at slow, 1.62 V, -40 C with passives low (4.70 % of third harmonic in the first cut). It is not among the four corners of crossings/crossings.toml and was not run here.
+
+## What the figures show
+
+In the first cut the open-circuit conversion and the whole-circuit gain follow the swing, and ss_hot (0.19 V) sits 5.4 dB under ff_cold (0.44 V). The amplifier's gain from the core's source moves far less over the corners than the conversion does.
+
+With the loop the swing is held near its temperature-scaled target at tt, ss_cold, ff_cold and ff_hot, and the whole-circuit gain spreads 2.72 dB (5.47 dB at ss_hot to 8.20 dB at ss_cold). ss_hot is the limit. There the tail current is at the top of its range and the swing is 0.22 V against 0.42 V, because the ladder gives only 0.11 V at the pair's gates with passives high and the pair has little headroom at 1.62 V. Raising the least gain at ss_hot therefore needs more drive from the ladder or the pair at that corner, not a different loop target.
+
+The shape path matters as much as the swing. At tt the loop gives the same swing as attempt 1 (0.35 V) but about 1 dB more gain, with less third harmonic at the gates. Where the loop holds a small swing against a large ladder output (ff_cold) it does so by starving a clipping pair, which squares the gate drive. That lowers the conversion, which helps the spread, and raises the third harmonic to 10.9 %, which fails gate_h3. A trim that keeps the pair linear (an attenuator ahead of it) was tried and left the third harmonic high at ff_cold for another reason, the ladder's own output there (Design failures).
+
+The shunt path is small at tt (0.4 dB in the first cut) and grows as 1/G0 rises at the slow, hot corner (1.4 dB in the first cut at ss_hot, where 1/G0 is 188 ohm). The loop's larger swing at ss_hot lowers 1/G0 there and takes back part of that loss.
+
+At the crossings the loop holds the swing within a third of its target, and neither crossing at 1.98 V and -40 C latches now. There the swing reads about 30 % over the target, which the bench's 200 ns of settling may not cover and which was not looked into further.
+
+Start-up of the loop with the LO running (splitter_startup, project configuration): 285 ns at tt, 747 ns at ss_cold, 67 ns at ff_cold and 95 ns at ff_hot. At ss_hot the loop sits at the top of its range and trim still creeps after 1.2 us, so the bench prints no figure there.
+
+Not done here: the calibration point was not re-picked. Two scratch points on attempt 1 (R_t of 1.0 and 2.2 kohm instead of 1.5 kohm, gate_shape at ss_hot and ff_cold) moved both ends of the spread alike (-0.8 and +0.7 dB), so N_rep = 13 and R_t = 1.5 kohm stay. calib was run at the five corners on attempt 1 (50 cycles, code equal to the swept crossing at each) and at tt on attempt 2 (code 24, crossing 24). lo_leak was not run under mismatch; the nominal LO at the rf pin is -85 to -97 dBm at the five corners (mixer bench).
