@@ -42,7 +42,7 @@ Whole-circuit figures of the first cut at tt, ss_hot and ff_cold are from the si
 | ss_cold | 0.263 | -3.2 | 8.2 | 0.76 | -10.34 | -9.81 | 18.52 | 8.18 | 8.20 | 1.29 |
 | ss_hot | 0.215 | -48.5 | 5.2 | 0.83 | -12.81 | -12.23 | 18.18 | 5.38 | 5.47 | 1.25 |
 | ff_cold | 0.248 | -8.7 | 7.8 | 10.85 | -11.89 | -11.69 | 18.54 | 6.65 | 6.97 | 1.44 |
-| ff_hot | 0.394 | -5.5 | 5.5 | 3.61 | not run | not run | not run | 7.81 | 7.32 | 1.95 |
+| ff_hot | 0.394 | -5.5 | 5.5 | 3.61 | -10.62 | -10.40 | 18.43 | 7.81 | 7.32 | 1.95 |
 
 ## The two paths of T1
 
@@ -56,7 +56,7 @@ The gain_split bench separates them. It measures the pumped drain impedance |Z_d
 | ss_cold | 96 | -0.52 | 87 | -0.46 |
 | ss_hot | 188 | -1.39 | 164 | -1.18 |
 | ff_cold | 43 | -0.16 | 70 | -0.29 |
-| ff_hot | 74 | -0.33 | not run | not run |
+| ff_hot | 74 | -0.33 | 65 | -0.29 |
 
 ## Crossings
 
