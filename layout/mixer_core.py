@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SWITCH = {"w": 2, "l": 0.15, "units": 12}  # two-finger units a switch, 24 fingers
 C_BLK = {"w": 29.41, "units": 6}            # 10.5 pF in equal units, wmax is 30 um
 R_D = {"w": 0.35, "l": 4.05}                # 5 kohm
-R_SH = {"w": 2.85, "l": 1.49}               # 300 ohm
+R_SH = {"w": 5.73, "l": 0.55}               # 110 ohm, l = 0.5 fails P+poly.1a
 C_SH = {"w": 2.09}                          # 10 fF
 C_LO = {"w": 12.1}                          # 300 fF
 R_B = {"w": 0.35, "l": 9.07}                # 10 kohm

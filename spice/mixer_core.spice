@@ -13,13 +13,13 @@ xcblk_5 d rf sky130_fd_pr__cap_mim_m3_1 w=29.41 l=29.41
 xrd d vss vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ R_d 5 kohm, holds d at vss with the LO idle
 
 * gate network 1
-xrsh1 lo_p sh1 vss sky130_fd_pr__res_high_po w=2.85 l=1.49 $ R_sh 300 ohm
+xrsh1 lo_p sh1 vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ R_sh 110 ohm, low so the gates' own 2.4 GHz current makes little in-phase h2
 xcsh1 sh1 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF, pole near 9 GHz with the gate load
 xclo1 g1 sh1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_lo 300 fF, five times the gate, bottom plate on sh1
 xrb1 g1 vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ R_b 10 kohm, matched in the replica
 
 * gate network 2
-xrsh2 lo_n sh2 vss sky130_fd_pr__res_high_po w=2.85 l=1.49 $ R_sh 300 ohm
+xrsh2 lo_n sh2 vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ R_sh 110 ohm
 xcsh2 sh2 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF, pole near 9 GHz with the gate load
 xclo2 g2 sh2 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_lo 300 fF, five times the gate, bottom plate on sh2
 xrb2 g2 vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ R_b 10 kohm, matched in the replica
