@@ -26,9 +26,9 @@ xmxb_p a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * square drivers into the shaping ladders
 xmsa_n sqa a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20-80 % edges of 32 ps at ss_cold, under a third of R1 C1
-xmsa_p sqa a vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsa_p sqa a vdd_lo vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmsb_n sqb b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsb_p sqb b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsb_p sqb b vdd_lo vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * shaping ladders, three RC sections near 1.6 GHz with a 2x impedance step
 xr1a sqa la1 vss sky130_fd_pr__res_high_po w=0.35 l=1.04 $ 2 kohm
@@ -60,12 +60,22 @@ xrla lo_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03 $ R_L 1.5 kohm, headro
 xrlb lo_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03
 xmtail tail trim tx vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ set by the swing loop, a switch at the top of trim
 
-* Cap on the tail, nine times a supply-over-R reference, so the load's drop stays under
+* Cap on the tail, twelve times a supply-over-R reference, so the load's drop stays under
 * about 0.6 of (vdd - Vgs) at any corner. With the LO idle the integrator rails, and an
 * uncapped tail at 1.98 V puts the pair in triode, where the swing falls and the loop latches.
-xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=13.92 pd=77.16 ps=96.32
+xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=4 ad=13.92 as=18.56 pd=102.96 ps=128.64
 xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the current follows supply over R
 xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ 8 kohm, about 0.13 mA
+
+* Driver header. Where the loop would starve the pair's tail (trim within about 0.5 V of
+* the tail's threshold, at fast corners with passives low), the header takes the drivers'
+* supply down instead, so the pair's input shrinks and it stays linear. xmhc tracks the
+* tail device, so the header engages at the same tail overdrive at every corner.
+xmhc hg trim hs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrhs hs vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm
+xrhg vdd hg vss sky130_fd_pr__res_high_po w=0.35 l=54.2 $ 55 kohm
+xmhdr vdd_lo hg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=7.83 pd=55.74 ps=62.71
+xclo_dec vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * loop bias, about 15 uA at tt
 xrref vdd bt vss sky130_fd_pr__res_high_po w=0.35 l=59.2 $ 60 kohm, sets only the loop's small currents
@@ -85,11 +95,11 @@ xmdn vdd dn pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF hold, 4 mV droop between peaks
 xmspk pk bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, a sixteenth of the bias
 
-* Reference follower, three times the detector pair's width at the same current. In weak
-* inversion the loop then holds I0(A/nVt) = 3 at the taps (I0 the modified Bessel function),
-* a swing of about 2.2 nkT/q there, so the gate swing keeps its ratio to the switches'
+* Reference follower, twice the detector pair's width at the same current. In weak
+* inversion the loop then holds I0(A/nVt) = 2 at the taps (I0 the modified Bessel function),
+* a swing of about 1.8 nkT/q there, so the gate swing keeps its ratio to the switches'
 * subthreshold knee and scales with absolute temperature.
-xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=27.87 ps=37.16
+xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.22
 xcrs rs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmsrs rs bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
