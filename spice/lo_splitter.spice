@@ -3,7 +3,7 @@
 .subckt lo_splitter lo lo_p lo_n vdd vss
 
 * self-biased input inverter
-xcin lo sb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, 0.66 kohm at 1.2 GHz against the gate
+xcin sb lo sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, 0.66 kohm at 1.2 GHz against the gate, bottom plate on lo
 xmin_n x0 sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 60 uA at the trip point, tpd 25 ps into 5 fF
 xmin_p x0 sb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Wp = 3 Wn puts the trip point near vdd/2
 xrfb x0 sb vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ R_fb 50 kohm, loop pole far below the LO
@@ -37,7 +37,7 @@ xr2a la1 la2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm
 xc2a la2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 $ 25 fF
 xr3a la2 la3 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm, low against the pair's gate load
 xc3a la3 vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 20 fF
-xcaca la3 ga sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF coupling
+xcaca ga la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF coupling, bottom plate on la3
 xrbia ga vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10 $ 20 kohm
 xr1b sqb lb1 vss sky130_fd_pr__res_high_po w=0.35 l=1.04
 xc1b lb1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -45,7 +45,7 @@ xr2b lb1 lb2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 xc2b lb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
 xc3b lb3 vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xcacb lb3 gb sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcacb gb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xrbib gb vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10
 
 * input common mode, 0.71 vdd
@@ -84,10 +84,10 @@ xmref bt bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=9.16
 * Swing detector: capacitive taps of lo_p and lo_n into a pair of followers biased from vcm.
 * The taps' DC comes from vcm and not from the outputs, so with the tail off at power-up
 * the OTA's inputs still sit in its range.
-xcdp1 lo_p dp sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15 fF over 25 fF and the follower gate, a third of the swing
+xcdp1 dp lo_p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15 fF over 25 fF and the follower gate, a third of the swing, bottom plate on lo_p
 xcdp2 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xrdp vcm dp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, far above the tap at 1.2 GHz
-xcdn1 lo_n dn sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
+xcdn1 dn lo_n sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
 xcdn2 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xrdn vcm dn vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xmdp vdd dp pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA
