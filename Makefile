@@ -54,7 +54,7 @@ sim: setup vlib layout
 # each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; recorded in doc/crossings.md
 CROSSINGS := ss_hv_cold_phigh,ff_lv_hot_plow,ss_lv_hot_plow,ff_hv_cold_phigh
-CROSSING_BENCHES := gate_shape losplit_loop startup ifamp_noise ifamp_loop strongarm calib mixer
+CROSSING_BENCHES := gate_shape gain_split losplit_loop swing_loop splitter_startup startup ifamp_noise ifamp_loop strongarm calib mixer
 JOBS ?= 4
 
 crossings: setup vlib layout

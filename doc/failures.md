@@ -40,10 +40,15 @@ Each attempt gives the whole-circuit gain at the five corners from `signoff sim 
 |---|---|---|---|---|---|---|
 | 1: swing loop on the tail alone | 7.60 | 7.98 | 6.17 | 7.09 | 7.24 | 1.81 |
 | 2: the same with the tail capped | 8.11 | 8.20 | 5.47 | 6.97 | 7.32 | 2.72 |
+| 3: driver header, lower target, extracted core | 6.27 | 4.96 | 5.21 | 6.97 | 6.07 | 2.01 |
 
 **Attempt 1, swing loop on the tail.** The linear pair's tail is set by the loop (detector, follower reference, OTA integrator, see the gain spread record), R_L went from 2.5 to 1.5 kohm for headroom, the ladder's third section from 8 kohm and 10 fF to 4 kohm and 20 fF, and R_sh in mixer_core from 300 to 100 ohm. The spread closed to 1.81 dB, but the loop holds a small swing at the fast corners by starving a clipping pair, and gate_h3 went to 11.4 % at ff_cold and 4.76 % at ff_hot (gate_shape, five corners). The loop also latched in triode at two crossings (above). Not kept.
 
-**Attempt 2, tail capped.** A mirror of a supply-over-R reference (nine times 0.13 mA at tt) under the loop's tail device caps the current. The latch is gone at the crossings (0.36 V at ss_hv_cold_phigh, 0.35 V at ff_hv_cold_phigh, gate_shape), and the spread is 2.72 dB, inside 3 dB. The cap costs ss_hot 0.7 dB, where the loop already sits at the top of its range. gate_h3 is 3.6 % at ff_hot but still 10.9 % at ff_cold, and h2 stays at 5 to 8 %. This is the state of the branch.
+**Attempt 2, tail capped.** A mirror of a supply-over-R reference (nine times 0.13 mA at tt) under the loop's tail device caps the current. The latch is gone at the crossings (0.36 V at ss_hv_cold_phigh, 0.35 V at ff_hv_cold_phigh, gate_shape), and the spread is 2.72 dB, inside 3 dB. The cap costs ss_hot 0.7 dB, where the loop already sits at the top of its range. gate_h3 is 3.6 % at ff_hot but still 10.9 % at ff_cold, and h2 stays at 5 to 8 %. Not kept, because gate_h3 was met in the first cut.
+
+**Attempt 3, driver header.** A PMOS header now feeds the square drivers (vdd_lo), and its gate follows trim through a degenerated NMOS that tracks the tail device, so where the loop would starve the pair's tail (within about 0.5 V of its threshold) it takes the drivers' supply down instead and the pair stays linear. The reference follower went from three to two times the detector pair's width, which lowers the target from 0.35 to about 0.265 V at 300 K, and the tail cap from nine to twelve times the reference. First on the schematic core (gate_shape, five corners, with the real IF path) the spread was 2.25 dB and gate_h3 at most 3.65 %. The row above is the mixer bench on the extracted mixer_core with the splitter's schematic (`signoff sim signoff/prasubharmonic.toml mixer ... --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/att3`): 2.01 dB, with gate_h3 at most 3.35 % (ff_cold) and 2.40 mA at tt. What it leaves open is listed under the swing loop below.
+
+**The swing loop's own rows after attempt 3 (same run).** The loop holds the swing 5 to 22 % under its target at the corners it reaches (ss_hot stays railed at -38 %), so gate_swing is not met. The loop's phase margin is 28.8 degrees at tt with a crossover near 14 MHz (swing_loop, smooth phase from -98 degrees at 2 MHz to -157 degrees at 16 MHz), 75 degrees at ff_hot, and at ss_cold the six probe tones gave scattered magnitudes and phases, so its 24.5 degrees is not a reading to trust. The start-up with the LO running (splitter_startup) is 470 ns at tt, 985 ns at ss_hot and 1176 ns at ss_cold, over the 1000 ns of the project row. Two quick changes were tried and not kept: C_int of 0.3 pF (crossover lower, but the loop then took 1155 ns to start at tt and over 1.5 us at ss_cold, so the loop-gain bench measured before it had settled), and 130 kohm of source degeneration in the OTA with twice its tail current (start-up over 1.4 us at tt and ss_cold, loop gain bench unsettled). Both rows stay open in signoff/pending.
 
 ## Mixer core
 
