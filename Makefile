@@ -39,9 +39,11 @@ build/vlib/sar_cosim.so: rtl/sar_search.sv rtl/sar_cosim.sv
 # drawn cells: kit devices from Magic's generators, placed and wired by the scripts
 layout:
 	$(PYTHON) layout/mixer_core.py
+	$(PYTHON) layout/lo_splitter.py
 
 layout-png: layout
 	$(PYTHON) layout/plot.py
+	$(PYTHON) layout/plot.py lo_splitter
 
 # main job: the whole circuit at one corner, printing its figures; the
 # mismatch samples belong to make check

@@ -1,4 +1,4 @@
-# Generates doc/mixer_core_layout.png from build/gds/mixer_core.gds (make layout first).
+# Generates doc/CELL_layout.png from build/gds/CELL.gds (make layout first); CELL is mixer_core by default.
 
 import os
 import sys
@@ -47,14 +47,24 @@ def draw(axes, polygons, labels, window, title):
     return handles
 
 
-def main(gds, png):
-    top = gdstk.read_gds(gds).top_level()[0]
+# a close-up of each cell beside the whole: window in um and its title
+CLOSE_UP = {
+    "mixer_core": ((-9, -6, 9, 6), "switch row at the axis (g1 and g2 tracks cross)"),
+    "lo_splitter": ((-16, -14, 16, 12), "cross-coupled pair and paths at the axis, channel below"),
+}
+
+
+def main(cell):
+    gds = os.path.join(ROOT, "build", "gds", f"{cell}.gds")
+    png = os.path.join(ROOT, "doc", f"{cell}_layout.png")
+    top = [c for c in gdstk.read_gds(gds).top_level() if c.name == cell][0]
     polygons, labels = top.get_polygons(), top.get_labels()
     (x0, y0), (x1, y1) = top.bounding_box()
     figure, (whole, centre) = plt.subplots(1, 2, figsize=(11, 4.6), dpi=80,
                                            gridspec_kw={"width_ratios": [1.5, 1]})
-    handles = draw(whole, polygons, labels, (x0 - 1, y0 - 1, x1 + 1, y1 + 1), "mixer_core")
-    draw(centre, polygons, labels, (-9, -6, 9, 6), "switch row at the axis (g1 and g2 tracks cross)")
+    handles = draw(whole, polygons, labels, (x0 - 1, y0 - 1, x1 + 1, y1 + 1), cell)
+    window, title = CLOSE_UP[cell]
+    draw(centre, polygons, labels, window, title)
     whole.set_ylabel("um")
     whole.legend(handles=handles, loc="upper right", fontsize=7, ncol=3)
     figure.tight_layout()
@@ -62,5 +72,4 @@ def main(gds, png):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "mixer_core.gds"),
-         sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", "mixer_core_layout.png"))
+    main(sys.argv[1] if len(sys.argv) > 1 else "mixer_core")

@@ -1,0 +1,87 @@
+splitter_startup: LO splitter alone into its gate loads, self-biased nodes after a 1 us supply ramp, LO running
+
+.param tramp=1u
+.param tend=2.6u
+.csparam tramp={tramp}
+.csparam tend={tend}
+
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+
+* 0 dBm LO from 50 ohm, running from the start
+vlo lo_s 0 sin(0 0.632 1.2g)
+rlo lo_s lo 50
+
+xdut lo lo_p lo_n vdd 0 lo_splitter
+
+* Gate networks of mixer_core as drawn: R_sh, C_sh, C_lo, R_b, and 24 switch fingers a side
+* at a fixed vbias near the calibrated one, drains on the grounded drain node.
+vbias vbias 0 0.69
+xrsh1 lo_p sh1 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
+xcsh1 sh1 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xclo1 sh1 g1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xrb1 g1 vbias 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
+xm1 0 g1 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=55 ps=60
+cw_lop lo_p 0 10f
+cw_g1 g1 0 5f
+xrsh2 lo_n sh2 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
+xcsh2 sh2 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xclo2 sh2 g2 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xrb2 g2 vbias 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
+xm2 0 g2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=55 ps=60
+cw_lon lo_n 0 10f
+cw_g2 g2 0 5f
+
+* The input inverter's bias carries the LO, so it is judged through a 10 ns low-pass
+* (a probe of the bench, outside the cell): about 8 mV of ripple left, and 10 ns of lag.
+esb sb_copy 0 xdut.sb 0 1
+rsb sb_copy sb_avg 10k
+csb sb_avg 0 1p
+
+.control
+set noaskquit
+save v(sb_avg) v(xdut.trim)
+tran 10p $&tend 0 10p uic
+
+* settling time: the last sample outside 20 mV of the final value, counted from the end of the ramp;
+* no figure if a node still drifts by over 5 mV in the last 300 ns
+let index = vector(length(time))
+let worst = 0
+let still = 0
+
+let node = v(sb_avg)
+let final = node[length(node)-1]
+let deviation = abs(node - final)
+let drift = vecmax((time gt tend-300n) * deviation)
+let t_last = time[vecmax((deviation gt 0.02) * index)]
+let sb_settle_ns = (t_last - tramp)*1e9
+if sb_settle_ns < 0
+  let sb_settle_ns = 0
+end
+if drift > 0.005
+  let still = 1
+end
+let worst = max(worst, sb_settle_ns)
+echo "sb_settle_ns = $&sb_settle_ns"
+
+let node = v(xdut.trim)
+let final = node[length(node)-1]
+let deviation = abs(node - final)
+let drift = vecmax((time gt tend-300n) * deviation)
+let t_last = time[vecmax((deviation gt 0.02) * index)]
+let trim_settle_ns = (t_last - tramp)*1e9
+if trim_settle_ns < 0
+  let trim_settle_ns = 0
+end
+if drift > 0.005
+  let still = 1
+end
+let worst = max(worst, trim_settle_ns)
+echo "trim_settle_ns = $&trim_settle_ns"
+
+if still = 0
+  echo "settle_ns = $&worst"
+else
+  echo "a self-biased node still drifts at the end of the run: no figure"
+end
+.endc
+.end

@@ -1,0 +1,575 @@
+#!/usr/bin/env python3
+"""Draws lo_splitter into build/gds/lo_splitter.gds."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kitcells as kit  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Device sizes in um, one entry for both phases. Keep spice/lo_splitter.spice in step with
+# every change here. Each MOS is drawn as one finger of the schematic's total width.
+SIZES = {
+    # input MIM and self-biased inverter
+    "cin": ("mim", 9.85),          # 200 fF
+    "min_n": ("nfet", 2, 0.15),
+    "min_p": ("pfet", 6, 0.15),
+    "rfb": ("res", 0.35, 49.21),   # R_fb 50 kohm
+    # squarer
+    "msq_n": ("nfet", 2, 0.15),
+    "msq_p": ("pfet", 6, 0.15),
+    # inverter path and pass-gate path
+    "minv_n": ("nfet", 2, 0.15),
+    "minv_p": ("pfet", 6, 0.15),
+    "mtg_n": ("nfet", 2, 0.15),
+    "mtg_p": ("pfet", 6, 0.15),
+    # cross-coupled pair
+    "mx_n": ("nfet", 1, 0.15),
+    "mx_p": ("pfet", 2, 0.15),
+    # square drivers
+    "ms_n": ("nfet", 4, 0.15),
+    "ms_p": ("pfet", 12, 0.15),
+    # shaping ladders, coupling MIM and bias resistor
+    "r1": ("res", 0.35, 1.04),     # 2 kohm
+    "c1": ("mim", 4.85),           # 50 fF
+    "r2": ("res", 0.35, 3.05),     # 4 kohm
+    "c2": ("mim", 3.39),           # 25 fF
+    "r3": ("res", 0.35, 3.05),     # 4 kohm
+    "c3": ("mim", 3.01),           # 20 fF
+    "cac": ("mim", 8.51),          # 150 fF coupling
+    "rbi": ("res", 0.35, 19.10),   # 20 kohm
+    # common-mode divider
+    "rcm1": ("res", 0.35, 11.08),  # 12 kohm
+    "rcm2": ("res", 0.35, 29.14),  # 30 kohm
+    "ccm": ("mim", 9.85),          # 200 fF
+    # swing trim, low end
+    "cs": ("mim", 8.51),           # 150 fF
+    "rt": ("res", 0.35, 49.21),    # 50 kohm
+    "matt": ("pfet", 16, 0.15),
+    # linear output pair, loads and tail
+    "md": ("nfet", 10, 0.15),
+    "rl": ("res", 0.69, 2.03),     # R_L 1.5 kohm
+    "mtail": ("nfet", 12, 0.5),
+    "mtrim": ("nfet", 16, 0.5),
+    "mlim": ("nfet", 20, 0.5),
+    "mtref": ("nfet", 4, 0.5),
+    "rtref": ("res", 0.35, 7.06),  # 8 kohm
+    # loop bias
+    "rref": ("res", 0.35, 59.2),   # 60 kohm
+    "mref": ("nfet", 4, 1),
+    # detector taps and followers
+    "cd1": ("mim", 2.59),          # 15 fF
+    "cd2": ("mim", 3.39),          # 25 fF
+    "rd": ("res", 0.35, 49.21),    # 50 kohm
+    "mdf": ("nfet", 4, 0.5),
+    "cpk": ("mim", 7),             # 100 fF hold
+    "mspk": ("nfet", 1, 4),
+    # reference follower
+    "mdr": ("nfet", 24, 0.5),
+    "crs": ("mim", 7),
+    "msrs": ("nfet", 1, 4),
+    # integrator OTA and C_int
+    "msp": ("nfet", 1, 4),
+    "mpb": ("pfet", 2, 1),
+    "mpt": ("pfet", 2, 1),
+    "mp": ("pfet", 4, 0.5),
+    "mn": ("nfet", 1, 2),
+    "cint": ("mim", 7),            # C_int 0.1 pF
+}
+
+# Channel track of every net, counted down from the top row. The a and b nets of a pair
+# share a track, so their wires are mirror images.
+TRACKS = {
+    # ladders and square drivers, nearest the top row
+    "la3": 0, "lb3": 0, "la2": 1, "lb2": 1, "la1": 2, "lb1": 2, "sqa": 3, "sqb": 3,
+    # phases with vcm between them, so a and b do not couple
+    "a": 4, "vcm": 5, "b": 6,
+    # pair inputs, rails and the squarer
+    "ga": 7, "gb": 7, "vss": 8, "vdd": 9, "x1": 10, "lo": 10,
+    # loop nodes between quiet bias tracks, away from the LO
+    "ta": 11, "bt": 12, "pk": 13, "rs": 14, "trim": 15, "pb": 16, "ot": 16,
+    # detector, outputs and input inverter, nearest the bottom row
+    "dp": 17, "dn": 17, "lo_p": 18, "lo_n": 18, "tail": 19, "sb": 20, "x0": 21, "tb": 22,
+    "bq": 1, "oa": 4, "tx": 10,
+}
+
+GAP = 1.6           # between device outlines; also a MIM's bottom-plate clearance
+LANE = 0.45         # met2 lane beside a device, from its outline
+WIRE = 0.26         # met2 escape width
+TRACK_WIDTH = 0.4   # met3 channel tracks
+TRACK_PITCH = 0.9
+CHANNEL_MARGIN = 0.8
+
+
+def fet(name, size, d, g, s):
+    kind = SIZES[size][0]
+    return (name, size, {"d": d, "g": g, "s": s, "b": "vdd" if kind == "pfet" else "vss"})
+
+
+def res(name, size, near, far):
+    return (name, size, {"n": near, "f": far})
+
+
+def mim(name, size, top, bottom):
+    return (name, size, {"top": top, "bot": bottom})
+
+
+# functional groups: (row, region, devices), devices in order from the axis outward
+
+def input_stage():
+    return [
+        mim("xcin", "cin", "sb", "lo"),
+        res("xrfb", "rfb", "sb", "x0"),
+        fet("xmin_n", "min_n", "x0", "sb", "vss"),
+        fet("xmin_p", "min_p", "x0", "sb", "vdd"),
+    ]
+
+
+def squarer():
+    return [
+        fet("xmsq_p", "msq_p", "x1", "x0", "vdd"),
+        fet("xmsq_n", "msq_n", "x1", "x0", "vss"),
+    ]
+
+
+def path(side):
+    if side == "a":
+        return [
+            fet("xminv_n", "minv_n", "a", "x1", "vss"),
+            fet("xminv_p", "minv_p", "a", "x1", "vdd"),
+        ]
+    return [
+        fet("xmtg_n", "mtg_n", "x1", "vdd", "b"),
+        fet("xmtg_p", "mtg_p", "x1", "vss", "b"),
+    ]
+
+
+def cross_coupled(side):
+    # named by its gate, so xmxb drives a and sits on the a side
+    other = "b" if side == "a" else "a"
+    return [
+        fet(f"xmx{other}_n", "mx_n", side, other, "vss"),
+        fet(f"xmx{other}_p", "mx_p", side, other, "vdd"),
+    ]
+
+
+def driver(side):
+    return [
+        fet(f"xms{side}_n", "ms_n", f"sq{side}", side, "vss"),
+        fet(f"xms{side}_p", "ms_p", f"sq{side}", side, "vdd"),
+    ]
+
+
+def ladder(side):
+    s = side
+    return [
+        res(f"xr1{s}", "r1", f"sq{s}", f"l{s}1"),
+        mim(f"xc1{s}", "c1", f"l{s}1", "vss"),
+        res(f"xr2{s}", "r2", f"l{s}1", f"l{s}2"),
+        mim(f"xc2{s}", "c2", f"l{s}2", "vss"),
+        res(f"xr3{s}", "r3", f"l{s}2", f"l{s}3"),
+        mim(f"xc3{s}", "c3", f"l{s}3", "vss"),
+        mim(f"xcac{s}", "cac", f"g{s}", f"l{s}3"),
+        res(f"xrbi{s}", "rbi", f"g{s}", "vcm"),
+    ]
+
+
+def output_half(side):
+    out = "lo_p" if side == "a" else "lo_n"
+    return [
+        fet(f"xmd{side}", "md", out, f"g{side}", "tail"),
+        res(f"xrl{side}", "rl", out, "vdd"),
+        ("port_" + out, "port", {"p": out}),
+    ]
+
+
+def detector_tap(side):
+    out, tap = ("lo_p", "dp") if side == "a" else ("lo_n", "dn")
+    return [
+        mim(f"xc{tap}1", "cd1", tap, out),
+        mim(f"xc{tap}2", "cd2", tap, "vss"),
+        res(f"xr{tap}", "rd", tap, "vcm"),
+        fet(f"xm{tap}", "mdf", "vdd", tap, "pk"),
+    ]
+
+
+def trim_low(side):
+    return [
+        mim(f"xcs{side}", "cs", f"g{side}", f"t{side}"),
+        res(f"xrt{side}", "rt", f"t{side}", "vcm"),
+    ]
+
+
+def common_mode():
+    return [
+        mim("xccm", "ccm", "vcm", "vss"),
+        res("xrcm2", "rcm2", "vcm", "vss"),
+        res("xrcm1", "rcm1", "vcm", "vdd"),
+    ]
+
+
+def reference_follower():
+    return [
+        fet("xmdr", "mdr", "vdd", "vcm", "rs"),
+        mim("xcrs", "crs", "rs", "vss"),
+        fet("xmsrs", "msrs", "rs", "bt", "vss"),
+    ]
+
+
+def loop_bias():
+    return [
+        res("xrref", "rref", "bt", "vdd"),
+        fet("xmref", "mref", "bt", "bt", "vss"),
+    ]
+
+
+def integrator():
+    return [
+        fet("xmsp", "msp", "pb", "bt", "vss"),
+        fet("xmpb", "mpb", "pb", "pb", "vdd"),
+        fet("xmpt", "mpt", "ot", "pb", "vdd"),
+        fet("xmp1", "mp", "oa", "rs", "ot"),
+        fet("xmp2", "mp", "trim", "pk", "ot"),
+        fet("xmn1", "mn", "oa", "oa", "vss"),
+        fet("xmn2", "mn", "trim", "oa", "vss"),
+        mim("xcint", "cint", "trim", "vss"),
+    ]
+
+
+def peak_hold():
+    return [
+        mim("xcpk", "cpk", "pk", "vss"),
+        fet("xmspk", "mspk", "pk", "bt", "vss"),
+    ]
+
+
+def trim_switch():
+    return [fet("xmatt", "matt", "ta", "trim", "tb")]
+
+
+def tail():
+    return [
+        fet("xmtail", "mtail", "tail", "bq", "vss"),
+        fet("xmtrim", "mtrim", "tail", "trim", "tx"),
+        fet("xmlim", "mlim", "tx", "bq", "vss"),
+        fet("xmtref", "mtref", "bq", "bq", "vss"),
+        res("xrtref", "rtref", "bq", "vdd"),
+    ]
+
+
+def floorplan():
+    """Rows of devices: shared ones on the axis, each phase's own mirrored about it.
+
+    The cross-coupled pair sits on the axis, so a and b stay short; the input stage and the
+    squarer face it from the bottom row.
+    """
+    return {
+        "top": {
+            "centre": [],
+            "side": lambda s: cross_coupled(s) + path(s) + driver(s) + ladder(s),
+        },
+        "bottom": {
+            "centre": (common_mode() + reference_follower() + loop_bias() + peak_hold() + input_stage()
+                       + squarer() + trim_switch() + integrator() + tail()),
+            "side": lambda s: output_half(s) + detector_tap(s) + trim_low(s),
+            "shift": -10.7,  # squarer on the axis; keeps the loop's pins clear of the top row's
+        },
+    }
+
+
+# device footprints, drawn with the channel below (local -y)
+
+def generator_keys(size):
+    kind, *values = SIZES[size]
+    if kind == "nfet":
+        return kit.nfet(values[0], values[1], 1, botc=0, viagt=100)
+    if kind == "pfet":
+        return kit.pfet(values[0], values[1], 1, botc=0, viagt=100)
+    if kind == "res":
+        return kit.res_high_po(values[0], values[1])
+    return kit.cap_mim(values[0], values[0])
+
+
+class Frame:
+    """Draws in a device's own coordinates: x mirrored if fx is -1, y if fy is -1."""
+
+    def __init__(self, top, dx, dy, fx, fy, wires):
+        self.top, self.dx, self.dy, self.fx, self.fy, self.wires = top, dx, dy, fx, fy, wires
+
+    def point(self, x, y):
+        return self.dx + self.fx * x, self.dy + self.fy * y
+
+    def box(self, x0, y0, x1, y1):
+        (a, b), (c, d) = self.point(x0, y0), self.point(x1, y1)
+        return min(a, c), min(b, d), max(a, c), max(b, d)
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        box = self.box(x0, y0, x1, y1)
+        self.top.rect(layer, *box)
+        if layer in ("met2", "met3"):
+            self.wires.append((layer, box, net))
+
+    def via1(self, x, y, net):
+        self.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.rect("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+        self.cut("met1", x, y)
+
+    def cut(self, lower, x, y):
+        """One cut centred on a grid point, so it keeps its exact size."""
+        half = kit.CUT[lower][1] / 2
+        cx, cy = (kit.snap(v) for v in self.point(x, y))
+        self.top.cuts(lower, (cx - half, cy - half, cx + half, cy + half), margin=0)
+
+    def stack(self, lower, upper, x0, y0, x1, y1, net):
+        box = self.box(x0, y0, x1, y1)
+        self.top.stack(lower, upper, box)
+        for layer in ("met2", "met3"):
+            if kit.METALS.index(lower) <= kit.METALS.index(layer) <= kit.METALS.index(upper):
+                self.wires.append((layer, box, net))
+
+    def place(self, cell):
+        import gdstk
+        x, y = kit.snap(self.dx), kit.snap(self.dy)
+        if self.fx > 0 and self.fy > 0:
+            reference = gdstk.Reference(cell, (x, y))
+        elif self.fx < 0 and self.fy > 0:
+            reference = gdstk.Reference(cell, (x, y), rotation=3.141592653589793, x_reflection=True)
+        elif self.fx > 0:
+            reference = gdstk.Reference(cell, (x, y), x_reflection=True)
+        else:
+            reference = gdstk.Reference(cell, (x, y), rotation=3.141592653589793)
+        self.top.cell.add(reference)
+
+
+def lane_up(frame, x, y, lane_x, lane_y, net):
+    """A far pin's met2 up over the device and across to its side lane."""
+    half = WIRE / 2
+    frame.rect("met2", x - half, y, x + half, lane_y + half, net)
+    frame.rect("met2", min(x, lane_x) - half, lane_y - half, max(x, lane_x) + half, lane_y + half, net)
+
+
+def fet_footprint(cell):
+    ring = kit.layer_box(cell, "li")
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    met1 = kit.layer_boxes(cell, "met1")
+    strips = sorted((b for b in met1 if b[3] - b[1] > 0.3), key=lambda b: b[0])
+    ring_top = max(met1, key=lambda b: b[2] - b[0])
+    gate = [b for b in met1 if b is not ring_top and b[3] - b[1] <= 0.3 and b[1] > strips[0][3]]
+    if len(strips) != 2 or len(gate) != 1:
+        raise ValueError(f"{cell.name}: unexpected single-finger device from the generator")
+    gate = gate[0]
+    escape = ring[1] - 0.3
+    lane_y = by1 + 0.3
+    left, right = bx0 - LANE, bx1 + LANE
+
+    def draw(frame, nets):
+        pins = {}
+        for pin, strip in zip("sd", strips):
+            x = (strip[0] + strip[2]) / 2
+            frame.rect("met1", x - 0.13, escape - 0.32, x + 0.13, strip[1] + 0.2)
+            frame.via1(x, escape - 0.16, nets[pin])
+            pins[pin] = (x, escape - 0.16)
+
+        x = (gate[0] + gate[2]) / 2
+        frame.via1(x, gate[1] + 0.16, nets["g"])
+        lane_up(frame, x, gate[1] + 0.16, left, lane_y, nets["g"])
+        pins["g"] = (left, lane_y)
+
+        x = ring_top[2] - 0.25
+        frame.via1(x, (ring_top[1] + ring_top[3]) / 2, nets["b"])
+        lane_up(frame, x, (ring_top[1] + ring_top[3]) / 2, right, lane_y, nets["b"])
+        pins["b"] = (right, lane_y)
+        return pins
+
+    return draw, (left - WIRE, escape - 0.32, right + WIRE, lane_y + WIRE)
+
+
+def res_footprint(cell):
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    near, far = kit.resistor_terminals(cell)
+    lane_y = by1 + 0.3
+    left = bx0 - LANE
+
+    def draw(frame, nets):
+        x = (near[0] + near[2]) / 2
+        frame.via1(x, near[1] + 0.16, nets["n"])
+        x_far = (far[0] + far[2]) / 2
+        frame.via1(x_far, far[3] - 0.16, nets["f"])
+        lane_up(frame, x_far, far[3] - 0.16, left, lane_y, nets["f"])
+        return {"n": (x, near[1] + 0.16), "f": (left, lane_y)}
+
+    return draw, (left - WIRE, by0, bx1, lane_y + WIRE)
+
+
+def mim_footprint(cell):
+    plate, top_plate, strip = kit.mim_parts(cell)
+    stack_y = plate[1] - GAP - 0.4
+    top_x = (top_plate[0] + top_plate[2]) / 2
+    strip_x = (strip[0] + strip[2]) / 2
+
+    def draw(frame, nets):
+        frame.rect("met2", strip_x - 0.14, plate[1] + 0.15, strip_x + 0.14, plate[1] + 0.55, nets["bot"])
+        frame.cut("met2", strip_x, plate[1] + 0.35)
+        frame.rect("met4", top_x - 0.5, stack_y - 0.4, top_x + 0.5, top_plate[1] + 0.5)
+        frame.stack("met2", "met4", top_x - 0.4, stack_y - 0.4, top_x + 0.4, stack_y + 0.4, nets["top"])
+        return {"bot": (strip_x, plate[1] + 0.35), "top": (top_x, stack_y)}
+
+    return draw, (plate[0], stack_y - 0.4, plate[2], plate[3])
+
+
+def port_footprint():
+    def draw(frame, nets):
+        return {"p": (0, 0)}
+
+    return draw, (-0.3, 0, 0.3, 0)
+
+
+# placement and channel
+
+def footprints(cells):
+    prints = {"port": port_footprint()}
+    for size, cell in cells.items():
+        kind = SIZES[size][0]
+        if kind in ("nfet", "pfet"):
+            prints[size] = fet_footprint(cell)
+        elif kind == "res":
+            prints[size] = res_footprint(cell)
+        else:
+            prints[size] = mim_footprint(cell)
+    return prints
+
+
+def pack(devices, prints, start):
+    """Left-to-right x offsets of devices from start, GAP apart."""
+    offsets, x = [], start
+    for _, size, _ in devices:
+        box = prints[size][1]
+        offsets.append(x - box[0])
+        x += box[2] - box[0] + GAP
+    return offsets, x - GAP
+
+
+def place_row(top, row, prints, cells, edge, fy, wires):
+    """Places one row with its channel-facing edge at y = edge; returns pins by net."""
+    pins = []
+
+    def put(name, size, nets, x, fx):
+        box = prints[size][1]
+        dy = edge - fy * box[1]
+        frame = Frame(top, x, dy, fx, fy, wires)
+        if size in cells:
+            frame.place(cells[size])
+        for pin, (px, py) in prints[size][0](frame, nets).items():
+            pins.append((nets[pin], *frame.point(px, py), name))
+
+    centre = row["centre"]
+    offsets, end = pack(centre, prints, 0) if centre else ([], -GAP)
+    shift = row.get("shift", 0) - end / 2
+    for (name, size, nets), x in zip(centre, offsets):
+        put(name, size, nets, x + shift, 1)
+    for side, fx in (("a", -1), ("b", 1)):
+        devices = row["side"](side)
+        offsets, _ = pack(devices, prints, end / 2 + GAP)
+        for (name, size, nets), x in zip(devices, offsets):
+            put(name, size, nets, fx * x, fx)
+    return pins
+
+
+def row_depth(row, prints, fy):
+    devices = list(row["centre"]) + row["side"]("a")
+    return max(prints[size][1][3] - prints[size][1][1] for _, size, _ in devices)
+
+
+def wire_channel(top, pins, tracks, channel_top, wires):
+    track_y = {net: channel_top - CHANNEL_MARGIN - index * TRACK_PITCH for net, index in tracks.items()}
+    by_net = {}
+    for net, x, y, _ in pins:
+        if net not in track_y:
+            raise ValueError(f"net {net} has no channel track")
+        ty = track_y[net]
+        box = (x - WIRE / 2, min(y, ty), x + WIRE / 2, max(y, ty))
+        top.rect("met2", *box)
+        wires.append(("met2", box, net))
+        by_net.setdefault(net, []).append(kit.snap(x))
+
+    spans = {}
+    for net, xs in by_net.items():
+        ty = kit.snap(track_y[net])
+        xs.sort()
+        last_cut = None
+        for i, x in enumerate(xs):
+            pad = (x - 0.14, ty - 0.2, x + 0.14, ty + 0.2)
+            top.rect("met2", *pad)
+            wires.append(("met2", pad, net))
+            # pins of one net close together share one met2 pad
+            if i + 1 < len(xs) and xs[i + 1] - x < 0.8:
+                top.rect("met2", x - 0.14, ty - 0.2, xs[i + 1] + 0.14, ty + 0.2)
+            if last_cut is None or x - last_cut >= 0.45:
+                top.cuts("met2", (x - 0.1, ty - 0.1, x + 0.1, ty + 0.1), margin=0)
+                last_cut = x
+        # a track at least long enough for met3's least area
+        low, high = min(xs[0], (xs[0] + xs[-1]) / 2 - 0.4), max(xs[-1], (xs[0] + xs[-1]) / 2 + 0.4)
+        box = (low - 0.2, ty - TRACK_WIDTH / 2, high + 0.2, ty + TRACK_WIDTH / 2)
+        top.rect("met3", *box)
+        wires.append(("met3", box, net))
+        spans[net] = (low, high)
+    return track_y, spans
+
+
+def check_spacing(wires):
+    """Different nets on one metal must keep their spacing; raises with every clash found."""
+    space = {"met2": 0.14, "met3": 0.3}
+    clashes = []
+    for layer in space:
+        shapes = sorted((w for w in wires if w[0] == layer and w[2] is not None), key=lambda w: w[1][0])
+        for i, (_, a, net_a) in enumerate(shapes):
+            for _, b, net_b in shapes[i + 1:]:
+                if b[0] > a[2] + space[layer]:
+                    break
+                if net_a == net_b:
+                    continue
+                if b[1] < a[3] + space[layer] and a[1] < b[3] + space[layer]:
+                    clashes.append(f"{layer} {net_a} {tuple(round(v, 2) for v in a)} against "
+                                   f"{net_b} {tuple(round(v, 2) for v in b)}")
+    if clashes:
+        raise ValueError("wires too close:\n" + "\n".join(clashes[:40]))
+
+
+def main():
+    plan = floorplan()
+    sizes = sorted({size for row in plan.values()
+                    for _, size, _ in list(row["centre"]) + row["side"]("a") + row["side"]("b")} - {"port"})
+    cells = kit.generate({size: generator_keys(size) for size in sizes},
+                         os.path.join(ROOT, "build", "layout", "lo_splitter"))
+    prints = footprints(cells)
+
+    top = kit.Drawing("lo_splitter")
+    wires = []
+    nets = sorted({net for row in plan.values()
+                   for _, _, pins in list(row["centre"]) + row["side"]("a") + row["side"]("b")
+                   for net in pins.values()})
+    tracks = TRACKS
+    channel = CHANNEL_MARGIN * 2 + (max(tracks.values())) * TRACK_PITCH
+    pins = place_row(top, plan["top"], prints, cells, 0.0, 1, wires)
+    pins += place_row(top, plan["bottom"], prints, cells, -channel, -1, wires)
+    track_y, spans = wire_channel(top, pins, tracks, 0.0, wires)
+
+    # lo_p and lo_n leave through the bottom edge as a mirrored pair
+    (_, bottom), _ = top.cell.bounding_box()
+    for net, x, y, name in pins:
+        if name.startswith("port_"):
+            top.rect("met2", x - 0.2, bottom, x + 0.2, y)
+            top.label("met2", net, x, bottom + 0.3)
+    for net in ("lo", "vdd", "vss"):
+        low, high = spans[net]
+        top.label("met3", net, (low + high) / 2, track_y[net])
+
+    check_spacing(wires)
+    kit.write(top.cell, os.path.join(ROOT, "build", "gds", "lo_splitter.gds"))
+
+
+if __name__ == "__main__":
+    main()
