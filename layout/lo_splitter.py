@@ -83,17 +83,14 @@ SIZES = {
 # Channel track of every net, counted down from the top row. The a and b nets of a pair
 # share a track, so their wires are mirror images.
 TRACKS = {
-    # ladders and square drivers, nearest the top row
-    "la3": 0, "lb3": 0, "la2": 1, "lb2": 1, "la1": 2, "lb1": 2, "sqa": 3, "sqb": 3,
-    # phases with vcm between them, so a and b do not couple
-    "a": 4, "vcm": 5, "b": 6,
-    # pair inputs, rails and the squarer
-    "ga": 7, "gb": 7, "vss": 8, "vdd": 9, "x1": 10, "lo": 10,
-    # loop nodes between quiet bias tracks, away from the LO
-    "ta": 11, "bt": 12, "pk": 13, "rs": 14, "trim": 15, "pb": 16, "ot": 16,
-    # detector, outputs and input inverter, nearest the bottom row
-    "dp": 17, "dn": 17, "lo_p": 18, "lo_n": 18, "tail": 19, "sb": 20, "x0": 21, "tb": 22,
-    "bq": 1, "oa": 4, "tx": 10,
+    # top row's nets, neighbours in phase or quiet
+    "sqa": 0, "sqb": 0, "x0": 1, "lo": 1, "a": 2, "sb": 3, "b": 4, "x1": 5,
+    # rails and nets of both rows
+    "vdd": 6, "vss": 7, "vcm": 8, "ga": 9, "gb": 9,
+    # outputs, detector, tail and trim nodes
+    "lo_p": 10, "lo_n": 10, "dp": 11, "dn": 11, "tail": 12, "ta": 13, "bt": 14, "tb": 15,
+    # loop, with quiet tracks on both sides of the peak and trim nodes
+    "rs": 16, "pk": 17, "trim": 18, "bq": 19, "tx": 20, "oa": 21, "pb": 21, "ot": 22,
 }
 
 GAP = 1.6           # between device outlines; also a MIM's bottom-plate clearance
@@ -166,13 +163,8 @@ def driver(side):
 def ladder(side):
     s = side
     return [
-        res(f"xr1{s}", "r1", f"sq{s}", f"l{s}1"),
-        mim(f"xc1{s}", "c1", f"l{s}1", "vss"),
-        res(f"xr2{s}", "r2", f"l{s}1", f"l{s}2"),
-        mim(f"xc2{s}", "c2", f"l{s}2", "vss"),
-        res(f"xr3{s}", "r3", f"l{s}2", f"l{s}3"),
-        mim(f"xc3{s}", "c3", f"l{s}3", "vss"),
-        mim(f"xcac{s}", "cac", f"g{s}", f"l{s}3"),
+        ("xladder" + s, "ladder", {"in": f"sq{s}", "n1": f"l{s}1", "n2": f"l{s}2", "out": f"l{s}3",
+                                   "g": f"g{s}", "vss": "vss"}),
         res(f"xrbi{s}", "rbi", f"g{s}", "vcm"),
     ]
 
@@ -198,7 +190,7 @@ def detector_tap(side):
 
 def trim_low(side):
     return [
-        mim(f"xcs{side}", "cs", f"g{side}", f"t{side}"),
+        mim(f"xcs{side}", "cs", f"t{side}", f"g{side}"),
         res(f"xrt{side}", "rt", f"t{side}", "vcm"),
     ]
 
@@ -247,7 +239,8 @@ def peak_hold():
 
 
 def trim_switch():
-    return [fet("xmatt", "matt", "ta", "trim", "tb")]
+    # source and drain swapped, so ta lands on the a side
+    return [fet("xmatt", "matt", "tb", "trim", "ta")]
 
 
 def tail():
@@ -261,21 +254,23 @@ def tail():
 
 
 def floorplan():
-    """Rows of devices: shared ones on the axis, each phase's own mirrored about it.
+    """Rows of devices: each phase's own mirrored about the axis, shared ones on it or at the ends.
 
-    The cross-coupled pair sits on the axis, so a and b stay short; the input stage and the
-    squarer face it from the bottom row.
+    The input stage and squarer sit on the axis of the top row, between the two halves of the
+    cross-coupled pair, so x0, x1, a and b stay short. The trim switch sits on the axis of the
+    bottom row with the pair and the trim MIMs beside it, under the ladders, so ga and ta stay
+    short too. The loop's shared devices fill the ends of the bottom row.
     """
     return {
         "top": {
-            "centre": [],
+            "centre": input_stage() + squarer(),
             "side": lambda s: cross_coupled(s) + path(s) + driver(s) + ladder(s),
         },
         "bottom": {
-            "centre": (common_mode() + reference_follower() + loop_bias() + peak_hold() + input_stage()
-                       + squarer() + trim_switch() + integrator() + tail()),
-            "side": lambda s: output_half(s) + detector_tap(s) + trim_low(s),
-            "shift": -10.7,  # squarer on the axis; keeps the loop's pins clear of the top row's
+            "centre": tail() + trim_switch() + peak_hold() + reference_follower(),
+            "anchor": "xmatt",
+            "side": lambda s: trim_low(s) + output_half(s) + detector_tap(s),
+            "ends": {"a": integrator() + loop_bias(), "b": common_mode()},
         },
     }
 
@@ -420,6 +415,118 @@ def mim_footprint(cell):
     return draw, (plate[0], stack_y - 0.4, plate[2], plate[3])
 
 
+def mim_in(cell, x, y, mirror):
+    """A MIM's plate, top plate and strip where the cell sits at (x, y), mirrored if asked."""
+    def move(box):
+        if mirror:
+            return (x - box[2], y + box[1], x - box[0], y + box[3])
+        return kit.shift(box, x, y)
+    return [move(box) for box in kit.mim_parts(cell)]
+
+
+def ladder_footprint(cells):
+    """R1 C1 R2 C2 R3 C3 and the coupling MIM drawn as one block with its own short wires.
+
+    The ladder's nodes never reach the channel: R1 and R2 meet at their top heads under C1,
+    R2 and R3 at their bottom heads over C2, and R3's top head feeds C3, whose top plate
+    runs straight into the coupling MIM's bottom plate on met4.
+    """
+    r1, r2, r3 = cells["r1"], cells["r2"], cells["r3"]
+    c1, c2, c3, cac = cells["c1"], cells["c2"], cells["c3"], cells["cac"]
+    near1, far1 = kit.resistor_terminals(r1)
+    near2, far2 = kit.resistor_terminals(r2)
+    near3, far3 = kit.resistor_terminals(r3)
+    (bx0, _), (bx1, _) = r2.bounding_box()
+    pitch = bx1 - bx0 + 0.6
+    xs = (0.0, pitch, 2 * pitch)
+    y1 = far2[3] - far1[3]
+    head_top = far2[3]
+
+    # stacks from the heads up to met4: la1 between R1 and R2, la3 on R3, la2 under R2 and R3
+    stack1 = (pitch / 2 - 0.4, head_top - 0.3, pitch / 2 + 0.4, head_top + 0.5)
+    stack3 = (xs[2] - 0.4, head_top - 0.3, xs[2] + 0.4, head_top + 0.5)
+    stack2 = (1.5 * pitch - 0.4, near2[1] - 0.5, 1.5 * pitch + 0.4, near2[1] + 0.3)
+
+    def top_centre(cell):
+        _, top_plate, _ = kit.mim_parts(cell)
+        return (top_plate[0] + top_plate[2]) / 2
+
+    plates_y = stack1[3] + GAP
+    c1_x = pitch / 2 - top_centre(c1)
+    c1_y = plates_y - kit.mim_parts(c1)[0][1]
+    plate1, top1, strip1 = mim_in(c1, c1_x, c1_y, False)
+    plate3_box = kit.mim_parts(c3)[0]
+    c3_x = max(xs[2] + top_centre(c3), plate1[2] + GAP + plate3_box[2])
+    c3_y = plates_y - plate3_box[1]
+    plate3, top3, strip3 = mim_in(c3, c3_x, c3_y, True)
+    cac_box = kit.mim_parts(cac)[0]
+    cac_x = plate3[2] + GAP + cac_box[2]
+    cac_y = plates_y - cac_box[1]
+    plate_c, top_c, strip_c = mim_in(cac, cac_x, cac_y, True)
+    c2_x = 1.5 * pitch - top_centre(c2)
+    c2_y = stack2[1] - GAP - kit.mim_parts(c2)[0][3]
+    plate2, top2, strip2 = mim_in(c2, c2_x, c2_y, False)
+
+    # coupling MIM's top plate drops to its stack beside R3
+    gate_x = (top_c[0] + top_c[2]) / 2
+    gate_y = min(plate_c[1], stack3[1]) - GAP - 0.4
+    lane_x = min(plate1[0], bx0) - 1.0
+    bottom = min(plate2[1], gate_y - 0.4)
+    top = max(plate1[3], plate3[3], plate_c[3]) + 1.2
+
+    def draw(frame, nets):
+        n1, n2, n3, vss = nets["n1"], nets["n2"], nets["out"], nets["vss"]
+        for cell, x, y in ((r1, xs[0], y1), (r2, xs[1], 0), (r3, xs[2], 0)):
+            Frame(frame.top, *frame.point(x, y), frame.fx, frame.fy, frame.wires).place(cell)
+        for cell, x, y, mirror in ((c1, c1_x, c1_y, False), (c2, c2_x, c2_y, False),
+                                   (c3, c3_x, c3_y, True), (cac, cac_x, cac_y, True)):
+            Frame(frame.top, *frame.point(x, y), -frame.fx if mirror else frame.fx, frame.fy,
+                  frame.wires).place(cell)
+
+        # la1: top heads of R1 and R2, up to C1's top plate
+        frame.rect("met1", xs[0] + far1[0], head_top - 0.3, xs[1] + far2[2], head_top)
+        frame.stack("met1", "met4", *stack1, n1)
+        frame.rect("met4", stack1[0], stack1[1], stack1[2], top1[1] + 0.5)
+
+        # la2: bottom heads of R2 and R3, down to C2's top plate
+        frame.rect("met1", xs[1] + near2[0], near2[1], xs[2] + near3[2], near2[1] + 0.3)
+        frame.stack("met1", "met4", *stack2, n2)
+        frame.rect("met4", stack2[0], top2[3] - 0.5, stack2[2], stack2[3])
+
+        # la3: R3's top head to C3's top plate, which meets the coupling MIM's strip
+        frame.stack("met1", "met4", *stack3, n3)
+        jog_y = plates_y - 0.8
+        frame.rect("met4", stack3[0], stack3[1], stack3[2], jog_y + 0.4)
+        centre3 = (top3[0] + top3[2]) / 2
+        frame.rect("met4", min(stack3[0], centre3 - 0.4), jog_y - 0.4, max(stack3[2], centre3 + 0.4), jog_y + 0.4)
+        frame.rect("met4", centre3 - 0.4, jog_y - 0.4, centre3 + 0.4, top3[1] + 0.5)
+        joint = max(top3[1], strip_c[1]) + 0.5
+        frame.rect("met4", top3[2] - 0.5, joint, strip_c[2], joint + 1.0)
+
+        # C1 and C3 bottom plates share a met4 bridge and a tab on C1's far side to the vss lane
+        bridge = min(plate1[3], plate3[3]) - 1.0
+        frame.rect("met4", strip1[0], bridge - 0.8, strip3[2], bridge)
+        frame.rect("met3", lane_x - 0.3, plate1[1] + 0.5, plate1[0] + 0.5, plate1[1] + 1.3)
+        frame.stack("met2", "met3", lane_x - 0.3, plate1[1] + 0.5, lane_x + 0.4, plate1[1] + 1.3, vss)
+
+        # coupling MIM's top plate, R1's input and C2's bottom plate to the channel
+        frame.rect("met4", gate_x - 0.5, gate_y - 0.4, gate_x + 0.5, top_c[1] + 0.5)
+        frame.stack("met2", "met4", gate_x - 0.4, gate_y - 0.4, gate_x + 0.4, gate_y + 0.4, nets["g"])
+        frame.via1(xs[0], y1 + near1[1] + 0.16, nets["in"])
+        strip2_x = (strip2[0] + strip2[2]) / 2
+        frame.rect("met2", strip2_x - 0.14, plate2[1] + 0.15, strip2_x + 0.14, plate2[1] + 0.55, vss)
+        frame.cut("met2", strip2_x, plate2[1] + 0.35)
+        return {
+            "in": (xs[0], y1 + near1[1] + 0.16),
+            "g": (gate_x, gate_y),
+            "vss": (strip2_x, plate2[1] + 0.35),
+            "vss:lane": (lane_x, plate1[1] + 0.9),
+        }
+
+    right = max(plate_c[2], top_c[2])
+    return draw, (lane_x - 0.4, bottom, right, top)
+
+
 def port_footprint():
     def draw(frame, nets):
         return {"p": (0, 0)}
@@ -429,8 +536,11 @@ def port_footprint():
 
 # placement and channel
 
+LADDER_PARTS = ("r1", "c1", "r2", "c2", "r3", "c3", "cac")
+
+
 def footprints(cells):
-    prints = {"port": port_footprint()}
+    prints = {"port": port_footprint(), "ladder": ladder_footprint(cells)}
     for size, cell in cells.items():
         kind = SIZES[size][0]
         if kind in ("nfet", "pfet"):
@@ -463,24 +573,34 @@ def place_row(top, row, prints, cells, edge, fy, wires):
         if size in cells:
             frame.place(cells[size])
         for pin, (px, py) in prints[size][0](frame, nets).items():
-            pins.append((nets[pin], *frame.point(px, py), name))
+            pins.append((nets[pin.split(":")[0]], *frame.point(px, py), name))
 
     centre = row["centre"]
     offsets, end = pack(centre, prints, 0) if centre else ([], -GAP)
-    shift = row.get("shift", 0) - end / 2
+    if "anchor" in row:
+        shift = -offsets[[name for name, _, _ in centre].index(row["anchor"])]
+    else:
+        shift = -end / 2
     for (name, size, nets), x in zip(centre, offsets):
         put(name, size, nets, x + shift, 1)
+    reach = max(-shift, end + shift) if centre else -GAP / 2
+
     for side, fx in (("a", -1), ("b", 1)):
         devices = row["side"](side)
-        offsets, _ = pack(devices, prints, end / 2 + GAP)
+        offsets, outer = pack(devices, prints, reach + GAP)
         for (name, size, nets), x in zip(devices, offsets):
             put(name, size, nets, fx * x, fx)
+
+        # shared devices at the ends, not mirrored
+        devices = row.get("ends", {}).get(side, [])
+        if not devices:
+            continue
+        _, width = pack(devices, prints, 0)
+        start = outer + GAP if fx > 0 else -(outer + GAP) - width
+        offsets, _ = pack(devices, prints, start)
+        for (name, size, nets), x in zip(devices, offsets):
+            put(name, size, nets, x, 1)
     return pins
-
-
-def row_depth(row, prints, fy):
-    devices = list(row["centre"]) + row["side"]("a")
-    return max(prints[size][1][3] - prints[size][1][1] for _, size, _ in devices)
 
 
 def wire_channel(top, pins, tracks, channel_top, wires):
@@ -540,17 +660,16 @@ def check_spacing(wires):
 
 def main():
     plan = floorplan()
-    sizes = sorted({size for row in plan.values()
-                    for _, size, _ in list(row["centre"]) + row["side"]("a") + row["side"]("b")} - {"port"})
+    devices = [device for row in plan.values()
+               for device in list(row["centre"]) + row["side"]("a") + row["side"]("b")
+               + sum(row.get("ends", {}).values(), [])]
+    sizes = sorted({size for _, size, _ in devices} - {"port", "ladder"}) + list(LADDER_PARTS)
     cells = kit.generate({size: generator_keys(size) for size in sizes},
                          os.path.join(ROOT, "build", "layout", "lo_splitter"))
     prints = footprints(cells)
 
     top = kit.Drawing("lo_splitter")
     wires = []
-    nets = sorted({net for row in plan.values()
-                   for _, _, pins in list(row["centre"]) + row["side"]("a") + row["side"]("b")
-                   for net in pins.values()})
     tracks = TRACKS
     channel = CHANNEL_MARGIN * 2 + (max(tracks.values())) * TRACK_PITCH
     pins = place_row(top, plan["top"], prints, cells, 0.0, 1, wires)

@@ -56,8 +56,8 @@ xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 * Swing trim, low end: a PMOS in series with MIMs across the pair's inputs, on as trim falls.
 * Against the ladder's coupling capacitors the capacitive shunt divides the fundamental and
 * its third harmonic alike, so trimming does not undo the ladder's shaping.
-xcsa ga ta sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, as the coupling MIM: half the swing at full trim
-xcsb gb tb sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcsa ta ga sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, as the coupling MIM: half the swing at full trim, bottom plate on ga
+xcsb tb gb sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xrta vcm ta vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm bias
 xrtb vcm tb vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xmatt ta trim tb vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.9 pd=12.58 ps=16.0 $ 300 ohm at full trim, under the MIMs' 900 ohm
