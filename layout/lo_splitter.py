@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Draws lo_splitter into build/gds/lo_splitter.gds."""
 
+import math
 import os
 import sys
+
+import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -30,7 +33,7 @@ SIZES = {
     "mx_n": ("nfet", 1, 0.15),
     "mx_p": ("pfet", 2, 0.15),
     # square drivers
-    "ms_n": ("nfet", 4, 0.15),
+    "ms_n": ("nfet", 4, 0.15),     # edges under a third of R1 C1 at ss_cold
     "ms_p": ("pfet", 12, 0.15),
     # shaping ladders, coupling MIM and bias resistor
     "r1": ("res", 0.35, 1.04),     # 2 kohm
@@ -48,9 +51,9 @@ SIZES = {
     # swing trim, low end
     "cs": ("mim", 8.51),           # 150 fF
     "rt": ("res", 0.35, 49.21),    # 50 kohm
-    "matt": ("pfet", 16, 0.15),
+    "matt": ("pfet", 16, 0.15),    # 300 ohm at full trim; four fingers in the schematic
     # linear output pair, loads and tail
-    "md": ("nfet", 10, 0.15),
+    "md": ("nfet", 10, 0.15),      # linear over the ladder swing
     "rl": ("res", 0.69, 2.03),     # R_L 1.5 kohm
     "mtail": ("nfet", 12, 0.5),
     "mtrim": ("nfet", 16, 0.5),
@@ -59,7 +62,7 @@ SIZES = {
     "rtref": ("res", 0.35, 7.06),  # 8 kohm
     # loop bias
     "rref": ("res", 0.35, 59.2),   # 60 kohm
-    "mref": ("nfet", 4, 1),
+    "mref": ("nfet", 4, 1),        # four fingers in the schematic
     # detector taps and followers
     "cd1": ("mim", 2.59),          # 15 fF
     "cd2": ("mim", 3.39),          # 25 fF
@@ -68,7 +71,7 @@ SIZES = {
     "cpk": ("mim", 7),             # 100 fF hold
     "mspk": ("nfet", 1, 4),
     # reference follower
-    "mdr": ("nfet", 24, 0.5),
+    "mdr": ("nfet", 24, 0.5),      # eight times the detector followers; six fingers in the schematic
     "crs": ("mim", 7),
     "msrs": ("nfet", 1, 4),
     # integrator OTA and C_int
@@ -326,16 +329,15 @@ class Frame:
                 self.wires.append((layer, box, net))
 
     def place(self, cell):
-        import gdstk
         x, y = kit.snap(self.dx), kit.snap(self.dy)
         if self.fx > 0 and self.fy > 0:
             reference = gdstk.Reference(cell, (x, y))
         elif self.fx < 0 and self.fy > 0:
-            reference = gdstk.Reference(cell, (x, y), rotation=3.141592653589793, x_reflection=True)
+            reference = gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True)
         elif self.fx > 0:
             reference = gdstk.Reference(cell, (x, y), x_reflection=True)
         else:
-            reference = gdstk.Reference(cell, (x, y), rotation=3.141592653589793)
+            reference = gdstk.Reference(cell, (x, y), rotation=math.pi)
         self.top.cell.add(reference)
 
 

@@ -2,7 +2,7 @@
 
 prasubharmonic is a 2.4 GHz sub-harmonically pumped resistive downconversion mixer for low-IF ISM receivers on SKY130. Two nfet_01v8 switches share a drain node at the RF input and are pumped in antiphase from a 1.2 GHz LO, so their conductance toggles at 2.4 GHz and a 2.425 GHz RF tone lands at 25 MHz. Because the LO sits at half the RF, its self-mixing stays out of the baseband. The IP contains its LO splitter, a shunt-feedback IF amplifier into 2 pF || 5 kohm, and a gate-bias calibrator that holds the switches at the same point of their conduction curve at start-up: a replica switch is servoed against a kit resistor by a 6-bit PMOS DAC, a StrongARM comparator and a SystemVerilog successive-approximation search.
 
-This is the first cut: every analog block is transistors at schematic level, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core is drawn and every bench simulates its extraction; the LO splitter is not drawn yet.
+This is the first cut: every analog block is transistors at schematic level, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core and the LO splitter are drawn, and every bench simulates their extraction.
 
 ## Block diagram
 
@@ -71,6 +71,6 @@ The project needs the `signoff` command, which judges the benches against the sp
 | benches/ | ngspice decks, one a bench, and the scripts of the command benches |
 | python/prasubharmonic/ | tone extractor, device tables, corner set-up |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
-| layout/ | one gdstk script a drawn cell (`make layout` writes build/gds), the shared device helpers in kitcells.py, and plot.py, which generates doc/mixer_core_layout.png |
+| layout/ | one gdstk script a drawn cell (`make layout` writes build/gds), the shared device helpers in kitcells.py, and plot.py, which generates doc/mixer_core_layout.png and doc/lo_splitter_layout.png |
 | tests/ | pytest, with cases/ and faults/ |
 | doc/ | design review table, design failures, changes from the plan |

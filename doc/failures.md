@@ -67,3 +67,15 @@ Numbers in this section come from `signoff run signoff/mixer_core.toml` (DRC in 
 **Label beside its metal (LVS).** In a first version of the layout fault the lo_p label sat 2 um outside the met2 feed it was meant to name. netgen then found lo_p without its res_high_po end and one extra net (the resistor's head). A port label must lie on its own metal, in the top cell.
 
 **Gate-to-gate coupling (extraction).** With the two gate tracks 0.4 um apart the extraction gave 6.4 fF from g1 to g2, which loads each gate by about twice that in antiphase. A 1.0 um gap brings it to 4.9 fF. The mirrored gate networks extract to within 1 % of each other (g1 to d 2.57 fF, g2 to d 2.56 fF, each gate to vss 13.5 fF), and C_blk's straps add 0.48 pF from d to rf in parallel with C_blk.
+
+The lo_splitter notes below come from `signoff run signoff/lo_splitter.toml`, `signoff extract signoff/lo_splitter.toml lo_splitter` and `signoff sim signoff/prasubharmonic.toml gate_shape --corner tt` on the extracted core and splitter.
+
+**Via cuts off the grid, pads too close and a short track (DRC).** The first lo_splitter layout gave KLayout via2.1a_b (8 markers, via2 cuts 0.205 um long where a cut was centred off the 5 nm grid), m2.2 (3) and Magic met2.2 (8) where two vss pins 0.4 um apart each had their own met2 pad, via2.2 (1) for the same pair, and met3.6 (KLayout 1, Magic 3) for the lo track, whose one pin left a 0.4 um square. Cuts are now centred on a grid point, pins of one net closer than 0.8 um share one pad and one cut, and every track is at least 0.8 um long.
+
+**Undriven tail bias in the schematic (LVS).** The splitter schematic drawn first had no source for bq, the gate of the tail and limit transistors, so netgen reported "unmatched nets of the schematic: bq (2 nfet_01v8 gate)" against the drawn tail reference. The schematic now has the tail reference (xmtref, xrtref).
+
+**A transistor under a MIM (placement).** With the bottom row's centre group shifted by 10.7 um to clear pins in the channel, the phase groups still started from the unshifted half width, and the a side's output transistor sat under the common-mode MIM. Neither DRC deck nor LVS complains about a transistor under a MIM's plates, so the placement was only found by listing the cell origins. The phase groups now start from the centre group's real extent.
+
+**Antiphase nodes on neighbouring tracks (extraction).** In the first floorplan a and b ran on adjacent channel tracks for about 60 um, with 6.26 fF between them, and the six rail-to-rail nodes (x0, x1, a, b, sqa, sqb) carried 116 fF of wiring. With vcm between a and b the coupling fell to 0.52 fF and the sum to 96 fF. Likewise ta beside pk gave 11.4 fF and trim beside tail 6.2 fF, so the loop's slow nodes now have quiet bias tracks on both sides.
+
+**Drawn ladder and pair input cut the gate swing by half (extraction, tt).** With the extracted splitter gate_shape gave a gate amplitude of 0.113 V against 0.258 V with the schematic splitter, and splitter_startup showed trim settling at 1.58 V, the top of its range, against 1.05 V on the schematic. The last ladder node la3 (4 kohm, 20 fF) drives the pair's gate through the 150 fF coupling MIM, so the wiring on ga and on the trim MIM's far node ta is reflected onto the ladder. In scratch runs that dropped the extracted wire capacitance of single nets, removing it from ga, ta and the ladder nodes together brought the amplitude back to 0.235 V. Drawing the ladder and its coupling MIM as one block with their own short wires cut la1, la2 and la3 from 7.9, 6.4 and 15.9 fF to 5.0, 3.6 and 13.5 fF (7.1 fF of la3's is to ga, beside the coupling MIM). Placing the pair and the trim MIMs under the ladders with the trim switch on the axis cut ta from 41 to 29 fF. The amplitude is now 0.138 V. This is not closed in the layout alone. The ladder values or the loop's range have to take about 30 fF on ga and 13 fF on la3.
