@@ -78,4 +78,4 @@ The lo_splitter notes below come from `signoff run signoff/lo_splitter.toml`, `s
 
 **Antiphase nodes on neighbouring tracks (extraction).** In the first floorplan a and b ran on adjacent channel tracks for about 60 um, with 6.26 fF between them, and the six rail-to-rail nodes (x0, x1, a, b, sqa, sqb) carried 116 fF of wiring. With vcm between a and b the coupling fell to 0.52 fF and the sum to 96 fF. Likewise ta beside pk gave 11.4 fF and trim beside tail 6.2 fF, so the loop's slow nodes now have quiet bias tracks on both sides.
 
-**Drawn ladder and pair input cut the gate swing by half (extraction, tt).** With the extracted splitter gate_shape gave a gate amplitude of 0.113 V against 0.258 V with the schematic splitter, and splitter_startup showed trim settling at 1.58 V, the top of its range, against 1.05 V on the schematic. The last ladder node la3 (4 kohm, 20 fF) drives the pair's gate through the 150 fF coupling MIM, so the wiring on ga and on the trim MIM's far node ta is reflected onto the ladder. In scratch runs that dropped the extracted wire capacitance of single nets, removing it from ga, ta and the ladder nodes together brought the amplitude back to 0.235 V. Drawing the ladder and its coupling MIM as one block with their own short wires cut la1, la2 and la3 from 7.9, 6.4 and 15.9 fF to 5.0, 3.6 and 13.5 fF (7.1 fF of la3's is to ga, beside the coupling MIM). Placing the pair and the trim MIMs under the ladders with the trim switch on the axis cut ta from 41 to 29 fF. The amplitude is now 0.138 V. Most of what is left on la1 and la2 (4.8 and 3.6 fF) lies between each ladder MIM's own plates outside the capacitor layer, which the short wires cannot remove. This is not closed in the layout alone. The ladder values or the loop's range have to take about 30 fF on ga and 13 fF on la3.
+**Drawn ladder and pair input cut the gate swing by half (extraction, tt).** With the extracted splitter gate_shape gave a gate amplitude of 0.113 V against 0.258 V with the schematic splitter, and splitter_startup showed trim settling at 1.58 V, the top of its range, against 1.05 V on the schematic. The last ladder node la3 (4 kohm, 20 fF) drives the pair's gate through the 150 fF coupling MIM, so the wiring on ga and on the trim MIM's far node ta is reflected onto the ladder. In scratch runs that dropped the extracted wire capacitance of single nets, removing it from ga, ta and the ladder nodes together brought the amplitude back to 0.235 V. Drawing the ladder and its coupling MIM as one block with their own short wires cut la1, la2 and la3 from 7.9, 6.4 and 15.9 fF to 5.0, 3.6 and 13.5 fF (7.1 fF of la3's is to ga, beside the coupling MIM). Placing the pair and the trim MIMs under the ladders with the trim switch on the axis cut ta from 41 to 29 fF. The amplitude is now 0.138 V. Most of what is left on la1 and la2 (4.8 and 3.6 fF) lies between each ladder MIM's own plates outside the capacitor layer, which the short wires cannot remove (C1's 4.85 um MIM extracted alone gives 2.47 fF between its plates and 0.47 fF from its top plate to the substrate, on top of its model). This is not closed in the layout alone. The ladder values or the loop's range have to take about 30 fF on ga and 13 fF on la3.
