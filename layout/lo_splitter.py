@@ -83,8 +83,9 @@ SIZES = {
     "cint": ("mim", 7),            # C_int 0.1 pF
 }
 
-# Channel track of every net, counted down from the top row. The a and b nets of a pair
-# share a track, so their wires are mirror images.
+# Channel track of every net, counted down from the top row. Twin nets of the two phases
+# share a track, so their wires are mirror images; a and b, and ta and tb, meet at the axis
+# and take one track each.
 TRACKS = {
     # top row's nets, neighbours in phase or quiet
     "sqa": 0, "sqb": 0, "x0": 1, "lo": 1, "a": 2, "sb": 3, "b": 4, "x1": 5,
@@ -117,7 +118,7 @@ def mim(name, size, top, bottom):
     return (name, size, {"top": top, "bot": bottom})
 
 
-# functional groups: (row, region, devices), devices in order from the axis outward
+# functional groups, devices in order from the axis outward
 
 def input_stage():
     return [
