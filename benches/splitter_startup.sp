@@ -31,15 +31,19 @@ xm2 0 g2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=55 ps=
 cw_lon lo_n 0 10f
 cw_g2 g2 0 5f
 
-* The input inverter's bias carries the LO, so it is judged through a 10 ns low-pass
-* (a probe of the bench, outside the cell): about 8 mV of ripple left, and 10 ns of lag.
+* The input inverter's bias carries the LO, and trim a few mV of 2.4 GHz through the tail's
+* Cgd, so both are judged through 40 ns low-passes (probes of the bench, outside the cell):
+* about 2 mV of ripple left, and 40 ns of lag.
 esb sb_copy 0 xdut.sb 0 1
-rsb sb_copy sb_avg 10k
+rsb sb_copy sb_avg 40k
 csb sb_avg 0 1p
+etrim trim_copy 0 xdut.trim 0 1
+rtrim trim_copy trim_avg 40k
+ctrim trim_avg 0 1p
 
 .control
 set noaskquit
-save v(sb_avg) v(xdut.trim)
+save v(sb_avg) v(trim_avg)
 tran 10p $&tend 0 10p uic
 
 * settling time: the last sample outside 20 mV of the final value, counted from the end of the ramp;
@@ -63,7 +67,7 @@ end
 let worst = max(worst, sb_settle_ns)
 echo "sb_settle_ns = $&sb_settle_ns"
 
-let node = v(xdut.trim)
+let node = v(trim_avg)
 let final = node[length(node)-1]
 let deviation = abs(node - final)
 let drift = vecmax((time gt tend-300n) * deviation)
