@@ -48,18 +48,19 @@ SIZES = {
     "rcm1": ("res", 0.35, 11.08),  # 12 kohm
     "rcm2": ("res", 0.35, 29.14),  # 30 kohm
     "ccm": ("mim", 9.85),          # 200 fF
-    # swing trim, low end
-    "cs": ("mim", 8.51),           # 150 fF
-    "rt": ("res", 0.35, 49.21),    # 50 kohm
-    "matt": ("pfet", 16, 0.15),    # 300 ohm at full trim; four fingers in the schematic
     # linear output pair, loads and tail
     "md": ("nfet", 10, 0.15),      # linear over the ladder swing
     "rl": ("res", 0.69, 2.03),     # R_L 1.5 kohm
-    "mtail": ("nfet", 12, 0.5),
-    "mtrim": ("nfet", 16, 0.5),
-    "mlim": ("nfet", 20, 0.5),
-    "mtref": ("nfet", 4, 0.5),
+    "mtail": ("nfet", 16, 0.5),    # two in parallel for the schematic's 32/0.5
+    "mlim": ("nfet", 24, 0.5),     # four in parallel for 96/0.5
+    "mtref": ("nfet", 8, 0.5),
     "rtref": ("res", 0.35, 7.06),  # 8 kohm
+    # driver header and its decoupling
+    "mhc": ("nfet", 2, 0.5),
+    "rhs": ("res", 0.35, 19.1),    # 20 kohm
+    "rhg": ("res", 0.35, 54.2),    # 55 kohm
+    "mhdr": ("pfet", 16, 0.15),    # three in parallel for 48/0.15
+    "clo_dec": ("mim", 22),        # 1 pF
     # loop bias
     "rref": ("res", 0.35, 59.2),   # 60 kohm
     "mref": ("nfet", 4, 1),        # four fingers in the schematic
@@ -71,7 +72,7 @@ SIZES = {
     "cpk": ("mim", 7),             # 100 fF hold
     "mspk": ("nfet", 1, 4),
     # reference follower
-    "mdr": ("nfet", 24, 0.5),      # eight times the detector followers; six fingers in the schematic
+    "mdr": ("nfet", 16, 0.5),      # twice the detector followers; four fingers in the schematic
     "crs": ("mim", 7),
     "msrs": ("nfet", 1, 4),
     # integrator OTA and C_int
@@ -84,17 +85,19 @@ SIZES = {
 }
 
 # Channel track of every net, counted down from the top row. Twin nets of the two phases
-# share a track, so their wires are mirror images; a and b, and ta and tb, meet at the axis
-# and take one track each.
+# share a track, so their wires are mirror images; a and b meet at the axis and take one
+# track each. The ladder's input and the pair's gate lie far apart along one track.
 TRACKS = {
-    # top row's nets, neighbours in phase or quiet
-    "sqa": 0, "sqb": 0, "x0": 1, "lo": 1, "a": 2, "sb": 3, "b": 4, "x1": 5,
-    # rails and nets of both rows
-    "vdd": 6, "vss": 7, "vcm": 8, "ga": 9, "gb": 9,
-    # outputs, detector, tail and trim nodes
-    "lo_p": 10, "lo_n": 10, "dp": 11, "dn": 11, "tail": 12, "ta": 13, "bt": 14, "tb": 15,
-    # loop, with quiet tracks on both sides of the peak and trim nodes
-    "rs": 16, "pk": 17, "trim": 18, "bq": 19, "tx": 20, "oa": 21, "pb": 21, "ot": 22,
+    # top row's fast nets, nearest the row and a wider pitch apart
+    "sqa": 0, "sqb": 0, "ga": 0, "gb": 0, "x0": 1.5, "lo": 1.5, "a": 3, "sb": 4.5, "b": 6, "x1": 7.5,
+    # rails, driver supply and common mode
+    "vdd_lo": 9, "vdd": 10, "vss": 11, "vcm": 12,
+    # outputs, tail and detector
+    "lo_p": 13, "lo_n": 13, "tail": 14, "dp": 15, "dn": 15, "bt": 16,
+    # Loop. The bias bq keeps pk and trim a track apart, because their coupling acts as a
+    # Miller capacitor across the integrator.
+    "rs": 17, "pk": 18, "bq": 19, "trim": 20, "tx": 21, "hg": 22, "hs": 23, "oa": 24, "pb": 24,
+    "ot": 25,
 }
 
 GAP = 1.6           # between device outlines; also a MIM's bottom-plate clearance
@@ -105,9 +108,16 @@ TRACK_PITCH = 0.9
 CHANNEL_MARGIN = 0.8
 
 
-def fet(name, size, d, g, s):
+def fet(name, size, d, g, s, body=None):
     kind = SIZES[size][0]
-    return (name, size, {"d": d, "g": g, "s": s, "b": "vdd" if kind == "pfet" else "vss"})
+    if body is None:
+        body = "vdd" if kind == "pfet" else "vss"
+    return (name, size, {"d": d, "g": g, "s": s, "b": body})
+
+
+def fets(name, size, count, d, g, s):
+    """One schematic device drawn as count parallel copies, which netgen merges."""
+    return [fet(name if i == 0 else f"{name}_{i}", size, d, g, s) for i in range(count)]
 
 
 def res(name, size, near, far):
@@ -160,7 +170,7 @@ def cross_coupled(side):
 def driver(side):
     return [
         fet(f"xms{side}_n", "ms_n", f"sq{side}", side, "vss"),
-        fet(f"xms{side}_p", "ms_p", f"sq{side}", side, "vdd"),
+        fet(f"xms{side}_p", "ms_p", f"sq{side}", side, "vdd_lo", body="vdd"),
     ]
 
 
@@ -169,16 +179,23 @@ def ladder(side):
     return [
         ("xladder" + s, "ladder", {"in": f"sq{s}", "n1": f"l{s}1", "n2": f"l{s}2", "out": f"l{s}3",
                                    "g": f"g{s}", "vss": "vss"}),
-        res(f"xrbi{s}", "rbi", f"g{s}", "vcm"),
     ]
 
 
-def output_half(side):
+def gate_bias(side):
+    return [res(f"xrbi{side}", "rbi", f"g{side}", "vcm")]
+
+
+def pair_half(side):
+    out = "lo_p" if side == "a" else "lo_n"
+    return [fet(f"xmd{side}", "md", out, f"g{side}", "tail")]
+
+
+def load(side):
     out = "lo_p" if side == "a" else "lo_n"
     return [
-        fet(f"xmd{side}", "md", out, f"g{side}", "tail"),
-        res(f"xrl{side}", "rl", out, "vdd"),
         ("port_" + out, "port", {"p": out}),
+        res(f"xrl{side}", "rl", out, "vdd"),
     ]
 
 
@@ -189,13 +206,6 @@ def detector_tap(side):
         mim(f"xc{tap}2", "cd2", tap, "vss"),
         res(f"xr{tap}", "rd", tap, "vcm"),
         fet(f"xm{tap}", "mdf", "vdd", tap, "pk"),
-    ]
-
-
-def trim_low(side):
-    return [
-        mim(f"xcs{side}", "cs", f"t{side}", f"g{side}"),
-        res(f"xrt{side}", "rt", f"t{side}", "vcm"),
     ]
 
 
@@ -223,15 +233,16 @@ def loop_bias():
 
 
 def integrator():
+    # output side first, next to the tail and header devices on trim
     return [
-        fet("xmsp", "msp", "pb", "bt", "vss"),
-        fet("xmpb", "mpb", "pb", "pb", "vdd"),
-        fet("xmpt", "mpt", "ot", "pb", "vdd"),
-        fet("xmp1", "mp", "oa", "rs", "ot"),
-        fet("xmp2", "mp", "trim", "pk", "ot"),
-        fet("xmn1", "mn", "oa", "oa", "vss"),
-        fet("xmn2", "mn", "trim", "oa", "vss"),
         mim("xcint", "cint", "trim", "vss"),
+        fet("xmn2", "mn", "trim", "oa", "vss"),
+        fet("xmp2", "mp", "trim", "pk", "ot"),
+        fet("xmp1", "mp", "oa", "rs", "ot"),
+        fet("xmn1", "mn", "oa", "oa", "vss"),
+        fet("xmpt", "mpt", "ot", "pb", "vdd"),
+        fet("xmpb", "mpb", "pb", "pb", "vdd"),
+        fet("xmsp", "msp", "pb", "bt", "vss"),
     ]
 
 
@@ -242,39 +253,48 @@ def peak_hold():
     ]
 
 
-def trim_switch():
-    # source and drain swapped, so ta lands on the a side
-    return [fet("xmatt", "matt", "tb", "trim", "ta")]
-
-
 def tail():
+    # tail switch last, next to the integrator's output
+    return ([res("xrtref", "rtref", "bq", "vdd"), fet("xmtref", "mtref", "bq", "bq", "vss")]
+            + fets("xmlim", "mlim", 4, "tx", "bq", "vss")
+            + fets("xmtail", "mtail", 2, "tail", "trim", "tx"))
+
+
+def header_sense():
     return [
-        fet("xmtail", "mtail", "tail", "bq", "vss"),
-        fet("xmtrim", "mtrim", "tail", "trim", "tx"),
-        fet("xmlim", "mlim", "tx", "bq", "vss"),
-        fet("xmtref", "mtref", "bq", "bq", "vss"),
-        res("xrtref", "rtref", "bq", "vdd"),
+        fet("xmhc", "mhc", "hg", "trim", "hs"),
+        res("xrhs", "rhs", "hs", "vss"),
+    ]
+
+
+def header():
+    return [
+        res("xrhg", "rhg", "hg", "vdd"),
+        *fets("xmhdr", "mhdr", 3, "vdd_lo", "hg", "vdd"),
+        mim("xclo_dec", "clo_dec", "vdd_lo", "vss"),
     ]
 
 
 def floorplan():
     """Rows of devices: each phase's own mirrored about the axis, shared ones on it or at the ends.
 
-    The input stage and squarer sit on the axis of the top row, between the two halves of the
-    cross-coupled pair, so x0, x1, a and b stay short. The trim switch sits on the axis of the
-    bottom row with the pair and the trim MIMs beside it, under the ladders, so ga and ta stay
-    short too. The loop's shared devices fill the ends of the bottom row.
+    The top row holds the whole fast path. The input stage and squarer sit on its axis between
+    the two halves of the cross-coupled pair, and each phase runs outward through its path,
+    driver, ladder and pair transistor, so the rail-to-rail nodes and ga, gb each span only
+    neighbouring devices. The bottom row holds the loads and the detector under each phase, and
+    the tail, the driver header and the loop in one run on the axis, so trim stays short.
     """
     return {
         "top": {
             "centre": input_stage() + squarer(),
-            "side": lambda s: cross_coupled(s) + path(s) + driver(s) + ladder(s),
+            "side": lambda s: (cross_coupled(s) + path(s) + driver(s) + ladder(s)
+                               + pair_half(s) + gate_bias(s)),
         },
         "bottom": {
-            "centre": tail() + trim_switch() + peak_hold() + reference_follower(),
-            "anchor": "xmatt",
-            "side": lambda s: trim_low(s) + output_half(s) + detector_tap(s),
-            "ends": {"a": integrator() + loop_bias(), "b": common_mode()},
+            "centre": (tail() + header_sense() + integrator() + header() + peak_hold()
+                       + reference_follower()),
+            "side": lambda s: load(s) + detector_tap(s),
+            "ends": {"a": loop_bias(), "b": common_mode()},
         },
     }
 
@@ -565,8 +585,12 @@ def pack(devices, prints, start):
     return offsets, x - GAP
 
 
-def place_row(top, row, prints, cells, edge, fy, wires):
-    """Places one row with its channel-facing edge at y = edge; returns pins by net."""
+def place_row(top, row, prints, cells, edge, fy, wires, offset=0.0, pad=0.0):
+    """Places one row with its channel-facing edge at y = edge; returns pins by net.
+
+    offset moves the centre group off the axis and pad moves both sides outward, so the
+    row's pins can be moved clear of the other row's.
+    """
     pins = []
 
     def put(name, size, nets, x, fx):
@@ -583,14 +607,14 @@ def place_row(top, row, prints, cells, edge, fy, wires):
     if "anchor" in row:
         shift = -offsets[[name for name, _, _ in centre].index(row["anchor"])]
     else:
-        shift = -end / 2
+        shift = -end / 2 + offset
     for (name, size, nets), x in zip(centre, offsets):
         put(name, size, nets, x + shift, 1)
     reach = max(-shift, end + shift) if centre else -GAP / 2
 
     for side, fx in (("a", -1), ("b", 1)):
         devices = row["side"](side)
-        offsets, outer = pack(devices, prints, reach + GAP)
+        offsets, outer = pack(devices, prints, reach + GAP + pad)
         for (name, size, nets), x in zip(devices, offsets):
             put(name, size, nets, fx * x, fx)
 
@@ -661,22 +685,13 @@ def check_spacing(wires):
         raise ValueError("wires too close:\n" + "\n".join(clashes[:40]))
 
 
-def main():
-    plan = floorplan()
-    devices = [device for row in plan.values()
-               for device in list(row["centre"]) + row["side"]("a") + row["side"]("b")
-               + sum(row.get("ends", {}).values(), [])]
-    sizes = sorted({size for _, size, _ in devices} - {"port", "ladder"}) + list(LADDER_PARTS)
-    cells = kit.generate({size: generator_keys(size) for size in sizes},
-                         os.path.join(ROOT, "build", "layout", "lo_splitter"))
-    prints = footprints(cells)
-
+def draw(plan, prints, cells, offset, pad):
     top = kit.Drawing("lo_splitter")
     wires = []
     tracks = TRACKS
     channel = CHANNEL_MARGIN * 2 + (max(tracks.values())) * TRACK_PITCH
     pins = place_row(top, plan["top"], prints, cells, 0.0, 1, wires)
-    pins += place_row(top, plan["bottom"], prints, cells, -channel, -1, wires)
+    pins += place_row(top, plan["bottom"], prints, cells, -channel, -1, wires, offset, pad)
     track_y, spans = wire_channel(top, pins, tracks, 0.0, wires)
 
     # lo_p and lo_n leave through the bottom edge as a mirrored pair
@@ -690,6 +705,30 @@ def main():
         top.label("met3", net, (low + high) / 2, track_y[net])
 
     check_spacing(wires)
+    print(f"bottom row: centre offset {offset:.1f} um, sides {pad:.1f} um out")
+    return top
+
+
+def main():
+    plan = floorplan()
+    devices = [device for row in plan.values()
+               for device in list(row["centre"]) + row["side"]("a") + row["side"]("b")
+               + sum(row.get("ends", {}).values(), [])]
+    sizes = sorted({size for _, size, _ in devices} - {"port", "ladder"}) + list(LADDER_PARTS)
+    cells = kit.generate({size: generator_keys(size) for size in sizes},
+                         os.path.join(ROOT, "build", "layout", "lo_splitter"))
+    prints = footprints(cells)
+
+    # the bottom row is moved in small steps until no riser meets one of the top row's
+    tries = [(0.4 * i * sign, 0.4 * j) for j in range(12) for i in range(12) for sign in (1, -1)]
+    for offset, pad in tries:
+        try:
+            top = draw(plan, prints, cells, offset, pad)
+            break
+        except ValueError as clash:
+            error = clash
+    else:
+        raise error
     kit.write(top.cell, os.path.join(ROOT, "build", "gds", "lo_splitter.gds"))
 
 
