@@ -50,7 +50,7 @@ def draw(axes, polygons, labels, window, title):
 # a close-up of each cell beside the whole: window in um and its title
 CLOSE_UP = {
     "mixer_core": ((-9, -6, 9, 6), "switch row at the axis (g1 and g2 tracks cross)"),
-    "lo_splitter": ((-20, -24, 20, 16), "input stage and squarer on the axis, channel below"),
+    "lo_splitter": ((-92, -14, -38, 26), "phase a: driver, ladder, pair transistor xmda, gate bias"),
 }
 
 

@@ -126,3 +126,38 @@ The lo_splitter notes below come from `signoff run signoff/lo_splitter.toml`, `s
 **Antiphase nodes on neighbouring tracks (extraction).** In the first floorplan a and b ran on adjacent channel tracks for about 60 um, with 6.26 fF between them, and the six rail-to-rail nodes (x0, x1, a, b, sqa, sqb) carried 116 fF of wiring. With vcm between a and b the coupling fell to 0.52 fF and the sum to 96 fF. Likewise ta beside pk gave 11.4 fF and trim beside tail 6.2 fF, so the loop's slow nodes now have quiet bias tracks on both sides.
 
 **Drawn ladder and pair input cut the gate swing by half (extraction, tt).** With the extracted splitter gate_shape gave a gate amplitude of 0.113 V against 0.258 V with the schematic splitter, and splitter_startup showed trim settling at 1.58 V, the top of its range, against 1.05 V on the schematic. The last ladder node la3 (4 kohm, 20 fF) drives the pair's gate through the 150 fF coupling MIM, so the wiring on ga and on the trim MIM's far node ta is reflected onto the ladder. In scratch runs that dropped the extracted wire capacitance of single nets, removing it from ga, ta and the ladder nodes together brought the amplitude back to 0.235 V. Drawing the ladder and its coupling MIM as one block with their own short wires cut la1, la2 and la3 from 7.9, 6.4 and 15.9 fF to 5.0, 3.6 and 13.5 fF (7.1 fF of la3's is to ga, beside the coupling MIM). Placing the pair and the trim MIMs under the ladders with the trim switch on the axis cut ta from 41 to 29 fF. The amplitude is now 0.138 V. Most of what is left on la1 and la2 (4.8 and 3.6 fF) lies between each ladder MIM's own plates outside the capacitor layer, which the short wires cannot remove (C1's 4.85 um MIM extracted alone gives 2.47 fF between its plates and 0.47 fF from its top plate to the substrate, on top of its model). This is not closed in the layout alone. The ladder values or the loop's range have to take about 30 fF on ga and 13 fF on la3.
+
+The notes below come from the redraw of lo_splitter for its final schematic (driver header, one tail device under its cap, no trim MIMs). Capacitances are net totals, coupling included, from `signoff extract signoff/lo_splitter.toml lo_splitter`. The first drawing's figures come from the same command on its own commit and schematic.
+
+**Ladder, coupling MIM and pair transistor side by side (extraction).** The whole fast path now sits in the top row. Each phase runs outward from the input stage through its path, driver, ladder block, pair transistor (xmda, xmdb) and gate bias resistor, so ga and gb join neighbouring devices on the channel's first track. The bottom row holds the loads and detector taps under each phase, and the tail, header and integrator in one run on the axis.
+
+| Net | First drawing (fF) | Redraw (fF) |
+|---|---|---|
+| la1, la2, la3 | 4.98, 3.63, 13.52 | 4.98, 3.63, 13.40 |
+| ga | 30.87 | 13.35 |
+| x0, x1, a, b, sqa, sqb together | 105.6 | 102.9 |
+| lo_p | 18.56 | 21.71 |
+| vdd_lo | not drawn | 95.2 |
+| trim | 36.25 | 23.74 |
+
+Of ga's 13.35 fF, 7.12 fF lies to la3 beside the coupling MIM and adds to its 150 fF; to vss it has 5.5 fF against 9.9 fF before, and ta (7.5 fF) went with the trim MIMs. The ladder nodes did not move, because their capacitance is the MIMs' own plate fringe (note above). The six rail-to-rail nodes fell only 3 %. Their capacitance sits at the pins (each transistor's source and drain risers side by side, and the gate lane over the device's height), not in the tracks: widening the pitch of their tracks from 0.9 to 1.35 um took off 2.7 fF in all.
+
+**The drawn splitter costs 0.6 mA at tt (mixer, tt).** The whole circuit drew 2.99 mA with the extracted splitter (cg_db 7.94 dB) and 2.40 mA with the schematic splitter (cg_db 6.27 dB), against the specification's 2.8 mA. In scratch copies of the gate_shape deck at tt, the splitter drew 2.14 mA extracted, 1.91 mA with the wiring of the six rail-to-rail nodes removed, and 1.76 mA with all of its wiring removed. So the rail-to-rail nodes take 0.22 mA (about 22 uA per 10 fF, as budgeted), and the rest of the wiring takes 0.15 mA, mostly through the loop raising the tail current for the swing lost on lo_p and the ladder. This is not closed.
+
+**Risers of the two rows on one x (placement).** In the redraw's first placement, pins of the bottom row fell 0.1 um from pins of the top row, and the script's spacing check reported met2 clashes of vss against vdd (x = -59.9 and 22.7 um) and of vdd_lo against vdd and vss. The script now moves the bottom row's centre group and sides in 0.4 um steps until no riser clashes. Moving the common-mode divider and loop bias to the ends of the top row, to narrow the cell, left no clash-free step in the range searched, so they stay in the bottom row. The cell is 289 by 145 um (280 by 142 um before), because the header's 1 pF MIM and 55 kohm resistor came in.
+
+**pk beside trim (extraction).** With pk and trim on neighbouring tracks the integrator's input and output coupled by 10.8 fF, a Miller capacitor across an OTA with a gain of about 100. The bias bq between their tracks brought it to 5.6 fF, and the integrator beside the tail to 2.0 fF, with trim's total down from 38 to 24 fF. Start-up at ss_cold did not follow (trim settled at 1476 and 1470 ns in the two states, splitter_startup).
+
+**The swing loop settles in over 1 us at ss_cold, schematic included (splitter_startup, ss_cold).** The final schematic gives 1176 ns at ss_cold, 470 ns at tt and 245 ns at ff_cold (scratch configuration with the splitter's layout left out). The 747 ns in the pending list came from an earlier loop. With the extracted splitter trim still rises at the end of the run (1.29 V at 2.2 us, 1.39 V at 2.59 us), so the bench prints no figure at ss_cold; tt gives 579 ns and ff_cold 259 ns. The integrator slews C_int with about 1 uA, so trim's 24 fF of wiring adds about a quarter to the slew time. This is not closed in the layout.
+
+**The drawn splitter loses swing at the slow corners (gate_shape, five corners).** With the extracted splitter against the schematic one, both into the extracted core (`signoff sim signoff/prasubharmonic.toml gate_shape`, and the same with the splitter's layout left out):
+
+| Corner | Swing against target, extracted (%) | Schematic (%) | h2, extracted (%) | h3, extracted (%) | rf to if_out, extracted (dB) | Schematic (dB) | Splitter current, extracted (mA) | Schematic (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -7.1 | -14.2 | 4.2 | 1.32 | 7.95 | 6.90 | 2.14 | 1.56 |
+| ss_cold | -33.1 | -14.2 | 9.0 | 1.00 | 5.48 | 6.89 | 1.56 | 1.31 |
+| ss_hot | -57.7 | -38.0 | 3.9 | 0.79 | 1.96 | 5.19 | 1.52 | 1.35 |
+| ff_cold | +7.5 | -22.3 | 3.7 | 1.96 | 8.13 | 6.94 | 2.39 | 1.98 |
+| ff_hot | -7.4 | -4.7 | 3.6 | 1.17 | 7.77 | 5.91 | 2.68 | 1.76 |
+
+At ss_hot the loop already sits at the top of its tail current on the schematic, so the wiring on lo_p and the ladder comes straight off the swing. At ss_cold the loop has not slewed to its target within the bench's 200 ns (start-up note above), and the slower trim node makes that worse. Across the five corners rf to if_out spreads 6.2 dB with the extracted splitter against 1.8 dB with the schematic one. This is not closed.
