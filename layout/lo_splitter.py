@@ -52,7 +52,7 @@ SIZES = {
     "md": ("nfet", 10, 0.15),      # linear over the ladder swing
     "rl": ("res", 0.69, 2.03),     # R_L 1.5 kohm
     "mtail": ("nfet", 16, 0.5),    # two in parallel for the schematic's 32/0.5
-    "mlim": ("nfet", 24, 0.5),     # four in parallel for 96/0.5
+    "mlim": ("nfet", 18, 0.5),     # four in parallel for 72/0.5
     "mtref": ("nfet", 8, 0.5),
     "rtref": ("res", 0.35, 7.06),  # 8 kohm
     # driver header and its decoupling
@@ -72,7 +72,7 @@ SIZES = {
     "cpk": ("mim", 7),             # 100 fF hold
     "mspk": ("nfet", 1, 4),
     # reference follower
-    "mdr": ("nfet", 16, 0.5),      # twice the detector followers; four fingers in the schematic
+    "mdr": ("nfet", 12, 0.5),      # one and a half times the detector followers; three fingers in the schematic
     "crs": ("mim", 7),
     "msrs": ("nfet", 1, 4),
     # integrator OTA and C_int

@@ -60,10 +60,10 @@ xrla lo_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03 $ R_L 1.5 kohm, headro
 xrlb lo_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03
 xmtail tail trim tx vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ set by the swing loop, a switch at the top of trim
 
-* Cap on the tail, twelve times a supply-over-R reference, so the load's drop stays under
+* Cap on the tail, nine times a supply-over-R reference, so the load's drop stays under
 * about 0.6 of (vdd - Vgs) at any corner. With the LO idle the integrator rails, and an
 * uncapped tail at 1.98 V puts the pair in triode, where the swing falls and the loop latches.
-xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=4 ad=13.92 as=18.56 pd=102.96 ps=128.64
+xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=13.92 pd=77.16 ps=96.32
 xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the current follows supply over R
 xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ 8 kohm, about 0.13 mA
 
@@ -99,7 +99,7 @@ xmspk pk bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * inversion the loop then holds I0(A/nVt) = 2 at the taps (I0 the modified Bessel function),
 * a swing of about 1.8 nkT/q there, so the gate swing keeps its ratio to the switches'
 * subthreshold knee and scales with absolute temperature.
-xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.22
+xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=2.32 pd=13.87 ps=18.58
 xcrs rs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmsrs rs bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
