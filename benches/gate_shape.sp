@@ -90,7 +90,7 @@ let port_1 = 2*sqrt(mean(portv*cos(phase))^2 + mean(portv*sin(phase))^2)
 let out_1 = 2*sqrt(mean(outv*cos(phase))^2 + mean(outv*sin(phase))^2)
 
 let gate_amp_v = (g1_1 + g2_1)/2
-let swing_err_pct = 100*(gate_amp_v/(0.265*$kelvin/300.15) - 1)
+let swing_err_pct = 100*(gate_amp_v/(0.2*$kelvin/300.15) - 1)
 let h2_pct = 100*max(g1_2/g1_1, g2_2/g2_1)
 let h3_pct = 100*max(g1_3/g1_1, g2_3/g2_1)
 let cg_port_db = 20*log10(port_1/rf_97)

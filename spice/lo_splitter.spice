@@ -95,9 +95,9 @@ xmdn vdd dn pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF hold, 4 mV droop between peaks
 xmspk pk bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, a sixteenth of the bias
 
-* Reference follower, twice the detector pair's width at the same current. In weak
-* inversion the loop then holds I0(A/nVt) = 2 at the taps (I0 the modified Bessel function),
-* a swing of about 1.8 nkT/q there, so the gate swing keeps its ratio to the switches'
+* Reference follower, one and a half times the detector pair's width at the same current. In weak
+* inversion the loop then holds I0(A/nVt) = 1.5 at the taps (I0 the modified Bessel function),
+* a swing of about 1.35 nkT/q there (0.2 V at the gates at 300 K), so the gate swing keeps its ratio to the switches'
 * subthreshold knee and scales with absolute temperature.
 xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=2.32 pd=13.87 ps=18.58
 xcrs rs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
