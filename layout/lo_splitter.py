@@ -53,8 +53,8 @@ SIZES = {
     "rl": ("res", 0.69, 2.03),     # R_L 1.5 kohm
     "mtail": ("nfet", 16, 0.5),    # two in parallel for the schematic's 32/0.5
     "mlim": ("nfet", 18, 0.5),     # four in parallel for 72/0.5
-    "mtref": ("nfet", 8, 0.5),
-    "rtref": ("res", 0.35, 7.06),  # 8 kohm
+    "mtref": ("nfet", 4, 0.5),
+    "rtref": ("res", 0.35, 17.1),  # 18 kohm
     # driver header and its decoupling
     "mhc": ("nfet", 2, 0.5),
     "rhs": ("res", 0.35, 19.1),    # 20 kohm
@@ -65,14 +65,14 @@ SIZES = {
     "rref": ("res", 0.35, 59.2),   # 60 kohm
     "mref": ("nfet", 4, 1),        # four fingers in the schematic
     # detector taps and followers
-    "cd1": ("mim", 2.59),          # 15 fF
-    "cd2": ("mim", 3.39),          # 25 fF
+    "cd1": ("mim", 2.09),          # 10 fF
+    "cd2": ("mim", 3.9),           # 33 fF
     "rd": ("res", 0.35, 49.21),    # 50 kohm
     "mdf": ("nfet", 4, 0.5),
     "cpk": ("mim", 7),             # 100 fF hold
     "mspk": ("nfet", 1, 4),
     # reference follower
-    "mdr": ("nfet", 12, 0.5),      # one and a half times the detector followers; three fingers in the schematic
+    "mdr": ("nfet", 16, 0.5),      # twice the detector followers; four fingers in the schematic
     "crs": ("mim", 7),
     "msrs": ("nfet", 1, 4),
     # integrator OTA and C_int

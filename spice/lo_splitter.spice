@@ -60,12 +60,12 @@ xrla lo_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03 $ R_L 1.5 kohm, headro
 xrlb lo_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03
 xmtail tail trim tx vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ set by the swing loop, a switch at the top of trim
 
-* Cap on the tail, nine times a supply-over-R reference, so the load's drop stays under
+* Cap on the tail, eighteen times a supply-over-R reference, so the load's drop stays under
 * about 0.6 of (vdd - Vgs) at any corner. With the LO idle the integrator rails, and an
 * uncapped tail at 1.98 V puts the pair in triode, where the swing falls and the loop latches.
 xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=13.92 pd=77.16 ps=96.32
-xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so the current follows supply over R
-xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ 8 kohm, about 0.13 mA
+xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the current follows supply over R
+xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=17.1 $ 18 kohm, about 58 uA
 
 * Driver header. Where the loop would starve the pair's tail (trim within about 0.5 V of
 * the tail's threshold, at fast corners with passives low), the header takes the drivers'
@@ -84,22 +84,25 @@ xmref bt bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=9.16
 * Swing detector: capacitive taps of lo_p and lo_n into a pair of followers biased from vcm.
 * The taps' DC comes from vcm and not from the outputs, so with the tail off at power-up
 * the OTA's inputs still sit in its range.
-xcdp1 dp lo_p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15 fF over 25 fF and the follower gate, a third of the swing, bottom plate on lo_p
-xcdp2 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcdp1 dp lo_p sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ 10 fF over 33 fF and the follower gate, a fifth of the swing, bottom plate on lo_p
+xcdp2 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xrdp vcm dp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, far above the tap at 1.2 GHz
-xcdn1 dn lo_n sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xcdn2 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcdn1 dn lo_n sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+xcdn2 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xrdn vcm dn vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xmdp vdd dp pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA
 xmdn vdd dn pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF hold, 4 mV droop between peaks
 xmspk pk bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, a sixteenth of the bias
 
-* Reference follower, one and a half times the detector pair's width at the same current. In weak
-* inversion the loop then holds I0(A/nVt) = 1.5 at the taps (I0 the modified Bessel function),
-* a swing of about 1.35 nkT/q there (0.2 V at the gates at 300 K), so the gate swing keeps its ratio to the switches'
-* subthreshold knee and scales with absolute temperature.
-xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=2.32 pd=13.87 ps=18.58
+* Reference follower, twice the detector pair's width at the same current. In weak inversion
+* the loop then holds I0(A/nVt) = 2 at the taps (I0 the modified Bessel function), a swing of
+* about 1.8 nkT/q there and near 0.2 V at the gates at 300 K, so the gate swing keeps its ratio
+* to the switches' subthreshold knee and scales with absolute temperature. With no swing the
+* reference sits nVt ln 2 (23 mV) above pk, which the followers' and the OTA's mismatch must
+* not cancel, or the loop rests with the tail off. A ratio of 1.5 left 14 mV and one of eight
+* fixed-seed samples at tt started with no swing.
+xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.22
 xcrs rs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmsrs rs bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
