@@ -65,8 +65,8 @@ SIZES = {
     "rref": ("res", 0.35, 59.2),   # 60 kohm
     "mref": ("nfet", 4, 1),        # four fingers in the schematic
     # detector taps and followers
-    "cd1": ("mim", 2.09),          # 10 fF
-    "cd2": ("mim", 3.9),           # 33 fF
+    "cd1": ("mim", 3.01),          # 20 fF
+    "cd2": ("mim", 3.01),          # 20 fF
     "rd": ("res", 0.35, 49.21),    # 50 kohm
     "mdf": ("nfet", 4, 0.5),
     "cpk": ("mim", 7),             # 100 fF hold

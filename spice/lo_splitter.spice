@@ -84,11 +84,11 @@ xmref bt bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=9.16
 * Swing detector: capacitive taps of lo_p and lo_n into a pair of followers biased from vcm.
 * The taps' DC comes from vcm and not from the outputs, so with the tail off at power-up
 * the OTA's inputs still sit in its range.
-xcdp1 dp lo_p sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ 10 fF over 33 fF and the follower gate, a fifth of the swing, bottom plate on lo_p
-xcdp2 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcdp1 dp lo_p sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 20 fF over 20 fF and the follower gate, near half the swing, bottom plate on lo_p
+xcdp2 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xrdp vcm dp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, far above the tap at 1.2 GHz
-xcdn1 dn lo_n sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-xcdn2 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+xcdn1 dn lo_n sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcdn2 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xrdn vcm dn vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xmdp vdd dp pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA
 xmdn vdd dn pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -50,6 +50,10 @@ Each attempt gives the whole-circuit gain at the five corners from `signoff sim 
 
 **The swing loop's own rows after attempt 3 (same run).** The loop holds the swing 5 to 22 % under its target at the corners it reaches (ss_hot stays railed at -38 %), so gate_swing is not met. The loop's phase margin is 28.8 degrees at tt with a crossover near 14 MHz (swing_loop, smooth phase from -98 degrees at 2 MHz to -157 degrees at 16 MHz), 75 degrees at ff_hot, and at ss_cold the six probe tones gave scattered magnitudes and phases, so its 24.5 degrees is not a reading to trust. The start-up with the LO running (splitter_startup) is 470 ns at tt, 985 ns at ss_hot and 1176 ns at ss_cold, over the 1000 ns of the project row. Two quick changes were tried and not kept: C_int of 0.3 pF (crossover lower, but the loop then took 1155 ns to start at tt and over 1.5 us at ss_cold, so the loop-gain bench measured before it had settled), and 130 kohm of source degeneration in the OTA with twice its tail current (start-up over 1.4 us at tt and ss_cold, loop gain bench unsettled). Both rows stay open in signoff/pending.
 
+**The drawn splitter took the supply over 2.8 mA (tt).** With the splitter drawn, the whole circuit drew 2.99 mA at tt (mixer bench, extracted cells): 0.22 mA goes into the wiring of the six rail-to-rail nodes, and the loop raised the tail to make up swing lost to wiring on lo_p and the ladder. The loop's target came down, the tail cap went back to nine times its reference, and the cap's reference went from 8 to 18 kohm with the mirror ratio doubled (the reference itself drew 0.13 mA). With the loop back in regulation at tt the whole circuit draws 2.64 mA there (mixer bench, extracted cells).
+
+**One of eight mismatch samples started with no swing (tt, sample 7).** With the reference follower 1.5 times the detector pair's width, the OTA's inputs sit only nVt ln 1.5 (14 mV) apart when there is no swing. In sample 7 of the lo_leak run the followers' and the OTA's mismatch cancelled that, so the integrator rested low with the tail and the drivers' header off: the mixer gave -47.7 dB and drew 1.49 mA (`signoff run signoff/prasubharmonic.toml`, extracted cells). The reference went back to twice the width (23 mV), and larger detector taps (20 fF over 20 fF, near half of lo_p's swing at the followers) keep the target near 0.2 V at the gates. A first try took the taps the wrong way (10 fF over 33 fF), which raised the target, railed the loop at tt and drew 2.80 mA there.
+
 ## Mixer core
 
 **Pumped switch resistance near 80 ohm, not 50 ohm.** Within the splitter's current the gate swing is 0.24 to 0.43 V, which gives 1/g0 of 75 to 83 ohm. R_lp was raised to 1.2 kohm to keep it ten times 1/g0.
