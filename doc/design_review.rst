@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed. A second reading of the plan and the specification raised two more cases (S1 and S2). This table keeps every finding with the test or run that covers it and what that run has shown so far. All results are from ngspice runs of the schematic (first cut), through ``signoff run signoff/prasubharmonic.toml`` (the five corners) or ``signoff sim`` of one bench, as named.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed. A second reading of the plan and the specification raised two more cases (S1 and S2). This table keeps every finding with the test or run that covers it and what that run has shown so far. Results of R1 to S2 are from ngspice runs of the first cut's schematic, and those of T1 to T7 from the drawn design, through ``signoff run signoff/prasubharmonic.toml`` (the five corners) or ``signoff sim`` of one bench, as named.
 
 .. list-table::
    :header-rows: 1
@@ -64,19 +64,42 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - T1
      - The gate swing follows absolute R and C through a ladder in its stopband, and the gain follows the swing (5.39 dB of spread in the first cut).
      - blocking
-     - A swing loop in lo_splitter: a follower peak detector on lo_p and lo_n against a follower reference three times wider, an OTA integrator, and the linear pair's tail, capped by a supply-over-R mirror. The target is a multiple of nkT/q at the taps.
-     - ``gate_shape`` (swing_err_pct, row gate_swing) at the corners and crossings; ``swing_loop`` (row swing_phase_margin); ``splitter_startup`` (rows swing_startup, splitter_startup); mixer bench at the five corners; decomposition in the gain spread record.
-     - cg_spread_db 2.72 dB (5.47 to 8.20 dB, mixer, five corners). Swing within 10 % of target at tt, ss_cold, ff_cold, ff_hot; -48 % at ss_hot, where the loop is at the top of its range. Phase margin 82 deg at ff_cold, tt reading unreliable. Open, listed in ``signoff/pending``.
+     - A swing loop in lo_splitter: peak followers on lo_p and lo_n against a reference follower twice as wide, an OTA integrator on the linear pair's tail (capped by a supply-over-R mirror), and a driver header that lowers the square drivers' supply where the tail would starve. The target is a multiple of nkT/q at the taps, 0.2 V at the gates at 300 K.
+     - ``gate_shape`` (row gate_swing), ``swing_loop`` (row swing_phase_margin), ``splitter_startup`` (rows swing_startup, splitter_startup), mixer bench at the five corners in ``signoff run``; three recorded attempts in the design failures; decomposition in the gain spread record.
+     - cg_spread_db 6.24 dB on the extracted cells (1.01 dB at ss_hot to 7.25 dB at tt), 2.01 dB with the splitter's schematic. The loop is railed at ss_cold and ss_hot once the splitter is drawn. Phase margin 19.5 to 28.9 deg, start-up over 1000 ns at the slow corners. Open, listed in ``signoff/pending``.
    * - T2
      - The calibration point was chosen with a 100 ohm IF load, not the voltage-mode IF.
      - blocking
-     - ``gate_shape`` now loads if_port with the real IF amplifier into 2 pF || 5 kohm and takes its code from gate_bias's own replica by the search's rule.
+     - ``gate_shape`` loads if_port with the real IF amplifier into 2 pF || 5 kohm and takes its code from gate_bias's own replica by the search's rule.
      - ``gate_shape`` at the corners; two scratch points of R_t.
-     - The bench's rf-to-if_out figure agrees with the mixer bench within 0.5 dB at the five corners. R_t of 1.0 and 2.2 kohm moved both ends of the spread alike, so the point was not changed. Open.
+     - The bench's rf-to-if_out figure agrees with the mixer bench within 1.1 dB at the five corners (signoff run). R_t of 1.0 and 2.2 kohm moved both ends of the spread alike on the second attempt, so N_rep = 13 and R_t = 1.5 kohm stay. The point was not re-picked on the drawn design.
    * - T3
      - In-phase second harmonic on both gates moves the conversion, and no row sees it; gate_h3 missed at two crossings.
      - serious
-     - Rows gate_h2 (at most 1.5 %) and gate_h3; R_sh down to 100 ohm, since the gates' own capacitance makes 1.8 % against 300 ohm with an ideal drive.
-     - ``gate_shape`` at the corners and crossings.
-     - h2 4 to 8 % at the five corners, gate_h3 10.9 % at ff_cold with the loop. Open, listed in ``signoff/pending``.
-
+     - Rows gate_h2 (at most 1.5 %) and gate_h3; R_sh down to 110 ohm, since the gates' own capacitance makes 1.8 % against 300 ohm with an ideal drive.
+     - ``gate_shape`` at the corners (signoff run) and crossings (``make crossings``).
+     - gate_h3 at most 1.58 % at the five corners. h2 3.3 to 9.3 %: open, listed in ``signoff/pending``. Crossings in the crossings record.
+   * - T4
+     - The mixer bench gives no value at two crossings, because its time step grows in the window.
+     - serious
+     - A PWL source with corners every 40 ps through the window, so no step there exceeds 40 ps (a pulse of zero width set no breakpoints).
+     - ``make crossings`` (mixer at the four crossings).
+     - ss_hv_cold_phigh gave 9.28 dB on the first cut's circuit with the fix (no value before). The drawn design's crossings are in the crossings record.
+   * - T5
+     - The IF loop's phase margin falls under 55 degrees at a crossing (52.6 at slow, 1.98 V, -40 C).
+     - serious
+     - Inverter-based amplifier with the output node as the dominant pole and a small C_f across R_f that is not matched to the input capacitance.
+     - ``ifamp_loop`` at the five corners (signoff run) and four crossings.
+     - 68.4 to 79.0 deg at the five corners; 64.4 to 83.3 deg at the four crossings (runs recorded in Changes from the plan, before the cells were drawn). Met.
+   * - T6
+     - The drawn core will load the gates and the drain, and a broken centroid cannot fail lo_leak.
+     - serious
+     - Both cells drawn with mirrored gate networks and lo_p/lo_n routes, ABBA switches with dummies, bottom plates on driven nodes; the swing loop closes around the drawn load. The planted layout fault routes the lo_p feed under C_blk, which couples LO into rf.
+     - Every whole-circuit row on the extracted cells; core_lo_leak on the extracted core alone; the fault in ``signoff/mixer_core.toml``.
+     - core_lo_leak met and the fault caught (about -42 dBm under the fault). The drawn splitter lowered the swing more than T6 estimated (wiring on the ladder and lo_p), see T1.
+   * - T7
+     - The IF amplifier left the specification's inverter-based topology.
+     - serious
+     - Complementary current-reuse stages with a split, AC-coupled first-stage PMOS gate, nfet_01v8_lvt NMOS, 0.76 mA at tt.
+     - ``ifamp_noise``, ``ifamp_loop``, ``startup`` at the five corners and four crossings; supply_current.
+     - if_noise at most 2.86 nV/rtHz (ss_hot), if_phase_margin at least 68.4 deg, ifamp_startup at most 638 ns at the corners (874 ns at ff_hv_cold_phigh). Met.

@@ -41,7 +41,7 @@ def gain_by_corner(run, out):
     axes.bar(CORNERS, [values[corner] for corner in CORNERS], color="tab:blue")
     axes.axhline(-3, color="tab:red", linestyle="--", label="limit, -3 dB")
     axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Conversion gain after calibration, schematic")
+    axes.set_title("Conversion gain after calibration, extracted core and splitter")
     axes.legend(loc="lower right")
     save(figure, os.path.join(out, "gain_by_corner.png"))
 

@@ -1,6 +1,6 @@
 # Conversion gain over the corners
 
-The first cut's gain spread 5.39 dB over the five corners against the specification's 3 dB. Most of it came from the gate swing, which the three-section RC ladder in lo_splitter set from absolute R and C (the design review's T1). This note splits the gain into its parts, at each corner, for the first cut and for the swing loop that now sets the linear pair's tail current. Every figure names its run as bench, configuration and corner, all on the schematic.
+The first cut's gain spread 5.39 dB over the five corners against the specification's 3 dB. Most of it came from the gate swing, which the three-section RC ladder in lo_splitter set from absolute R and C (the design review's T1). This note splits the gain into its parts, at each corner, for the first cut, for the swing loop's second attempt on the schematic, and for the design as drawn. Every figure names its run as bench, configuration and corner.
 
 ## The swing loop
 
@@ -8,13 +8,14 @@ The loop sits inside lo_splitter and closes around the gate load as drawn (R_sh,
 
 | Part | Devices | What it does |
 |---|---|---|
-| Taps | xcdp1/xcdp2, xcdn1/xcdn2 (15 fF over 25 fF) | a third of lo_p and lo_n onto the follower gates dp and dn, DC from vcm through 50 kohm |
+| Taps | xcdp1/xcdp2, xcdn1/xcdn2 (20 fF over 20 fF) | near half of lo_p and lo_n onto the follower gates dp and dn, DC from vcm through 50 kohm |
 | Detector | xmdp, xmdn (4/0.5 um), 1 uA sink, 100 fF hold on pk | full-wave peak follower in weak inversion |
-| Reference | xmdr (3 x the detector's width), same 1 uA, on rs | follower at vcm with no swing |
+| Reference | xmdr (2 x the detector's width), same 1 uA, on rs | follower at vcm with no swing, 23 mV above pk when there is no swing |
 | Integrator | PMOS-input OTA (xmp1, xmp2), C_int 0.1 pF on trim | pk against rs, about 1 uA of slew current |
-| Actuator | xmtail (32/0.5 um) on trim, capped by xmlim (9 x a supply-over-R reference) | tail current of the linear pair |
+| Actuator | xmtail (32/0.5 um) on trim, capped by xmlim (18 x a 58 uA supply-over-R reference) | tail current of the linear pair |
+| Header | xmhc (2/0.5 um) and 20 kohm on trim, 55 kohm load, xmhdr (pfet 48/0.15 um), 1 pF on vdd_lo | lowers the square drivers' supply where the tail would starve, so the pair stays linear |
 
-With both followers in weak inversion the loop settles where I0(a) = 3, I0 being the modified Bessel function and a the tap amplitude over nkT/q, so a is about 2.2. The swing at the taps is then a fixed multiple of the subthreshold knee nkT/q, and the gate swing keeps its ratio to the switches' own knee, which is what the conversion of a sine-pumped pair near threshold follows. The target therefore scales with absolute temperature: 0.35 V at the gates at 300 K, 0.27 V at -40 C and 0.42 V at 85 C, the figure the gate_swing row compares with (swing_err_pct from the gate_shape bench).
+With both followers in weak inversion the loop settles where I0(a) equals the reference follower's width ratio, I0 being the modified Bessel function and a the tap amplitude over nkT/q. The second attempt used a ratio of 3 (a about 2.4) and the drawn design uses 2 (a about 1.8) with larger taps. The swing at the taps is then a fixed multiple of the subthreshold knee nkT/q, and the gate swing keeps its ratio to the switches' own knee, which is what the conversion of a sine-pumped pair near threshold follows. The target therefore scales with absolute temperature. It was 0.35 V at the gates at 300 K in the second attempt and is 0.2 V in the drawn design (0.155 V at -40 C, 0.24 V at 85 C), the figure the gate_swing row compares with (swing_err_pct from the gate_shape bench).
 
 No port was added. The reference is made inside the cell from the follower ratio, so the cell keeps its ports lo lo_p lo_n vdd vss.
 
@@ -34,7 +35,7 @@ Columns per corner. Swing, h2 and h3 are at the gates, worst of the two for the 
 
 Whole-circuit figures of the first cut at tt, ss_hot and ff_cold are from the sign-off run recorded in the README. The first cut's mixer bench was not rerun at ss_cold and ff_hot here.
 
-### Swing loop
+### Swing loop, second attempt (schematic)
 
 | Corner | Swing (V) | Swing against target (%) | h2 (%) | h3 (%) | rf to open if_port (dB) | rf to drain IF (dB) | Amplifier from that source (dB) | rf to if_out, gate_shape (dB) | Whole circuit, mixer (dB) | Splitter current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -43,6 +44,20 @@ Whole-circuit figures of the first cut at tt, ss_hot and ff_cold are from the si
 | ss_hot | 0.215 | -48.5 | 5.2 | 0.83 | -12.81 | -12.23 | 18.18 | 5.38 | 5.47 | 1.25 |
 | ff_cold | 0.248 | -8.7 | 7.8 | 10.85 | -11.89 | -11.69 | 18.54 | 6.65 | 6.97 | 1.44 |
 | ff_hot | 0.394 | -5.5 | 5.5 | 3.61 | -10.62 | -10.40 | 18.43 | 7.81 | 7.32 | 1.95 |
+
+### As drawn
+
+The final design (attempt 3 of the gain spread attempts, with the driver header, the loop reference at twice the detector width and 20 fF over 20 fF taps) with mixer_core and lo_splitter extracted. Swing, h2, h3, the rf to if_port figure (with the amplifier attached, not open) and rf to if_out are from the gate_shape bench and the whole-circuit gain from the mixer bench, both in the sign-off run `signoff run signoff/prasubharmonic.toml`. The open-circuit conversion and the two paths were not rerun for this state (gain_split was left out for time).
+
+| Corner | Swing (V) | Swing against target (%) | h2 (%) | h3 (%) | rf to loaded if_port (dB) | rf to if_out, gate_shape (dB) | Whole circuit, mixer (dB) | Splitter current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.227 | +13.3 | 5.0 | 0.74 | -30.07 | 7.48 | 7.25 | 1.82 |
+| ss_cold | 0.127 | -18.1 | 9.3 | 1.06 | -35.95 | 4.82 | 4.77 | 1.36 |
+| ss_hot | 0.123 | -48.5 | 4.4 | 0.74 | -37.70 | 1.04 | 1.01 | 1.35 |
+| ff_cold | 0.158 | +1.4 | 3.3 | 1.58 | -28.53 | 6.92 | 6.81 | 1.96 |
+| ff_hot | 0.273 | +14.4 | 4.4 | 1.41 | -26.21 | 6.92 | 5.82 | 2.18 |
+
+The spread is 6.24 dB. At tt, ff_cold and ff_hot the loop holds the swing near its target, and those three corners lie within 1.4 dB of each other. At ss_cold and ss_hot the loop is at the top of its tail current, and the swing is well under what attempt 3 gave at ss_hot before the splitter was drawn (0.20 V, gate_shape with the extracted core only). The splitter's drawing adds 13 fF on each ladder's last node, 13 fF on the pair's gate node and 22 fF on lo_p (design failures, Layout), and at the slow corners, with passives high, the ladder's output and the pair's gain are already at their least. With the splitter's schematic the same loop spread 2.01 dB (mixer bench, extracted core, attempt 3).
 
 ## The two paths of T1
 

@@ -12,7 +12,7 @@ What this costs: the gate swing now follows the pair's tail current and gain (0.
 
 The pair's tail is now set by the plan's swing loop (gain spread record). For it R_L fell from 2.5 to 1.5 kohm, the ladder's third section went from 8 kohm and 10 fF to 4 kohm and 20 fF, and mixer_core's R_sh from 300 to 110 ohm, since the gates' own capacitance makes in-phase second harmonic against it (110 and not 100 ohm because a 0.5 um long res_high_po fails Magic's P+poly.1a rule). C_blk, R_lp, C_sh, C_lo and R_b are unchanged.
 
-The loop leaves the plan in one place. A loop on the tail alone holds a small swing at the fast corners by starving the pair, which then clips and squares the gate drive (10.9 % third harmonic at ff_cold). We added a driver header: a PMOS between vdd and the square drivers' supply (vdd_lo) whose gate follows the loop's integrator through an NMOS that tracks the tail device. Where the tail would fall within about 0.5 V of its threshold, the header lowers the drivers' supply instead, so the pair sees a smaller input and stays linear. The loop's target is 1.35 nkT/q at the detector taps, about 0.2 V at the gates at 300 K, lower than the plan's 0.32 V, and the tail is capped at nine times a supply-over-R reference. With the splitter drawn, the whole circuit drew 2.99 mA at tt with a 0.265 V target and a cap of twelve times, 2.90 mA with the lower target, and 2.75 mA with both changes (mixer bench at tt, extracted cells), against the 2.8 mA limit.
+The loop leaves the plan in one place. A loop on the tail alone holds a small swing at the fast corners by starving the pair, which then clips and squares the gate drive (10.9 % third harmonic at ff_cold). We added a driver header: a PMOS between vdd and the square drivers' supply (vdd_lo) whose gate follows the loop's integrator through an NMOS that tracks the tail device. Where the tail would fall within about 0.5 V of its threshold, the header lowers the drivers' supply instead, so the pair sees a smaller input and stays linear. The loop's target is about 0.2 V at the gates at 300 K (1.8 nkT/q at the detector taps, which take near half of lo_p's swing), lower than the plan's 0.32 V, and the tail is capped at eighteen times a 58 uA supply-over-R reference. With the splitter drawn, the whole circuit drew 2.99 mA at tt before these changes and 2.64 mA after (mixer bench at tt, extracted cells), against the 2.8 mA limit.
 ## Calibration point and DAC range
 
 The plan puts vbias between 0.2 and 0.8 V. The kit's nfet_01v8 of 2 um by 0.15 um has its threshold near 0.72 V at tt and 0.8 V at ss_cold, so the DAC now spans about 0.45 to 1.07 V (9.7 to 9.9 mV a step at tt). The replica holds 13 fingers to 1/R_t = 1/1.5 kohm, an idle conductance of 0.05 mS a finger, which scratch runs of the gate_shape bench at 0.04, 0.07 and 0.1 mS a finger showed to give the least spread near -10 dB of mixer conversion.
