@@ -16,14 +16,14 @@ xdut lo lo_p lo_n vdd 0 lo_splitter
 * Gate networks of mixer_core as drawn: R_sh, C_sh, C_lo, R_b, and 24 switch fingers a side
 * at a fixed vbias near the calibrated one, drains on the grounded drain node.
 vbias vbias 0 0.69
-xrsh1 lo_p sh1 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
+xrsh1 lo_p sh1 0 sky130_fd_pr__res_high_po w=5.73 l=0.55
 xcsh1 sh1 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 xclo1 sh1 g1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xrb1 g1 vbias 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
 xm1 0 g1 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=55 ps=60
 cw_lop lo_p 0 10f
 cw_g1 g1 0 5f
-xrsh2 lo_n sh2 0 sky130_fd_pr__res_high_po w=5.73 l=0.48
+xrsh2 lo_n sh2 0 sky130_fd_pr__res_high_po w=5.73 l=0.55
 xcsh2 sh2 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 xclo2 sh2 g2 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xrb2 g2 vbias 0 sky130_fd_pr__res_high_po w=0.35 l=9.07
