@@ -1,0 +1,366 @@
+"""Behavioural model of the sub-harmonically pumped resistive mixer."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+# design values the model holds, as the circuit is meant to be built
+SWITCH_FINGERS = 24
+REPLICA_FINGERS = 13
+I_REF = 10e-6
+SOURCE_OHM = 50.0
+
+
+class ModelError(ValueError):
+    """Data the model cannot be fitted to or evaluated on."""
+
+
+@dataclass
+class Switch:
+    """Channel parameters of one switch finger (2 um x 0.15 um nfet_01v8).
+
+    k       transconductance factor K (A/V^2)
+    vt      threshold V_t (V)
+    n       subthreshold slope factor
+    alpha   mobility degradation (1/V)
+    temp_c  temperature of the fit (C)
+    """
+
+    k: float
+    vt: float
+    n: float
+    alpha: float
+    temp_c: float
+
+    @property
+    def knee(self):
+        """2 n phi_t, the width of the subthreshold knee (V)."""
+        return 2 * self.n * thermal_voltage(self.temp_c)
+
+
+def thermal_voltage(temp_c):
+    """phi_t = k T / q."""
+    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / CHARGE
+
+
+def overdrive(v_gate, switch):
+    """Effective overdrive with a smooth knee: v_eff = 2 n phi_t ln(1 + exp((v - V_t) / (2 n phi_t))).
+
+    v_eff is v - V_t well above threshold and falls off as exp((v - V_t) / (2 n phi_t))
+    below it, so v_eff^2, and the current, falls by e for each n phi_t (the EKV form).
+    """
+    knee = switch.knee
+    return knee * np.logaddexp(0.0, (np.asarray(v_gate, dtype=float) - switch.vt) / knee)
+
+
+def finger_current(v_gate, v_drain, switch, v_source=0.0):
+    """Drain current of one finger.
+
+    i_d = (K / 2) (v_eff(v_gs)^2 - v_eff(v_gd)^2) / (1 + alpha (v_eff(v_gs) + v_eff(v_gd)) / 2)
+
+    Well above threshold this is the triode expansion with mobility degradation,
+    K (v_gs - V_t - v_ds / 2) v_ds / (1 + alpha (v_gs - V_t - v_ds / 2)). The smooth knee
+    is there because the calibration holds the switches near threshold, where the plain
+    triode form has no current at all for half the LO period. Written in v_gs and v_gd,
+    it stays the same device with drain and source swapped, as the switches see the RF
+    swing both ways about 0 V.
+    """
+    forward = overdrive(np.asarray(v_gate) - v_source, switch)
+    reverse = overdrive(np.asarray(v_gate) - v_drain, switch)
+    return 0.5 * switch.k * (forward**2 - reverse**2) / (1 + switch.alpha * (forward + reverse) / 2)
+
+
+def finger_conductance(v_gate, switch):
+    """Channel conductance at v_ds = 0: g = K v_eff s / (1 + alpha v_eff), s = d v_eff / d v_gs."""
+    knee = switch.knee
+    effective = overdrive(v_gate, switch)
+    slope = 0.5 * (1 + np.tanh((np.asarray(v_gate, dtype=float) - switch.vt) / (2 * knee)))
+    return switch.k * effective * slope / (1 + switch.alpha * effective)
+
+
+# ---------------------------------------------------------------- fit
+
+def fit_switch(v_gate, v_drain, current, temp_c, floor=1e-9):
+    """K, V_t, n and alpha from a DC sweep of one finger (source and bulk at 0 V).
+
+    Minimises the error in ln(i_d) over every point above the floor, so the knee and the
+    strong-inversion end weigh alike.
+    """
+    v_gate = np.asarray(v_gate, dtype=float)
+    v_drain = np.asarray(v_drain, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (v_gate.shape == v_drain.shape == current.shape) or v_gate.ndim != 1:
+        raise ModelError("finger sweep: gate, drain and current columns differ in length")
+    if not np.all(np.isfinite(current)):
+        raise ModelError("finger sweep: current holds nan or inf")
+    use = current > floor
+    if np.count_nonzero(use) < 20:
+        raise ModelError(f"finger sweep: only {np.count_nonzero(use)} points above {floor:g} A")
+    if np.ptp(v_gate[use]) < 0.3 or len(np.unique(v_drain[use])) < 2:
+        raise ModelError("finger sweep: too narrow a range of gate or drain voltage to fit")
+
+    def residual(x):
+        switch = Switch(x[0], x[1], x[2], x[3], temp_c)
+        model = finger_current(v_gate[use], v_drain[use], switch)
+        return np.log(np.maximum(model, 1e-30)) - np.log(current[use])
+
+    start = [3e-4, 0.6, 1.4, 0.5]
+    result = optimize.least_squares(residual, start, bounds=([1e-6, 0.0, 1.0, 0.0], [1e-2, 1.5, 3.0, 5.0]))
+    if not result.success:
+        raise ModelError(f"finger sweep: fit did not converge ({result.message})")
+    switch = Switch(*result.x, temp_c)
+    rms = float(np.sqrt(np.mean(result.fun**2)))
+    return switch, rms
+
+
+# ---------------------------------------------------------------- calibration
+
+def replica_shortfall(v_bias, switch, v_target, fingers=REPLICA_FINGERS, feed=I_REF):
+    """Current the replica lacks to hold its drain at tgt: I_REF - N_rep i_d(v_bias, v_tgt).
+
+    Positive means the replica is too weak, so rep rises above tgt and the comparator
+    keeps the trial bit.
+    """
+    return feed - fingers * finger_current(v_bias, v_target, switch)
+
+
+def calibrated_bias(switch, v_target, fingers=REPLICA_FINGERS, feed=I_REF):
+    """Gate bias V_cal at which N_rep i_d(V_cal, v_tgt) = I_REF, the point the search holds."""
+    low, high = -0.5, 2.5
+    if replica_shortfall(low, switch, v_target, fingers, feed) <= 0 or replica_shortfall(high, switch, v_target, fingers, feed) >= 0:
+        raise ModelError("calibration: the replica never balances the target between -0.5 and 2.5 V")
+    return optimize.brentq(replica_shortfall, low, high, args=(switch, v_target, fingers, feed), xtol=1e-7)
+
+
+def search_code(dac, switch, v_target, fingers=REPLICA_FINGERS, feed=I_REF, bits=6):
+    """Code that the six-step search ends on, MSB first, for a DAC table vbias(code).
+
+    A trial bit stays when the replica is still too weak at the trial code.
+    """
+    dac = np.asarray(dac, dtype=float)
+    if len(dac) != 2**bits:
+        raise ModelError(f"DAC table has {len(dac)} codes, expected {2**bits}")
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if replica_shortfall(dac[trial], switch, v_target, fingers, feed) > 0:
+            code = trial
+    return code
+
+
+# ---------------------------------------------------------------- pumped conductance
+
+def gate_waveforms(bias, phasors, points=512):
+    """Gate voltages over one LO period.
+
+    v_1,2(theta) = V_bias + Re(sum_k a_k,1,2 exp(j k theta)), theta = 2 pi f_LO t,
+    with a_k the complex amplitudes (peak, phase) of the k-th LO harmonic at each gate.
+    """
+    theta = 2 * math.pi * np.arange(points) / points
+    waves = []
+    for gate in phasors:
+        wave = np.full(points, float(bias))
+        for order, amplitude in enumerate(gate, start=1):
+            wave += np.real(amplitude * np.exp(1j * order * theta))
+        waves.append(wave)
+    return theta, waves
+
+
+def conductance_harmonics(waves, switch, fingers=SWITCH_FINGERS):
+    """g0 and the complex 2 f_LO amplitude g2 of g(t) = N (g(v_1(t)) + g(v_2(t))).
+
+    g(t) = g0 + Re(g2 exp(j 2 theta)) + ..., so g2 is twice the Fourier coefficient c_2.
+    """
+    total = sum(fingers * finger_conductance(wave, switch) for wave in waves)
+    spectrum = np.fft.fft(total) / len(total)
+    return float(spectrum[0].real), complex(2 * spectrum[2])
+
+
+def equivalent_bias(g0, switch, fingers=SWITCH_FINGERS):
+    """Static gate voltage at which both switches together conduct g0: 2 N g(V_eq) = g0."""
+    def excess(v_gate):
+        return 2 * fingers * finger_conductance(v_gate, switch) - g0
+
+    if excess(-0.5) >= 0 or excess(2.5) <= 0:
+        raise ModelError("no static gate voltage gives the pumped mean conductance")
+    return optimize.brentq(excess, -0.5, 2.5, xtol=1e-7)
+
+
+def open_circuit_conversion(g0, g2):
+    """IF over drain RF amplitude with the IF port open: |g2| / (2 g0).
+
+    The IF current is |g2| / 2 times the drain RF amplitude, and 1/g0 is the source
+    resistance it sees. A |cos| conductance gives 1/3 (-9.54 dB).
+    """
+    if g0 <= 0:
+        raise ModelError("pumped conductance has no mean")
+    return abs(g2) / (2 * g0)
+
+
+# ---------------------------------------------------------------- the IF and RF networks
+
+@dataclass
+class Network:
+    """The linear network around the switch pair, from an AC run with the switches off.
+
+    At each frequency f (Hz), with the RF source's EMF E and a current I into the
+    drain node d:
+      h_ed  v(d) / E        h_er  v(rf) / E        (I = 0)
+      z_dd  v(d) / I        z_rd  v(rf) / I        z_od  v(if_out) / I   (E = 0)
+    """
+
+    frequency: np.ndarray
+    h_ed: np.ndarray
+    h_er: np.ndarray
+    z_dd: np.ndarray
+    z_rd: np.ndarray
+    z_od: np.ndarray
+
+    def at(self, frequency):
+        """Every transfer at one frequency, interpolated in log frequency."""
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            raise ModelError(f"network: {frequency:g} Hz outside the AC run")
+        where = np.log(frequency)
+        axis = np.log(self.frequency)
+        values = {}
+        for name in ("h_ed", "h_er", "z_dd", "z_rd", "z_od"):
+            data = getattr(self, name)
+            values[name] = complex(np.interp(where, axis, data.real) + 1j * np.interp(where, axis, data.imag))
+        return values
+
+
+def drain_over_pin(network, g0, frequency):
+    """v(d) / v(rf) at RF with the switches as their mean conductance.
+
+    v_d = h_ed E / (1 + g0 z_dd),  v_rf = h_er E - g0 z_rd v_d
+    """
+    at = network.at(frequency)
+    drain = at["h_ed"] / (1 + g0 * at["z_dd"])
+    pin = at["h_er"] - g0 * at["z_rd"] * drain
+    return drain / pin, pin
+
+
+def if_transimpedance(network, g0, frequency):
+    """v(if_out) per unit IF current from the switches: z_od / (1 + g0 z_dd).
+
+    The switches' own mean conductance g0 shunts the drain node, so this is the
+    voltage-mode division of the open-circuit IF voltage into R_lp and the amplifier.
+    """
+    at = network.at(frequency)
+    return at["z_od"] / (1 + g0 * at["z_dd"])
+
+
+def conversion_gain_db(g0, g2, network, f_rf, f_if):
+    """IF output over RF pin amplitude: (|g2| / 2) |v_d / v_rf| |z_od / (1 + g0 z_dd)|."""
+    ratio, _ = drain_over_pin(network, g0, f_rf)
+    gain = abs(g2) / 2 * abs(ratio) * abs(if_transimpedance(network, g0, f_if))
+    return 20 * math.log10(gain)
+
+
+# ---------------------------------------------------------------- LO leakage
+
+def lo_leakage_dbm(gate_1, gate_2, c_gd, network, g0, f_lo, mismatch=0.0):
+    """LO fundamental at the rf pin from imbalance, in dBm into 50 ohm.
+
+    The gates' LO phasors v_1, v_2 couple into d through C_gd of each switch,
+    i = j w C_gd ((1 + m / 2) v_1 + (1 - m / 2) v_2), with m the relative C_gd mismatch;
+    the antiphase drive cancels all but the imbalance. The pin then sees
+    v_rf = z_rd i / (1 + g0 z_dd).
+    """
+    at = network.at(f_lo)
+    omega = 2 * math.pi * f_lo
+    current = 1j * omega * c_gd * ((1 + mismatch / 2) * gate_1 + (1 - mismatch / 2) * gate_2)
+    pin = at["z_rd"] * current / (1 + g0 * at["z_dd"])
+    if abs(pin) == 0:
+        return -math.inf
+    return 10 * math.log10(abs(pin) ** 2 / (2 * SOURCE_OHM) / 1e-3)
+
+
+# ---------------------------------------------------------------- noise
+
+def noise_figure_dsb_db(total_out, source_if_out, conversion_from_emf, temp_c, resistance=SOURCE_OHM):
+    """Double-sideband noise figure, estimated (ngspice has no periodic noise analysis).
+
+    total_out       output noise density at the IF (V^2/Hz) from .noise with the switches
+                    held at their mean conductance g0, which stands for the pumped
+                    switches' own noise 4 k T g0
+    source_if_out   the part of it from the 50 ohm source at the IF itself
+    conversion_from_emf  |v(if_out) / E| for an RF tone of source EMF E
+
+    The source's noise in both sidebands at 2 f_LO +- f_IF arrives as
+    S_rf = 2 (4 k T R_s) |G_E|^2, so F = (S_total + S_rf) / (S_source_if + S_rf).
+    """
+    source_rf = 2 * 4 * BOLTZMANN * (temp_c + ZERO_CELSIUS) * resistance * conversion_from_emf**2
+    if total_out < source_if_out or source_rf <= 0:
+        raise ModelError("noise: the source's share exceeds the total")
+    return 10 * math.log10((total_out + source_rf) / (source_if_out + source_rf))
+
+
+# ---------------------------------------------------------------- linearity
+
+def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_offsets, f_lo, f_if_set,
+             fingers=SWITCH_FINGERS, samples_per_lo=64, repeat=1.0):
+    """IF output tones for RF tones of equal EMF at 2 f_LO + each offset.
+
+    The drain carries the RF tones (v_d = drain_over_emf E) plus the IF voltage that the
+    first-order IF current develops across the drain node, z_dd / (1 + g0 z_dd) times it.
+    The switch current N (i_d(v_1, v_d) + i_d(v_2, v_d)) is then taken over the common
+    period, and each IF tone in f_if_set goes to the output through z_od / (1 + g0 z_dd).
+    Returns {f_if: complex amplitude at if_out}.
+    """
+    offsets = np.asarray(rf_offsets, dtype=float)
+    base = math.gcd(*[int(round(value)) for value in list(offsets) + list(f_if_set) + [f_lo]])
+    if base <= 0:
+        raise ModelError("linearity: tones share no common period")
+    sample_rate = f_lo * samples_per_lo
+    count = int(round(sample_rate / base * repeat))
+    time = np.arange(count) / sample_rate
+    theta = 2 * math.pi * f_lo * time
+
+    gates = []
+    for phasors in gate_phasors:
+        wave = np.full(count, float(bias))
+        for order, amplitude in enumerate(phasors, start=1):
+            wave += np.real(amplitude * np.exp(1j * order * theta))
+        gates.append(wave)
+
+    rf = np.zeros(count)
+    for offset in offsets:
+        rf += np.real(drain_over_emf * emf * np.exp(1j * 2 * math.pi * (2 * f_lo + offset) * time))
+
+    def switch_current(drain):
+        return sum(fingers * finger_current(gate, drain, switch) for gate in gates)
+
+    def tone(wave, frequency):
+        return 2 * np.mean(wave * np.exp(-1j * 2 * math.pi * frequency * time))
+
+    # first pass: IF current with the RF alone on the drain
+    current = switch_current(rf)
+    drain = rf.copy()
+    for offset in offsets:
+        at = network.at(abs(offset))
+        shunt = at["z_dd"] / (1 + g0 * at["z_dd"])
+        # current leaves d through the switches, so the IF voltage it leaves is negative
+        drain -= np.real(shunt * tone(current, abs(offset)) * np.exp(1j * 2 * math.pi * abs(offset) * time))
+    current = switch_current(drain)
+
+    out = {}
+    for frequency in f_if_set:
+        out[frequency] = complex(-tone(current, frequency) * if_transimpedance(network, g0, frequency))
+    return out
+
+
+def available_dbm(emf):
+    """Available power of a 50 ohm source of peak EMF E: E^2 / (8 R_s)."""
+    return 10 * math.log10(emf**2 / (8 * SOURCE_OHM) / 1e-3)
+
+
+def emf_for_dbm(power_dbm):
+    """Peak EMF of a 50 ohm source that makes the given available power."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (power_dbm / 10))
