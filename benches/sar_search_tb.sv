@@ -3,16 +3,15 @@
 // Self-checking testbench of sar_search around a model of the DAC, replica and comparator
 module sar_search_tb;
 
-    // model at tt
-    // Placeholders until the fitted model lands. K is per finger.
-    localparam real K       = 2.0e-4;  // A/V^2
-    localparam real V_T     = 0.70;    // V
-    localparam real N_SLOPE = 1.45;
-    localparam real ALPHA   = 0.5;     // 1/V
+    // model at tt, as the model bench fits it (signoff sim signoff/prasubharmonic.toml model --corner tt)
+    localparam real K       = 3.54e-3; // A/V^2, per finger
+    localparam real V_T     = 0.721;   // V
+    localparam real N_SLOPE = 1.52;
+    localparam real ALPHA   = 0.40;    // 1/V
 
     // calibrator
-    localparam real V_DAC0 = 0.45;
-    localparam real V_LSB  = 9.8e-3;
+    localparam real V_DAC0 = 0.4476;
+    localparam real V_LSB  = 9.83e-3;
     localparam int  N_REP  = 13;
     localparam real I_REP  = 10.0e-6;
     localparam real R_T    = 1.5e3;
@@ -69,10 +68,10 @@ module sar_search_tb;
 
     function automatic real channel(input real v, input real v_t);
         real x;
-        x = (v - v_t) / (N_SLOPE * PHI_T);
-        if (x > 40.0) return N_SLOPE * PHI_T * x;
-        if (x < -40.0) return N_SLOPE * PHI_T * $exp(x);
-        return N_SLOPE * PHI_T * $ln(1.0 + $exp(x));
+        x = (v - v_t) / (2.0 * N_SLOPE * PHI_T);
+        if (x > 40.0) return 2.0 * N_SLOPE * PHI_T * x;
+        if (x < -40.0) return 2.0 * N_SLOPE * PHI_T * $exp(x);
+        return 2.0 * N_SLOPE * PHI_T * $ln(1.0 + $exp(x));
     endfunction
 
     function automatic real finger_current(input real v_g, input real v_d, input real v_t);
@@ -87,9 +86,9 @@ module sar_search_tb;
         return N_REP * finger_current(v_g, I_REP * R_T, v_t) < I_REP;
     endfunction
 
-    // With these parameters the replica cannot carry I_REP below about code 35 for
-    // any R_T, so each case moves the threshold instead. Only v_g - V_T enters the
-    // channel, so the crossing follows the threshold one for one.
+    // Each case moves the threshold to place the crossing. Only v_g - V_T enters the
+    // channel, so the crossing follows the threshold one for one, and the low codes,
+    // where 13 fingers cannot carry I_REP at any R_T, are reached too.
     function automatic real threshold_for(input real crossing);
         real low, high, middle;
         low  = V_T - 1.0;
