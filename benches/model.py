@@ -88,7 +88,10 @@ def read_table(path, columns):
     rows = [line.split() for line in lines[1:] if line.strip()]
     if len(rows) < 3 or any(len(row) != len(header) for row in rows):
         raise BenchError(f"{path.name}: short or ragged table")
-    data = np.array(rows, dtype=float)
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: unparsed number ({error})") from error
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: nan or inf")
     return data[:, 0], {name: data[:, header.index(name)] for name in columns}
@@ -171,11 +174,12 @@ def main():
     cg_transistor = tones.amplitude_db(circuit["out"], circuit["pin"])
 
     # gain step per code, for the quantisation
-    steps = []
-    for code in (code_model - 1, code_model + 1):
+    gains = {}
+    for code in (code_model - 1, code_model, code_model + 1):
         if 0 <= code < 64:
             _, shifted = model.gate_waveforms(circuit["dac"][code], circuit["gates"])
-            steps.append(abs(model.conversion_gain_db(*model.conductance_harmonics(shifted, switch), network, F_RF, F_IF) - cg_model))
+            gains[code] = model.conversion_gain_db(*model.conductance_harmonics(shifted, switch), network, F_RF, F_IF)
+    table = [gains.get(code, np.nan) for code in range(64)]
 
     ratio, pin_per_emf = model.drain_over_pin(network, g0, F_RF)
     gain_from_emf = 10 ** (cg_model / 20) * abs(pin_per_emf)
@@ -187,9 +191,7 @@ def main():
     products = [2 * offsets[0] - offsets[1], 2 * offsets[1] - offsets[0]]
     out = model.if_tones(circuit["gates"], bias, switch, network, g0, drain_per_emf, emf, offsets, F_LO,
                          offsets + products)
-    fundamental = abs(out[offsets[0]])
-    third = max(abs(out[products[0]]), abs(out[products[1]]))
-    iip3 = model.available_dbm(emf) + 20 * np.log10(fundamental / third) / 2
+    iip3 = model.intercept_dbm(-30.0, out[offsets[0]], [out[product] for product in products])
 
     lo_model = model.lo_leakage_dbm(circuit["gates"][0][0], circuit["gates"][1][0], model.SWITCH_FINGERS * circuit["cgd"],
                                     network, g0, F_LO)
@@ -210,7 +212,7 @@ def main():
         "cg_transistor_db": cg_transistor,
         "cg_model_db": cg_model,
         "cg_err_db": abs(cg_model - cg_transistor),
-        "cg_step_db": max(steps),
+        "cg_step_db": model.gain_step_db(table, code_model),
         "lo_rf_dbm": tones.dbm(circuit["pin_lo"]),
         "lo_model_dbm": lo_model,
         "nf_dsb_db": nf_dsb,

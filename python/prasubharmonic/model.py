@@ -172,14 +172,29 @@ def gate_waveforms(bias, phasors, points=512):
     return theta, waves
 
 
-def conductance_harmonics(waves, switch, fingers=SWITCH_FINGERS):
-    """g0 and the complex 2 f_LO amplitude g2 of g(t) = N (g(v_1(t)) + g(v_2(t))).
+def harmonics(profile):
+    """g0 and g2 of a conductance sampled evenly over one LO period.
 
     g(t) = g0 + Re(g2 exp(j 2 theta)) + ..., so g2 is twice the Fourier coefficient c_2.
     """
-    total = sum(fingers * finger_conductance(wave, switch) for wave in waves)
-    spectrum = np.fft.fft(total) / len(total)
+    profile = np.asarray(profile, dtype=float)
+    if profile.ndim != 1 or len(profile) < 8:
+        raise ModelError("conductance profile needs at least 8 samples of one LO period")
+    spectrum = np.fft.fft(profile) / len(profile)
     return float(spectrum[0].real), complex(2 * spectrum[2])
+
+
+def conductance_harmonics(waves, switch, fingers=SWITCH_FINGERS):
+    """g0 and g2 of the pair, g(t) = N (g(v_1(t)) + g(v_2(t)))."""
+    return harmonics(sum(fingers * finger_conductance(wave, switch) for wave in waves))
+
+
+def gain_step_db(gains, code):
+    """Largest gain change for one code either side of the held code."""
+    steps = [abs(gains[neighbour] - gains[code]) for neighbour in (code - 1, code + 1) if 0 <= neighbour < len(gains)]
+    if not steps:
+        raise ModelError("no neighbouring code")
+    return max(steps)
 
 
 def equivalent_bias(g0, switch, fingers=SWITCH_FINGERS):
@@ -309,9 +324,10 @@ def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_of
     """IF output tones for RF tones of equal EMF at 2 f_LO + each offset.
 
     The drain carries the RF tones (v_d = drain_over_emf E) plus the IF voltage that the
-    first-order IF current develops across the drain node, z_dd / (1 + g0 z_dd) times it.
-    The switch current N (i_d(v_1, v_d) + i_d(v_2, v_d)) is then taken over the common
-    period, and each IF tone in f_if_set goes to the output through z_od / (1 + g0 z_dd).
+    first-order IF current develops across the drain node, z_dd / (1 + g0 z_dd) times it,
+    so the switches also see their own IF swing. The switch current
+    N (i_d(v_1, v_d) + i_d(v_2, v_d)) is then taken over the common period, and each IF
+    tone in f_if_set goes to the output through z_od / (1 + g0 z_dd).
     Returns {f_if: complex amplitude at if_out}.
     """
     offsets = np.asarray(rf_offsets, dtype=float)
@@ -343,17 +359,34 @@ def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_of
     # first pass: IF current with the RF alone on the drain
     current = switch_current(rf)
     drain = rf.copy()
+    returned = {}
     for offset in offsets:
         at = network.at(abs(offset))
         shunt = at["z_dd"] / (1 + g0 * at["z_dd"])
         # current leaves d through the switches, so the IF voltage it leaves is negative
-        drain -= np.real(shunt * tone(current, abs(offset)) * np.exp(1j * 2 * math.pi * abs(offset) * time))
+        v_if = -shunt * tone(current, abs(offset))
+        drain += np.real(v_if * np.exp(1j * 2 * math.pi * abs(offset) * time))
+        returned[abs(offset)] = g0 * v_if
     current = switch_current(drain)
 
+    # The mean conductance's own return, g0 v_IF, is put back, so each tone is a Norton
+    # current that the network and the switches' g0 then share.
     out = {}
     for frequency in f_if_set:
-        out[frequency] = complex(-tone(current, frequency) * if_transimpedance(network, g0, frequency))
+        norton = tone(current, frequency) - returned.get(frequency, 0.0)
+        out[frequency] = complex(-norton * if_transimpedance(network, g0, frequency))
     return out
+
+
+def intercept_dbm(power_dbm, fundamental, products):
+    """Input third-order intercept from one two-tone point, with the larger of the two IM3 tones.
+
+    IIP3 = P_in + (P_fund - P_IM3) / 2
+    """
+    third = max(abs(product) for product in products)
+    if third == 0 or fundamental == 0:
+        raise ModelError("linearity: a tone of zero amplitude")
+    return power_dbm + 10 * math.log10(abs(fundamental) / third)
 
 
 def available_dbm(emf):
