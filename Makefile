@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib layout layout-png mixer sim crossings offset test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings offset test check clean
 
 all: tables vlib
 
@@ -52,6 +52,10 @@ mixer: setup vlib layout
 
 sim: setup vlib layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# search logic through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; recorded in doc/crossings.md

@@ -170,3 +170,7 @@ Of ga's 13.35 fF, 7.12 fF lies to la3 beside the coupling MIM and adds to its 15
 | ff_hot | -7.4 | -4.7 | 3.6 | 1.17 | 7.77 | 5.91 | 2.68 | 1.76 |
 
 At ss_hot the loop already sits at the top of its tail current on the schematic, so the wiring on lo_p and the ladder comes straight off the swing. At ss_cold the loop has not slewed to its target within the bench's 200 ns (start-up note above), and the slower trim node makes that worse. Across the five corners rf to if_out spreads 6.2 dB with the extracted splitter against 1.8 dB with the schematic one. This is not closed.
+
+## Search logic flow
+
+**rst_n counted as unconstrained (first flow run, slow corner).** The first SDC bounded rst_n with `set_max_delay -ignore_clock_latency` and no input delay, and check_setup at the slow corner reported one input port without set_input_delay. The timing script now refuses a report whose check_setup is not clean, so rst_n got a zero input delay against the clock. The bound and the removed hold check still decide its timing, and the worst setup slack moved from 10.05 to 9.47 ns because the delay now counts from the clock's arrival at the registers.
