@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings offset test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings offset model-records test check clean
 
 all: tables vlib
 
@@ -72,6 +72,12 @@ crossings: setup vlib layout
 offset: setup
 	signoff sim records/strongarm_offset.toml strongarm_offset --corner tt,ss_cold \
 	    -j $(JOBS) --out build/offset
+
+# model curves at tt (LO power, RF power, IF, code), outside CI; recorded in
+# doc/model_records.md with their plots
+model-records: setup layout
+	signoff sim records/model_records.toml model_records --corner tt --samples 0 --out build/model_records
+	$(PYTHON) -m prasubharmonic.model_plots build/model_records/spec/model_records/tt/model_records.json doc
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -50,6 +50,7 @@ def run_deck(folder, name, params, extra=""):
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
     lines = [
         body[0],
+        f"* {name} at {os.environ.get('SIGNOFF_CORNER', '')}",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         extra,
@@ -97,9 +98,9 @@ def read_table(path, columns):
     return data[:, 0], {name: data[:, header.index(name)] for name in columns}
 
 
-def circuit_run(folder, lo_amp=LO_AMP):
-    """Finger sweeps, C_gd, the DAC table, the search's code and the gate-drive transient."""
-    output = run_deck(folder, "model", {"lo_amp": lo_amp, "rf_amp": RF_AMP})
+def dc_run(folder):
+    """Finger sweeps, C_gd, the replica and DAC at every code, and the search's code."""
+    output = run_deck(folder, "model", {})
 
     gates, drains, currents = [], [], []
     for drain in FINGER_DRAINS:
@@ -116,11 +117,6 @@ def circuit_run(folder, lo_amp=LO_AMP):
     if sorted(dac) != list(range(64)):
         raise BenchError(f"DAC table has {len(dac)} of 64 codes")
     table = np.array([dac[code] for code in range(64)])
-
-    time, wave = tones.read_wrdata(folder / "model_wave", ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_out)"])
-    start, stop = WINDOW
-    gate_phasors = [[tones.tone(time, wave[node], order * F_LO, start, stop) for order in range(1, HARMONICS + 1)]
-                    for node in ("v(xmixer.g1)", "v(xmixer.g2)")]
     return {
         "finger": (np.concatenate(gates), np.concatenate(drains), np.concatenate(currents)),
         "cgd": echoed(output, "finger_cgd"),
@@ -128,8 +124,19 @@ def circuit_run(folder, lo_amp=LO_AMP):
         "rep": table[:, 1],
         "tgt": table[:, 2],
         "code": int(round(echoed(output, "code"))),
-        "gates": gate_phasors,
-        "gate_mean": [tones.mean(time, wave[node], start, stop) for node in ("v(xmixer.g1)", "v(xmixer.g2)")],
+    }
+
+
+def tran_run(folder, code, lo_amp=LO_AMP, rf_amp=RF_AMP):
+    """Gate drive, rf pin and IF output of the whole path at one code, over one coherent window."""
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
+    run_deck(folder, "model_tran", {"lo_amp": lo_amp, "rf_amp": rf_amp, **bits})
+    time, wave = tones.read_wrdata(folder / "model_wave", ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_out)"])
+    start, stop = WINDOW
+    gates = ("v(xmixer.g1)", "v(xmixer.g2)")
+    return {
+        "gates": [[tones.tone(time, wave[node], order * F_LO, start, stop) for order in range(1, HARMONICS + 1)]
+                  for node in gates],
         "pin": tones.tone(time, wave["v(rf)"], F_RF, start, stop),
         "pin_lo": tones.tone(time, wave["v(rf)"], F_LO, start, stop),
         "out": tones.tone(time, wave["v(if_out)"], F_IF, start, stop),
@@ -157,7 +164,8 @@ def main():
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    circuit = circuit_run(folder)
+    circuit = dc_run(folder)
+    circuit.update(tran_run(folder, circuit["code"]))
     switch, fit_rms = model.fit_switch(*circuit["finger"], temp_c)
 
     # the model's own calibration from the finger fit, on the DAC as simulated
@@ -220,6 +228,8 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("note: nf_dsb_db is an estimate from .noise with the switches held at their mean conductance g0, "
+          "because ngspice has no periodic noise analysis")
     return 0
 
 

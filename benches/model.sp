@@ -1,27 +1,11 @@
-model: one switch finger and the calibrator in DC, then the LO splitter, core and IF path at the calibrated code
+model: one switch finger and the calibrator in DC, the replica at every code and the search's code
 
 * one switch finger, as M1 and M2 are drawn
 vfg fg 0 dc 0.7 ac 0
 vfd fd 0 dc 0.005
 xfinger fd fg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 
-* supplies, the splitter's apart for its current, and 0 dBm LO from 50 ohm
 vdd vdd 0 {vdd}
-vsplit vdd_split 0 {vdd}
-vlo lo_src 0 sin(0 {lo_amp} 1.2g)
-rlo lo_src lo 50
-
-* -30 dBm RF from 50 ohm
-vrf rf_src 0 sin(0 {rf_amp} 2.425g)
-rrf rf_src rf 50
-
-xlosplit lo lo_p lo_n vdd_split 0 lo_splitter
-xmixer rf lo_p lo_n vbias if_port 0 mixer_core
-
-* IF amplifier into its load
-xifamp if_port if_out vdd 0 if_amplifier
-cload if_out 0 2p
-rload if_out 0 5k
 
 * calibrator, code bits from 50 ohm
 iref_cal iref 0 dc 10u
@@ -113,12 +97,6 @@ foreach bit 5 4 3 2 1 0
   let weight = weight/2
 end
 echo "code = $&code"
-destroy all
-
-* 200 ns for the swing loop and the IF coupling, then a 40 ns coherent window (97 RF, 48 LO and 1 IF periods)
-save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out)
-tran 4p 241n 199n
-wrdata model_wave v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out)
 .endc
 
 .end

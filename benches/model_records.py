@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Model records too long for CI: gain against LO power, RF power, IF frequency and code."""
+
+import importlib.util
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from prasubharmonic import model, tones  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+LO_POWERS_DBM = [-6.0, -3.0, 0.0, 3.0, 6.0]
+RF_POWERS_DBM = [float(power) for power in np.arange(-40.0, 7.5, 2.5)]
+IF_FREQUENCIES = [float(frequency) for frequency in np.geomspace(1e6, 200e6, 25)]
+TWO_TONE_SPACING = 5e6
+JOBS = 3
+
+
+def gain_at(bias, gates, switch, network, f_if=bench.F_IF):
+    _, waves = model.gate_waveforms(bias, gates)
+    g0, g2 = model.conductance_harmonics(waves, switch)
+    return model.conversion_gain_db(g0, g2, network, 2 * bench.F_LO + f_if, f_if), g0
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+    circuit = bench.dc_run(folder)
+    switch, fit_rms = model.fit_switch(*circuit["finger"], temp_c)
+    v_target = float(np.mean(circuit["tgt"]))
+    code_model = model.search_code(circuit["dac"], switch, v_target)
+    bias = circuit["dac"][code_model]
+
+    # whole-path transients at each LO power, a folder each
+    def lo_run(power):
+        sub = folder / f"lo_{power:+.0f}dbm"
+        sub.mkdir(exist_ok=True)
+        return bench.tran_run(sub, circuit["code"], lo_amp=model.emf_for_dbm(power))
+
+    with ThreadPoolExecutor(JOBS) as pool:
+        runs = dict(zip(LO_POWERS_DBM, pool.map(lo_run, LO_POWERS_DBM)))
+    nominal = runs[0.0]
+
+    _, waves = model.gate_waveforms(bias, nominal["gates"])
+    g0, g2 = model.conductance_harmonics(waves, switch)
+    network, _, _ = bench.network_run(folder, netlist, model.equivalent_bias(g0, switch))
+
+    lo_power = []
+    for power, run in runs.items():
+        gain, _ = gain_at(bias, run["gates"], switch, network)
+        lo_power.append({
+            "lo_dbm": power,
+            "gate_amp_v": (abs(run["gates"][0][0]) + abs(run["gates"][1][0])) / 2,
+            "cg_model_db": gain,
+            "cg_transistor_db": tones.amplitude_db(run["out"], run["pin"]),
+        })
+
+    ratio, pin_per_emf = model.drain_over_pin(network, g0, bench.F_RF)
+    drain_per_emf = ratio * pin_per_emf
+    small_signal, _ = gain_at(bias, nominal["gates"], switch, network)
+    offsets = [bench.F_IF, bench.F_IF + TWO_TONE_SPACING]
+    products = [2 * offsets[0] - offsets[1], 2 * offsets[1] - offsets[0]]
+    rf_power = []
+    for power in RF_POWERS_DBM:
+        emf = model.emf_for_dbm(power)
+        pin = emf * abs(pin_per_emf)
+        single = model.if_tones(nominal["gates"], bias, switch, network, g0, drain_per_emf, emf, [bench.F_IF],
+                                bench.F_LO, [bench.F_IF])
+        pair = model.if_tones(nominal["gates"], bias, switch, network, g0, drain_per_emf, emf, offsets, bench.F_LO,
+                              offsets + products)
+        rf_power.append({
+            "rf_dbm": power,
+            "gain_db": 20 * math.log10(abs(single[bench.F_IF]) / pin),
+            "fundamental_dbv": 20 * math.log10(abs(pair[offsets[0]])),
+            "im3_dbv": 20 * math.log10(max(abs(pair[product]) for product in products)),
+            "iip3_dbm": model.intercept_dbm(power, pair[offsets[0]], [pair[product] for product in products]),
+        })
+    compressed = [point["rf_dbm"] for point in rf_power if point["gain_db"] < small_signal - 1]
+
+    if_frequency = [{"if_hz": frequency, "cg_model_db": gain_at(bias, nominal["gates"], switch, network, frequency)[0]}
+                    for frequency in IF_FREQUENCIES]
+    codes = [{"code": code, "vbias_v": float(circuit["dac"][code]),
+              "cg_model_db": gain_at(circuit["dac"][code], nominal["gates"], switch, network)[0]}
+             for code in range(64)]
+
+    records = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "switch": {"k": switch.k, "vt": switch.vt, "n": switch.n, "alpha": switch.alpha, "fit_rms": fit_rms},
+        "code": circuit["code"],
+        "code_model": code_model,
+        "small_signal_db": small_signal,
+        "cg_transistor_db": tones.amplitude_db(nominal["out"], nominal["pin"]),
+        "p1db_dbm": compressed[0] if compressed else None,
+        "iip3_dbm": next(point["iip3_dbm"] for point in rf_power if point["rf_dbm"] == -30.0),
+        "lo_power": lo_power,
+        "rf_power": rf_power,
+        "if_frequency": if_frequency,
+        "codes": codes,
+    }
+    (folder / "model_records.json").write_text(json.dumps(records, indent=1))
+
+    print(f"cg_model_db = {small_signal:.6g}")
+    print(f"cg_transistor_db = {records['cg_transistor_db']:.6g}")
+    print(f"iip3_dbm = {records['iip3_dbm']:.6g}")
+    if compressed:
+        print(f"p1db_dbm = {compressed[0]:.6g}")
+    else:
+        print(f"note: no 1 dB compression up to {RF_POWERS_DBM[-1]:g} dBm")
+    for point in lo_power:
+        print(f"note: LO {point['lo_dbm']:+g} dBm: gate {point['gate_amp_v']:.3f} V, "
+              f"model {point['cg_model_db']:.2f} dB, transistors {point['cg_transistor_db']:.2f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, model.ModelError, tones.WaveformError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        sys.exit(1)
