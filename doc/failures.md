@@ -174,3 +174,13 @@ At ss_hot the loop already sits at the top of its tail current on the schematic,
 ## Search logic flow
 
 **rst_n counted as unconstrained (first flow run, slow corner).** The first SDC bounded rst_n with `set_max_delay -ignore_clock_latency` and no input delay, and check_setup at the slow corner reported one input port without set_input_delay. The timing script now refuses a report whose check_setup is not clean, so rst_n got a zero input delay against the clock. The bound and the removed hold check still decide its timing, and the worst setup slack moved from 10.05 to 9.47 ns because the delay now counts from the clock's arrival at the registers.
+
+## Model
+
+**The first knee doubled the subthreshold slope (finger fit, tt).** With v_eff = n phi_t ln(1 + exp((v - V_t)/(n phi_t))) the current, which goes as v_eff squared, falls by e for every n phi_t / 2 below threshold, so the fit drove n to its upper bound of 3.0 to match a slope of about 90 mV a decade. The knee is now 2 n phi_t, the EKV form, and the fit gives n = 1.52 at tt with an rms error of 0.021 in ln(i_d).
+
+**A run outside sign-off's run folder gave another DAC (tt, development run).** ngspice started without the kit's .spiceinit (ngbehavior=hsa) read the PDK's models differently: the DAC stepped 11.9 mV a code instead of 9.8 mV, and the search ended on code 20 instead of 24. The model bench runs only inside `signoff sim` and `signoff run`, whose command runs carry those settings (each run log opens with "Compatibility modes selected: hs a").
+
+**The first IIP3 divided the distortion twice (model, tt).** The second pass of the two-tone model took the switches' whole IF current, which already carries the return of g0 through the drain's IF voltage, and then divided it again by 1 + g0 z_dd. IIP3 read -11.4 dBm. The test that the third-order products grow with the cube of the input failed on it, because the fundamental grew eightfold as well. Each tone is now a Norton current (the g0 return put back) shared once by the network and g0, and the same point gives -4.5 dBm.
+
+**The DAC loop inside the whole-path deck cost a minute a corner.** The 64 operating points of the replica were solved with the splitter, core and amplifier in the same deck, so the bench took 2 min 35 s at tt. The DC sweeps now have a deck of their own and the bench takes 1 min 33 s.
