@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib layout layout-png mixer sim crossings offset test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim crossings offset sheet-plots test check clean
 
 all: tables vlib
 
@@ -68,6 +68,21 @@ crossings: setup vlib layout
 offset: setup
 	signoff sim records/strongarm_offset.toml strongarm_offset --corner tt,ss_cold \
 	    -j $(JOBS) --out build/offset
+
+# datasheet curves from transistor runs, outside CI; the runs are listed in
+# doc/sheet_runs.md and the PNGs in doc/ are committed
+SHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+# signoff sim exits non-zero on any missed row (the supply current at the fast
+# corners, for one), so its status is ignored here; the plot script refuses a
+# run that left no figure.
+sheet-plots: setup vlib layout
+	-signoff sim $(CONFIG) mixer --corner $(SHEET_CORNERS) --samples 0 -j 3 --out build/sheet/mixer_extracted
+	-signoff sim $(CONFIG) mixer --corner $(SHEET_CORNERS) --samples 0 --schematic -j 3 \
+	    --out build/sheet/mixer_schematic
+	-signoff sim $(CONFIG) mixer --corner tt -j 3 --out build/sheet/mixer_samples
+	-signoff sim $(CONFIG) ifamp_noise --corner tt,ss_hot -j 3 --out build/sheet/ifamp_noise
+	$(PYTHON) -m prasubharmonic.sheet_plots doc
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -76,5 +76,27 @@ if mismatch < 0.01
 else
   echo "the cell's listed devices give $listed2 V^2/Hz against $&own2 by subtraction: no noise figure"
 end
+
+* Own noise from 1 to 1000 MHz by the same subtraction, written for the datasheet's plot.
+* Each noise run leaves its spectrum and then an integrated plot, and the integrated one
+* is destroyed so the spectrum plot is current again.
+set wr_singlescale
+set wr_vecnames
+alter iprobe_thev acmag = 0
+alter vseries acmag = 1
+ac dec 10 1meg 1g
+let gain_sweep = mag(v(if_out))
+set gain_plot = $curplot
+noise v(if_out) vseries dec 10 1meg 1g 1
+destroy $curplot
+set amp_plot = $curplot
+alter vseries acmag = 0
+alter iprobe_thev acmag = 1
+noise v(if_thev) iprobe_thev dec 10 1meg 1g 1
+destroy $curplot
+let gain_sweep = {$gain_plot}.gain_sweep
+let own_sweep = {$amp_plot}.onoise_spectrum^2 - (onoise_spectrum * gain_sweep)^2 - {$amp_plot}.onoise_rload^2
+let en_sweep = sqrt(own_sweep) / gain_sweep
+wrdata ifamp_noise_sweep.txt en_sweep gain_sweep
 .endc
 .end
