@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings offset model-records test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings offset model-records sheet-plots test check clean
 
 all: tables vlib
 
@@ -78,6 +78,21 @@ offset: setup
 model-records: setup layout
 	signoff sim records/model_records.toml model_records --corner tt --samples 0 --out build/model_records
 	$(PYTHON) -m prasubharmonic.model_plots build/model_records/spec/model_records/tt/model_records.json doc
+
+# datasheet curves from transistor runs, outside CI; the runs are listed in
+# doc/sheet_runs.md and the PNGs in doc/ are committed
+SHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+# signoff sim exits non-zero on any missed row (the supply current at the fast
+# corners, for one), so its status is ignored here; the plot script refuses a
+# run that left no figure.
+sheet-plots: setup vlib layout
+	-signoff sim $(CONFIG) mixer --corner $(SHEET_CORNERS) --samples 0 -j 3 --out build/sheet/mixer_extracted
+	-signoff sim $(CONFIG) mixer --corner $(SHEET_CORNERS) --samples 0 --schematic -j 3 \
+	    --out build/sheet/mixer_schematic
+	-signoff sim $(CONFIG) mixer --corner tt -j 3 --out build/sheet/mixer_samples
+	-signoff sim $(CONFIG) ifamp_noise --corner tt,ss_hot -j 3 --out build/sheet/ifamp_noise
+	$(PYTHON) -m prasubharmonic.sheet_plots doc
 
 test: setup
 	$(PYTHON) -m pytest -q tests
