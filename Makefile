@@ -4,6 +4,8 @@ CONFIG := signoff/prasubharmonic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all setup tables vlib layout layout-png mixer sim flow crossings offset model-records sheet-plots test check clean
@@ -73,11 +75,15 @@ offset: setup
 	signoff sim records/strongarm_offset.toml strongarm_offset --corner tt,ss_cold \
 	    -j $(JOBS) --out build/offset
 
-# model curves at tt (LO power, RF power, IF, code), outside CI; recorded in
-# doc/model_records.md with their plots
+# model curves (LO power, RF power and IF at tt, gain over every code at three
+# corners), outside CI; recorded in doc/model_records.md with their plots
+RECORD_CORNERS := tt ss_hot ff_cold
+
 model-records: setup layout
-	signoff sim records/model_records.toml model_records --corner tt --samples 0 --out build/model_records
-	$(PYTHON) -m prasubharmonic.model_plots build/model_records/spec/model_records/tt/model_records.json doc
+	signoff sim records/model_records.toml model_records --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) \
+	    --samples 0 -j 3 --out build/model_records
+	$(PYTHON) -m prasubharmonic.model_plots doc \
+	    $(foreach corner,$(RECORD_CORNERS),build/model_records/spec/model_records/$(corner)/model_records.json)
 
 # datasheet curves from transistor runs, outside CI; the runs are listed in
 # doc/sheet_runs.md and the PNGs in doc/ are committed

@@ -20,11 +20,11 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
-LO_POWERS_DBM = [-6.0, -3.0, 0.0, 3.0, 6.0]
+LO_POWERS_DBM = [-18.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0]
 RF_POWERS_DBM = [float(power) for power in np.arange(-40.0, 7.5, 2.5)]
 IF_FREQUENCIES = [float(frequency) for frequency in np.geomspace(1e6, 200e6, 25)]
 TWO_TONE_SPACING = 5e6
-JOBS = 3
+JOBS = 2
 
 
 def gain_at(bias, gates, switch, network, f_if=bench.F_IF):
