@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed. A second reading of the plan and the specification raised two more cases (S1 and S2). This table keeps every finding with the test or run that covers it and what that run has shown so far. Results of R1 to S2 are from ngspice runs of the first cut's schematic, and those of T1 to T7 from the drawn design, through ``signoff run signoff/prasubharmonic.toml`` (the five corners) or ``signoff sim`` of one bench, as named.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed. A second reading of the plan and the specification raised two more cases (S1 and S2). This table keeps every finding with the test or run that covers it and what that run has shown so far. Results of R1 to S2 are from ngspice runs of the first cut's schematic, except where a result names the model bench, and those of T1 to T7 from the drawn design, through ``signoff run signoff/prasubharmonic.toml`` (the five corners) or ``signoff sim`` of one bench, as named.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Square gate drive through C_lo makes the conversion follow the drivers' edge rate, which moves two to three times over the corners and which the LO-idle calibration cannot see.
      - blocking
      - Near-sinusoidal gate drive set by kit R and C, third harmonic at most 4 %. Because of S2 this is now a three-section RC ladder per phase and a linear NMOS pair (see Changes from the plan, Gate drive).
-     - ``gate_shape`` bench at the five corners (``signoff sim``); mixer bench at the five corners.
-     - Gate third harmonic 1.12 % (tt), 1.00 % (ss_cold), 0.14 % (ss_hot), 3.34 % (ff_cold), 2.21 % (ff_hot): met. Conversion does not stay within 1 dB: the gate swing runs from 0.19 V (ss_hot) to 0.44 V (ff_cold), and the whole-circuit gain spreads 5.39 dB (4.72 to 10.10 dB). Open, listed in ``signoff/pending``. Not run: the crossings.
+     - ``gate_shape`` bench at the five corners (``signoff sim``); mixer bench at the five corners; the model bench (row model_agree), whose model takes the gate's first five harmonics from its own transient.
+     - Model bench in the sign-off run of the drawn design: the model and the transistors agree within 0.04 to 0.20 dB at the five corners, met. Gate third harmonic 1.12 % (tt), 1.00 % (ss_cold), 0.14 % (ss_hot), 3.34 % (ff_cold), 2.21 % (ff_hot): met. Conversion does not stay within 1 dB: the gate swing runs from 0.19 V (ss_hot) to 0.44 V (ff_cold), and the whole-circuit gain spreads 5.39 dB (4.72 to 10.10 dB). Open, listed in ``signoff/pending``. Not run: the crossings.
    * - R2
      - An NMOS-input StrongARM cannot compare rep and tgt near 15 mV, so the search walks to a rail.
      - blocking
@@ -47,8 +47,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - cal_cycles is fixed by the state machine, so the calibration row cannot fail.
      - serious
      - calib prints cal_cycles only if done rose, the code is off both rails, rep - tgt at the held code agrees with the last decision, the code is within one of a DC-swept crossing, the swept vbias rises at every step, and the circuit's vbias matches the sweep at the held code.
-     - calib at the five corners; the planted fault ``tests/faults/swap_comparator_inputs.patch`` (a ``[[fault]]`` on cal_time); an inverted DAC bit, run once by hand in a scratch copy.
-     - cal_time met at all corners (50 cycles). Swapped inputs: code 63, no cal_cycles, and the sign-off fault check passes. Inverted bit 3: the first bench version still printed cal_cycles (the swept copy carries the same fault); with the rising-vbias check it prints none.
+     - calib at the five corners; the planted fault ``tests/faults/swap_comparator_inputs.patch`` (a ``[[fault]]`` on cal_time); an inverted DAC bit, run once by hand in a scratch copy; the logic bench (every target code, resets mid-search, a contrary comparator) with its planted fault ``tests/faults/sar_bit_order.patch`` on logic_bench.
+     - cal_time met at all corners (50 cycles). Swapped inputs: code 63, no cal_cycles, and the sign-off fault check passes. Logic bench: 0 failures over 64 codes, 13 resets and 384 contrary-comparator cases; the LSB-first fault gives 5254 failures in the sign-off fault check. Inverted bit 3: the first bench version still printed cal_cycles (the swept copy carries the same fault); with the rising-vbias check it prints none.
    * - S1
      - The noise bench divided by the gain from if_port, a low-impedance node under shunt feedback, and could pass an amplifier far over 3 nV/rtHz. The budget also left out the noise gain 1 + Rs/Rf.
      - serious
@@ -71,14 +71,14 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - The calibration point was chosen with a 100 ohm IF load, not the voltage-mode IF.
      - blocking
      - ``gate_shape`` loads if_port with the real IF amplifier into 2 pF || 5 kohm and takes its code from gate_bias's own replica by the search's rule.
-     - ``gate_shape`` at the corners; two scratch points of R_t.
-     - The bench's rf-to-if_out figure agrees with the mixer bench within 1.1 dB at the five corners (signoff run). R_t of 1.0 and 2.2 kohm moved both ends of the spread alike on the second attempt, so N_rep = 13 and R_t = 1.5 kohm stay. The point was not re-picked on the drawn design.
+     - ``gate_shape`` at the corners; two scratch points of R_t; the model's gain over every code (``make model-records``, tt, ss_hot, ff_cold).
+     - The bench's rf-to-if_out figure agrees with the mixer bench within 1.1 dB at the five corners (signoff run). R_t of 1.0 and 2.2 kohm moved both ends of the spread alike on the second attempt, so N_rep = 13 and R_t = 1.5 kohm stay. On the drawn design the held code lies above the code of highest gain at all three corners run (24 against 15 at tt, 14 against 11, 39 against 32), and ss_hot gives at most 1.57 dB at any code, so re-picking the point alone cannot close the spread. The point was not re-picked.
    * - T3
      - In-phase second harmonic on both gates moves the conversion, and no row sees it; gate_h3 missed at two crossings.
      - serious
      - Rows gate_h2 (at most 1.5 %) and gate_h3; R_sh down to 110 ohm, since the gates' own capacitance makes 1.8 % against 300 ohm with an ideal drive.
-     - ``gate_shape`` at the corners (signoff run) and crossings (``make crossings``).
-     - gate_h3 at most 1.58 % at the five corners. h2 3.3 to 9.3 %: open, listed in ``signoff/pending``. Crossings in the crossings record.
+     - ``gate_shape`` at the corners (signoff run) and crossings (``make crossings``); the model bench, which takes each gate's measured harmonics.
+     - gate_h3 at most 1.58 % at the five corners. With the measured h2 in its gate waveform the model agrees with the transistors within 0.20 dB (model_agree). h2 3.3 to 9.3 %: open, listed in ``signoff/pending``. Crossings in the crossings record.
    * - T4
      - The mixer bench gives no value at two crossings, because its time step grows in the window.
      - serious

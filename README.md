@@ -47,11 +47,14 @@ Every figure below comes from `signoff run signoff/prasubharmonic.toml`, the run
 | Gate second harmonic (gate_h2, project row) | at most 1.5 % | 9.35 % | ss_cold | 3.31 to 9.35 | extracted | missed, pending |
 | Swing loop phase margin (swing_phase_margin, project row) | at least 55 deg | 19.5 deg | tt | 19.5 to 28.9; no crossover at ss_cold, ss_hot | extracted | missed, pending |
 | Swing loop start-up (swing_startup, project row) | at most 1000 ns | no figure | ss_cold, ss_hot | 207 to 513 ns at the others | extracted | missed, pending |
-| Model against transistors, noise figure, IIP3 | | | | | model | not built, pending |
+| Model against transistors (model_agree) | at most 1 dB | 0.20 dB | ff_hot | 0.04 to 0.20 dB | model against extracted | met |
+| Double-sideband noise figure (nf_dsb, stretch) | at most 14 dB | 25.2 dB | ff_hot | 23.5 to 25.2 dB | model, estimated from .noise | missed, printed only |
+| IIP3 (iip3, stretch) | at least 0 dBm | -9.1 dBm | ss_cold | -9.1 to -2.5 dBm | model | missed, printed only |
 | Search logic through the OpenROAD flow (flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast) | no violation, slack at least 0 ns | 0 violations, setup 9.47 ns (slow), hold 0.163 ns (fast) | slow and fast Liberty | setup 9.47 to 9.77 ns, hold 0.163 to 0.643 ns | routed sky130hd, 5 % derate | met |
-| Logic bench, reset test | | | | | | not built, pending |
+| Logic bench (logic_bench, logic_cases) | 0 failures, at least 64 codes | 0 failures, 64 codes | no corner | 13 resets mid-search, 384 contrary-comparator cases | RTL in Icarus | met |
+| Reset test (logic_reset) | 0 unknown outputs | 0 | no corner | | RTL in Icarus | met |
 
-The flow rows were run alone (`signoff sim signoff/prasubharmonic.toml flow --corner tt`) and are described in doc/flow.md.
+The model bench fits the switch model at each corner from one finger's DC sweeps and compares its conversion gain with a transistor run of the splitter, extracted core and amplifier made in the same bench; the model and its records are in doc/model_records.md. The flow is described in doc/flow.md. The datasheet, with the pin table, key parameters over the corners and the main curves, is doc/datasheet.md.
 
 The drawn cells' own configurations, `signoff/mixer_core.toml` and `signoff/lo_splitter.toml`, pass DRC, LVS and extraction. The core's LO leakage alone under eight mismatch samples (core_lo_leak) is met, and the planted layout fault (the lo_p feed routed under C_blk) is caught by it. The splitter's start-up alone (splitter_startup) gives no figure at ss_cold and is pending.
 
@@ -81,10 +84,10 @@ The project needs the `signoff` command, which judges the benches against the sp
 | spice/ | one subcircuit a file (mixer_core, lo_splitter, if_amplifier, gate_bias, strongarm) and the top level prasubharmonic.spice |
 | rtl/ | sar_search.sv and the d_cosim wrapper sar_cosim.sv |
 | benches/ | ngspice decks, one a bench, and the scripts of the command benches |
-| python/prasubharmonic/ | tone extractor, device tables, corner set-up |
+| python/prasubharmonic/ | tone extractor, device tables, corner set-up, the switch model (model.py) and its record plots, the datasheet plots, the flow's report reader |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
 | layout/ | one gdstk script a drawn cell (`make layout` writes build/gds), the shared device helpers in kitcells.py, and plot.py, which generates doc/mixer_core_layout.png and doc/lo_splitter_layout.png |
 | flow/ | the OpenROAD flow's configuration and SDC for sar_search, the post-tree repair step, the per-corner timing session and run.py |
 | tests/ | pytest, with cases/ and faults/ |
-| crossings/, records/ | configurations outside CI: the crossings and the comparator offset record |
-| doc/ | design review table, design failures, changes from the plan, gain spread record, crossings, mismatch and offset records, IF amplifier noise sweep, datasheet curve runs, layout plots |
+| crossings/, records/ | configurations outside CI: the crossings, the comparator offset record and the model records |
+| doc/ | datasheet, design review table, design failures, changes from the plan, gain spread record, crossings, mismatch, offset and model records, IF amplifier noise sweep, flow, datasheet curve runs, plots |
