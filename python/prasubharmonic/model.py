@@ -163,13 +163,15 @@ def gate_waveforms(bias, phasors, points=512):
     with a_k the complex amplitudes (peak, phase) of the k-th LO harmonic at each gate.
     """
     theta = 2 * math.pi * np.arange(points) / points
-    waves = []
-    for gate in phasors:
-        wave = np.full(points, float(bias))
-        for order, amplitude in enumerate(gate, start=1):
-            wave += np.real(amplitude * np.exp(1j * order * theta))
-        waves.append(wave)
-    return theta, waves
+    return theta, [gate_voltage(bias, gate, theta) for gate in phasors]
+
+
+def gate_voltage(bias, phasors, theta):
+    """V_bias + Re(sum_k a_k exp(j k theta)) at the LO phases theta."""
+    wave = np.full(len(theta), float(bias))
+    for order, amplitude in enumerate(phasors, start=1):
+        wave += np.real(amplitude * np.exp(1j * order * theta))
+    return wave
 
 
 def harmonics(profile):
@@ -339,12 +341,7 @@ def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_of
     time = np.arange(count) / sample_rate
     theta = 2 * math.pi * f_lo * time
 
-    gates = []
-    for phasors in gate_phasors:
-        wave = np.full(count, float(bias))
-        for order, amplitude in enumerate(phasors, start=1):
-            wave += np.real(amplitude * np.exp(1j * order * theta))
-        gates.append(wave)
+    gates = [gate_voltage(bias, phasors, theta) for phasors in gate_phasors]
 
     rf = np.zeros(count)
     for offset in offsets:
