@@ -22,6 +22,7 @@ HARMONICS = 5
 LO_AMP = 0.632
 RF_AMP = 0.02
 FINGER_DRAINS = ("0.005", "0.01", "0.02", "0.05")
+TWO_TONE_SPACING = 5e6
 
 VALUE = re.compile(r"^\s*(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 DAC_LINE = re.compile(r"^dac (\d+) (\S+) (\S+) (\S+)\s*$")
@@ -159,6 +160,34 @@ def network_run(folder, netlist, v_eq):
     return network, echoed(output, "noise_total"), echoed(output, "noise_source")
 
 
+def calibrate(circuit, temp_c):
+    """The finger fit, and the model's own calibration from it on the DAC as simulated."""
+    switch, fit_rms = model.fit_switch(*circuit["finger"], temp_c)
+    v_target = float(np.mean(circuit["tgt"]))
+    return switch, fit_rms, v_target, model.search_code(circuit["dac"], switch, v_target)
+
+
+def gain_db(bias, gates, switch, network, f_if=F_IF):
+    """The model's conversion gain at one gate bias, with the gate harmonics of a transient."""
+    _, waves = model.gate_waveforms(bias, gates)
+    g0, g2 = model.conductance_harmonics(waves, switch)
+    return model.conversion_gain_db(g0, g2, network, 2 * F_LO + f_if, f_if)
+
+
+def gate_amplitude(gates):
+    """Mean LO amplitude of the two gates."""
+    return (abs(gates[0][0]) + abs(gates[1][0])) / 2
+
+
+def two_tone(gates, bias, switch, network, g0, drain_per_emf, power_dbm):
+    """IF tone and the two third-order products at if_out for two RF tones of equal power."""
+    offsets = [F_IF, F_IF + TWO_TONE_SPACING]
+    products = [2 * offsets[0] - offsets[1], 2 * offsets[1] - offsets[0]]
+    out = model.if_tones(gates, bias, switch, network, g0, drain_per_emf, model.emf_for_dbm(power_dbm), offsets,
+                         F_LO, offsets + products)
+    return out[offsets[0]], [out[product] for product in products]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -166,11 +195,7 @@ def main():
 
     circuit = dc_run(folder)
     circuit.update(tran_run(folder, circuit["code"]))
-    switch, fit_rms = model.fit_switch(*circuit["finger"], temp_c)
-
-    # the model's own calibration from the finger fit, on the DAC as simulated
-    v_target = float(np.mean(circuit["tgt"]))
-    code_model = model.search_code(circuit["dac"], switch, v_target)
+    switch, fit_rms, v_target, code_model = calibrate(circuit, temp_c)
     bias = circuit["dac"][code_model]
 
     _, waves = model.gate_waveforms(bias, circuit["gates"])
@@ -182,24 +207,15 @@ def main():
     cg_transistor = tones.amplitude_db(circuit["out"], circuit["pin"])
 
     # gain step per code, for the quantisation
-    gains = {}
-    for code in (code_model - 1, code_model, code_model + 1):
-        if 0 <= code < 64:
-            _, shifted = model.gate_waveforms(circuit["dac"][code], circuit["gates"])
-            gains[code] = model.conversion_gain_db(*model.conductance_harmonics(shifted, switch), network, F_RF, F_IF)
-    table = [gains.get(code, np.nan) for code in range(64)]
+    gains = [gain_db(level, circuit["gates"], switch, network) for level in circuit["dac"]]
 
     ratio, pin_per_emf = model.drain_over_pin(network, g0, F_RF)
     gain_from_emf = 10 ** (cg_model / 20) * abs(pin_per_emf)
     nf_dsb = model.noise_figure_dsb_db(noise_total, noise_source, gain_from_emf, temp_c)
 
-    emf = model.emf_for_dbm(-30.0)
     drain_per_emf = ratio * pin_per_emf
-    offsets = [F_IF, F_IF + 5e6]
-    products = [2 * offsets[0] - offsets[1], 2 * offsets[1] - offsets[0]]
-    out = model.if_tones(circuit["gates"], bias, switch, network, g0, drain_per_emf, emf, offsets, F_LO,
-                         offsets + products)
-    iip3 = model.intercept_dbm(-30.0, out[offsets[0]], [out[product] for product in products])
+    fundamental, products = two_tone(circuit["gates"], bias, switch, network, g0, drain_per_emf, -30.0)
+    iip3 = model.intercept_dbm(-30.0, fundamental, products)
 
     lo_model = model.lo_leakage_dbm(circuit["gates"][0][0], circuit["gates"][1][0], model.SWITCH_FINGERS * circuit["cgd"],
                                     network, g0, F_LO)
@@ -214,13 +230,13 @@ def main():
         "code_model": code_model,
         "vbias_v": bias,
         "vcal_v": model.calibrated_bias(switch, v_target),
-        "gate_amp_v": (abs(circuit["gates"][0][0]) + abs(circuit["gates"][1][0])) / 2,
+        "gate_amp_v": gate_amplitude(circuit["gates"]),
         "g0_ms": g0 * 1e3,
         "conv_oc_db": 20 * np.log10(model.open_circuit_conversion(g0, g2)),
         "cg_transistor_db": cg_transistor,
         "cg_model_db": cg_model,
         "cg_err_db": abs(cg_model - cg_transistor),
-        "cg_step_db": model.gain_step_db(table, code_model),
+        "cg_step_db": model.gain_step_db(gains, code_model),
         "lo_rf_dbm": tones.dbm(circuit["pin_lo"]),
         "lo_model_dbm": lo_model,
         "nf_dsb_db": nf_dsb,

@@ -23,14 +23,7 @@ spec.loader.exec_module(bench)
 LO_POWERS_DBM = [-18.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0]
 RF_POWERS_DBM = [float(power) for power in np.arange(-40.0, 7.5, 2.5)]
 IF_FREQUENCIES = [float(frequency) for frequency in np.geomspace(1e6, 200e6, 25)]
-TWO_TONE_SPACING = 5e6
 JOBS = 2
-
-
-def gain_at(bias, gates, switch, network, f_if=bench.F_IF):
-    _, waves = model.gate_waveforms(bias, gates)
-    g0, g2 = model.conductance_harmonics(waves, switch)
-    return model.conversion_gain_db(g0, g2, network, 2 * bench.F_LO + f_if, f_if), g0
 
 
 def main():
@@ -39,9 +32,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
     circuit = bench.dc_run(folder)
-    switch, fit_rms = model.fit_switch(*circuit["finger"], temp_c)
-    v_target = float(np.mean(circuit["tgt"]))
-    code_model = model.search_code(circuit["dac"], switch, v_target)
+    switch, fit_rms, _, code_model = bench.calibrate(circuit, temp_c)
     bias = circuit["dac"][code_model]
 
     # whole-path transients at each LO power, a folder each
@@ -60,40 +51,36 @@ def main():
 
     lo_power = []
     for power, run in runs.items():
-        gain, _ = gain_at(bias, run["gates"], switch, network)
         lo_power.append({
             "lo_dbm": power,
-            "gate_amp_v": (abs(run["gates"][0][0]) + abs(run["gates"][1][0])) / 2,
-            "cg_model_db": gain,
+            "gate_amp_v": bench.gate_amplitude(run["gates"]),
+            "cg_model_db": bench.gain_db(bias, run["gates"], switch, network),
             "cg_transistor_db": tones.amplitude_db(run["out"], run["pin"]),
         })
 
     ratio, pin_per_emf = model.drain_over_pin(network, g0, bench.F_RF)
     drain_per_emf = ratio * pin_per_emf
-    small_signal, _ = gain_at(bias, nominal["gates"], switch, network)
-    offsets = [bench.F_IF, bench.F_IF + TWO_TONE_SPACING]
-    products = [2 * offsets[0] - offsets[1], 2 * offsets[1] - offsets[0]]
+    small_signal = bench.gain_db(bias, nominal["gates"], switch, network)
     rf_power = []
     for power in RF_POWERS_DBM:
         emf = model.emf_for_dbm(power)
         pin = emf * abs(pin_per_emf)
         single = model.if_tones(nominal["gates"], bias, switch, network, g0, drain_per_emf, emf, [bench.F_IF],
                                 bench.F_LO, [bench.F_IF])
-        pair = model.if_tones(nominal["gates"], bias, switch, network, g0, drain_per_emf, emf, offsets, bench.F_LO,
-                              offsets + products)
+        fundamental, products = bench.two_tone(nominal["gates"], bias, switch, network, g0, drain_per_emf, power)
         rf_power.append({
             "rf_dbm": power,
             "gain_db": 20 * math.log10(abs(single[bench.F_IF]) / pin),
-            "fundamental_dbv": 20 * math.log10(abs(pair[offsets[0]])),
-            "im3_dbv": 20 * math.log10(max(abs(pair[product]) for product in products)),
-            "iip3_dbm": model.intercept_dbm(power, pair[offsets[0]], [pair[product] for product in products]),
+            "fundamental_dbv": 20 * math.log10(abs(fundamental)),
+            "im3_dbv": 20 * math.log10(max(abs(product) for product in products)),
+            "iip3_dbm": model.intercept_dbm(power, fundamental, products),
         })
     compressed = [point["rf_dbm"] for point in rf_power if point["gain_db"] < small_signal - 1]
 
-    if_frequency = [{"if_hz": frequency, "cg_model_db": gain_at(bias, nominal["gates"], switch, network, frequency)[0]}
+    if_frequency = [{"if_hz": frequency, "cg_model_db": bench.gain_db(bias, nominal["gates"], switch, network, frequency)}
                     for frequency in IF_FREQUENCIES]
     codes = [{"code": code, "vbias_v": float(circuit["dac"][code]),
-              "cg_model_db": gain_at(circuit["dac"][code], nominal["gates"], switch, network)[0]}
+              "cg_model_db": bench.gain_db(circuit["dac"][code], nominal["gates"], switch, network)}
              for code in range(64)]
 
     records = {

@@ -322,7 +322,7 @@ def noise_figure_dsb_db(total_out, source_if_out, conversion_from_emf, temp_c, r
 # ---------------------------------------------------------------- linearity
 
 def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_offsets, f_lo, f_if_set,
-             fingers=SWITCH_FINGERS, samples_per_lo=64, repeat=1.0):
+             fingers=SWITCH_FINGERS, samples_per_lo=64):
     """IF output tones for RF tones of equal EMF at 2 f_LO + each offset.
 
     The drain carries the RF tones (v_d = drain_over_emf E) plus the IF voltage that the
@@ -337,7 +337,7 @@ def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_of
     if base <= 0:
         raise ModelError("linearity: tones share no common period")
     sample_rate = f_lo * samples_per_lo
-    count = int(round(sample_rate / base * repeat))
+    count = int(round(sample_rate / base))
     time = np.arange(count) / sample_rate
     theta = 2 * math.pi * f_lo * time
 
