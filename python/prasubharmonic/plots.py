@@ -21,9 +21,10 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 WINDOW_S = 80e-9
 
 
-def save(figure, path):
+def save(figure, path, generator=GENERATOR):
+    """Small PNG for the docs, carrying its generator in its metadata."""
     figure.tight_layout()
-    figure.savefig(path, dpi=90, metadata={"Software": GENERATOR, "Description": GENERATOR})
+    figure.savefig(path, dpi=90, metadata={"Software": generator, "Description": generator})
     plt.close(figure)
 
 
