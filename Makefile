@@ -61,7 +61,7 @@ flow:
 
 # each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; recorded in doc/crossings.md
-CROSSINGS := ss_hv_cold_phigh,ff_lv_hot_plow,ss_lv_hot_plow,ff_hv_cold_phigh
+CROSSINGS := ss_hv_cold_phigh,ff_lv_hot_plow,ss_lv_hot_plow,ff_hv_cold_phigh,ss_lv_cold_plow
 CROSSING_BENCHES := gate_shape gain_split losplit_loop swing_loop splitter_startup startup ifamp_noise ifamp_loop strongarm calib mixer
 JOBS ?= 4
 
@@ -77,7 +77,7 @@ offset: setup
 
 # model curves (LO power, RF power and IF at tt, gain over every code at three
 # corners), outside CI; recorded in doc/model_records.md with their plots
-RECORD_CORNERS := tt ss_hot ff_cold
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 model-records: setup layout
 	signoff sim records/model_records.toml model_records --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) \

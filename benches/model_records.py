@@ -25,6 +25,65 @@ RF_POWERS_DBM = [float(power) for power in np.arange(-40.0, 7.5, 2.5)]
 IF_FREQUENCIES = [float(frequency) for frequency in np.geomspace(1e6, 200e6, 25)]
 JOBS = 2
 
+# operating point: pure antiphase sine at the gates unless a harmonic is named
+SWINGS_V = [round(0.1 + 0.05 * step, 2) for step in range(15)]
+FINGER_COUNTS = [8, 10, 12, 14, 16, 24]
+BIAS_OFFSETS_V = [round(-0.06 + 0.01 * step, 2) for step in range(13)]
+WINDOW_V = [0.35, 0.45, 0.55]
+NOMINAL_SWING_V = 0.45
+NOMINAL_FINGERS = 12
+HARMONIC_SHARES = {"h2": [0.015, 0.05], "h3": [0.016, 0.04]}
+PHASES_DEG = [0, 90, 180, 270]
+REPLICA_COUNTS = [6, 8, 10, 13, 16, 20]
+TARGET_OHMS = [1000.0, 1500.0, 2000.0]
+
+
+def sine_gain(bias, amplitude, switch, network, fingers, **harmonic):
+    """Whole-path gain, open-circuit conversion and 1/g0 with an antiphase sine at the gates."""
+    _, waves = model.gate_waveforms(bias, model.sine_drive(amplitude, **harmonic))
+    g0, g2 = model.conductance_harmonics(waves, switch, fingers)
+    whole = model.conversion_gain_db(g0, g2, network, bench.F_RF, bench.F_IF)
+    return whole, 20 * math.log10(model.open_circuit_conversion(g0, g2)), 1 / g0
+
+
+def operating_point(circuit, switch, network, v_target):
+    """Conversion against swing, fingers, bias offset, gate harmonics and code, at this corner's calibrated bias."""
+    v_cal = model.calibrated_bias(switch, v_target)
+    swing = []
+    for amplitude in SWINGS_V:
+        for fingers in FINGER_COUNTS:
+            whole, open_circuit, source = sine_gain(v_cal, amplitude, switch, network, fingers)
+            swing.append({"swing_v": amplitude, "fingers": fingers, "whole_db": whole, "oc_db": open_circuit,
+                          "inv_g0_ohm": source})
+
+    offset = [{"offset_v": step, "whole_db": sine_gain(v_cal + step, NOMINAL_SWING_V, switch, network, NOMINAL_FINGERS)[0]}
+              for step in BIAS_OFFSETS_V]
+
+    harmonic = []
+    for name, shares in HARMONIC_SHARES.items():
+        for share in shares:
+            for degrees in PHASES_DEG:
+                drive = {name: share, f"phase{name[1]}": math.radians(degrees)}
+                harmonic.append({"harmonic": name, "share": share, "phase_deg": degrees,
+                                 "whole_db": sine_gain(v_cal, NOMINAL_SWING_V, switch, network, NOMINAL_FINGERS,
+                                                       **drive)[0]})
+
+    # the calibration point: the code each replica and R_t holds, and the gain about it over the window
+    per_ohm = v_target / model.TARGET_OHM
+    points = []
+    for replica in REPLICA_COUNTS:
+        for ohms in TARGET_OHMS:
+            code = model.search_code(circuit["dac"], switch, per_ohm * ohms, fingers=replica)
+            near = [neighbour for neighbour in (code - 1, code, code + 1) if 0 <= neighbour < 64]
+            points.append({"replica": replica, "target_ohm": ohms, "code": code,
+                           "gains_db": [sine_gain(circuit["dac"][neighbour], amplitude, switch, network, NOMINAL_FINGERS)[0]
+                                        for neighbour in near for amplitude in WINDOW_V]})
+
+    codes = [{"code": code, "whole_db": sine_gain(level, NOMINAL_SWING_V, switch, network, NOMINAL_FINGERS)[0]}
+             for code, level in enumerate(circuit["dac"])]
+    return {"v_cal": v_cal, "swing": swing, "offset": offset, "harmonic": harmonic, "calibration": points,
+            "codes": codes}
+
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -32,7 +91,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
     circuit = bench.dc_run(folder)
-    switch, fit_rms, _, code_model = bench.calibrate(circuit, temp_c)
+    switch, fit_rms, v_target, code_model = bench.calibrate(circuit, temp_c)
     bias = circuit["dac"][code_model]
 
     # whole-path transients at each LO power, a folder each
@@ -96,6 +155,7 @@ def main():
         "rf_power": rf_power,
         "if_frequency": if_frequency,
         "codes": codes,
+        "operating_point": operating_point(circuit, switch, network, v_target),
     }
     (folder / "model_records.json").write_text(json.dumps(records, indent=1))
 

@@ -253,3 +253,17 @@ def test_third_order_products_grow_with_the_cube_of_the_input():
     assert abs(large[25e6]) / abs(small[25e6]) == pytest.approx(2.0, rel=0.01)
     assert abs(large[20e6]) / abs(small[20e6]) == pytest.approx(8.0, rel=0.05)
     assert abs(large[35e6]) / abs(small[35e6]) == pytest.approx(8.0, rel=0.05)
+
+
+# gate drive for the operating-point records
+
+def test_sine_drive_is_antiphase_with_common_mode_second_harmonic():
+    theta, (gate_1, gate_2) = model.gate_waveforms(0.7, model.sine_drive(0.45, h2=0.05, phase2=math.pi / 2))
+    assert np.allclose(gate_1 + gate_2, 1.4 + 2 * 0.05 * 0.45 * np.cos(2 * theta + math.pi / 2))
+    assert np.allclose(gate_1 - gate_2, 2 * 0.45 * np.cos(theta))
+
+
+def test_sine_drive_third_harmonic_follows_the_fundamental():
+    theta, (gate_1, gate_2) = model.gate_waveforms(0.0, model.sine_drive(0.4, h3=0.04))
+    assert np.allclose(gate_1, 0.4 * np.cos(theta) + 0.016 * np.cos(3 * theta))
+    assert np.allclose(gate_2, -gate_1)

@@ -13,6 +13,7 @@ ZERO_CELSIUS = 273.15
 # design values the model holds, as the circuit is meant to be built
 SWITCH_FINGERS = 24
 REPLICA_FINGERS = 13
+TARGET_OHM = 1500.0
 I_REF = 10e-6
 SOURCE_OHM = 50.0
 
@@ -164,6 +165,18 @@ def gate_waveforms(bias, phasors, points=512):
     """
     theta = 2 * math.pi * np.arange(points) / points
     return theta, [gate_voltage(bias, gate, theta) for gate in phasors]
+
+
+def sine_drive(amplitude, h2=0.0, phase2=0.0, h3=0.0, phase3=0.0):
+    """Harmonic phasors of an antiphase gate pair of peak amplitude A.
+
+    The fundamental and the third harmonic change sign from gate 1 to gate 2; the second
+    harmonic of a symmetric splitter is common mode, so both gates carry the same
+    h2 A exp(j phase2).
+    """
+    second = h2 * amplitude * np.exp(1j * phase2)
+    third = h3 * amplitude * np.exp(1j * phase3)
+    return [[amplitude, second, third], [-amplitude, second, -third]]
 
 
 def gate_voltage(bias, phasors, theta):

@@ -2,6 +2,21 @@
 
 The first cut's gain spread 5.39 dB over the five corners against the specification's 3 dB. Most of it came from the gate swing, which the three-section RC ladder in lo_splitter set from absolute R and C (the design review's T1). This note splits the gain into its parts, at each corner, for the first cut, for the swing loop's second attempt on the schematic, and for the design as drawn. Every figure names its run as bench, configuration and corner.
 
+## Operating point
+
+The third design review found the switches pumped on the knee of their conversion curve (U1), so we chose a new point with the model before touching the transistors. The figures in this section come from `make model-records`, which ran `signoff sim records/model_records.toml model_records --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the design as it stood before this change (24 fingers a switch, N_rep = 13, R_t = 1.5 kohm, drawn core and splitter). Each corner uses its own switch fit, its own DAC and target from the same run, and the network of the drawn core and the IF amplifier. The gates are driven with a pure antiphase sine, and the whole-path gain runs from the rf pin to if_out. The tables are in the model records, section Operating point.
+
+| Choice | Value | What the model gives |
+|---|---|---|
+| Gate swing window | 0.35 to 0.55 V, aiming at 0.45 V | Whole-path gain spreads 0.88 dB over the five corners at 0.45 V and 1.29 dB anywhere in the window with 12 fingers. The open-circuit conversion stays within -9.20 to -9.54 dB there. Under 0.3 V it falls steeply (2.47 dB of spread at 0.2 V). |
+| Fingers a switch | 12 | 1/g0 at 0.45 V is 72 to 140 ohm over the corners, the same as 24 fingers at today's 0.23 V. Fourteen fingers would take 0.1 dB off the window's spread at 17 % more gate charge and C_gd. |
+| N_rep | 13, unchanged | Within 0.04 dB of the best replica count at R_t = 2 kohm, and the replica and its dummies keep their layout. |
+| R_t | 2.0 kohm (tgt = 20 mV), was 1.5 kohm | The calibration point table ranks every N_rep and R_t by the worst-case spread over the corners, the window and one code either side. At 13 and 2.0 kohm it is 1.53 dB (1.81 dB at 1.5 kohm), the codes are 23, 25, 12, 38 and 24 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and the nearest rail is 12 codes away. R_t stays at or under 2 kohm so that tgt stays within the 10 to 20 mV where the replica's idle conductance holds over temperature (R2). |
+
+Lowering the bias raises the gain by about 0.026 dB per mV at every corner (the bias-offset table), and the gain peaks far below the held code (code 0 to 13 at 0.45 V), where the corners spread by more than 2.5 dB (W4). We therefore keep the calibration on the falling side and pick R_t for the least worst-case spread, which is what the table ranks. One code is about 0.27 dB there.
+
+A common-mode second harmonic moves the gain by +0.27 to -0.30 dB at 1.5 % and by +0.86 to -1.05 dB at 5 %, with the largest change in phase or in antiphase with the fundamental's peak. A third harmonic of 1.6 % moves it by about 0.28 dB, and 4 % by -0.71 to +0.67 dB. The harmonics therefore stay near their limits' low end, and the gate_h2 and gate_h3 rows keep 1.5 % and 4 %.
+
 ## The swing loop
 
 The loop sits inside lo_splitter and closes around the gate load as drawn (R_sh, C_sh, C_lo and the switch gates of mixer_core on lo_p and lo_n).
