@@ -15,7 +15,7 @@ The third design review found the switches pumped on the knee of their conversio
 
 Lowering the bias raises the gain by about 0.026 dB per mV at every corner (the bias-offset table), and the gain peaks far below the held code (code 0 to 13 at 0.45 V), where the corners spread by more than 2.5 dB (W4). We therefore keep the calibration on the falling side and pick R_t for the least worst-case spread, which is what the table ranks. One code is about 0.27 dB there.
 
-A common-mode second harmonic moves the gain by +0.27 to -0.30 dB at 1.5 % and by +0.86 to -1.05 dB at 5 %, with the largest change in phase or in antiphase with the fundamental's peak. A third harmonic of 1.6 % moves it by about 0.28 dB, and 4 % by -0.71 to +0.67 dB. The harmonics therefore stay near their limits' low end, and the gate_h2 and gate_h3 rows keep 1.5 % and 4 %.
+A common-mode second harmonic moves the gain by +0.27 to -0.30 dB at 1.5 % and by +0.86 to -1.05 dB at 5 %, with the largest change in phase or in antiphase with the fundamental's peak. A third harmonic of 1.6 % moves it by about 0.28 dB, and 4 % by -0.73 to +0.67 dB. The harmonics therefore stay near their limits' low end, and the gate_h2 and gate_h3 rows keep 1.5 % and 4 %.
 
 ## The swing loop
 
