@@ -1,7 +1,9 @@
 core_leak: mixer core alone, LO fundamental at the rf pin under antiphase gate drive
 
-.param lo_drive=0.94 $ source amplitude, about 0.33 V at each gate at tt
-.param lo_source=2.5k $ splitter output resistance
+* The push-pull drivers must stay near 300 ohm or under, or the gates' own in-phase h2 passes 1.5 %,
+* so the bench takes that as the splitter's output resistance, and 0.51 V behind it for 0.45 V at each gate at tt.
+.param lo_drive=0.51
+.param lo_source=300
 .param g_finger=50u $ calibration conductance per finger at 15 mV
 .csparam g_finger={g_finger}
 
@@ -45,7 +47,7 @@ else
   quit 1
 end
 
-* 6 ns settle (gate coupling 3.7 ns), then 5 ns: six LO periods
+* 6 ns settle (gate coupling 4.3 ns, whose start-up offset is 14 mV), then 5 ns: six LO periods
 save v(rf)
 tran 1p 11n 6n 2p
 linearize v(rf)

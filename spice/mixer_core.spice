@@ -13,18 +13,18 @@ xcblk_5 d rf sky130_fd_pr__cap_mim_m3_1 w=29.41 l=29.41
 xrd d vss vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ R_d 5 kohm, holds d at vss with the LO idle
 
 * gate network 1
-xrsh1 lo_p sh1 vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ R_sh 110 ohm, low so the gates' own 2.4 GHz current makes little in-phase h2
-xcsh1 sh1 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF, pole near 9 GHz with the gate load
-xclo1 g1 sh1 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_lo 300 fF, five times the gate, bottom plate on sh1
-xrb1 g1 vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ R_b 10 kohm, matched in the replica
+xrsh1 lo_p sh1 vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ R_sh 110 ohm, the shortest that passes; adds 0.05 % of gate h2 against none
+xcsh1 sh1 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF, pole near 40 GHz with the 25 fF behind C_lo, trims the driver's edges only
+xclo1 g1 sh1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ C_lo 400 fF, 15 times the gate's 27 fF at 0.45 V, bottom plate on sh1
+xrb1 g1 vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ R_b 10 kohm, matched in the replica, 30 times C_lo's reactance at 1.2 GHz
 
 * gate network 2
 xrsh2 lo_n sh2 vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ R_sh 110 ohm
-xcsh2 sh2 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF, pole near 9 GHz with the gate load
-xclo2 g2 sh2 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_lo 300 fF, five times the gate, bottom plate on sh2
+xcsh2 sh2 vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ C_sh 10 fF
+xclo2 g2 sh2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ C_lo 400 fF, bottom plate on sh2
 xrb2 g2 vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.07 $ R_b 10 kohm, matched in the replica
 
-* M1, 24 fingers of 2 um x 0.15 um, the replica's finger, drawn as two-finger units sharing a drain
+* M1, 12 fingers of 2 um x 0.15 um, the replica's finger, drawn as two-finger units sharing a drain
 * (junctions as drawn) and interleaved ABBA with M2 between shorted dummies that LVS drops
 xm1_00 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xm1_01 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
@@ -38,20 +38,8 @@ xm1_08 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 p
 xm1_09 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xm1_10 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xm1_11 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_12 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_13 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_14 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_15 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_16 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_17 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_18 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_19 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_20 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_21 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_22 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm1_23 d g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 
-* M2, 24 fingers of 2 um x 0.15 um, the replica's finger
+* M2, 12 fingers of 2 um x 0.15 um, the replica's finger
 xm2_00 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xm2_01 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xm2_02 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
@@ -64,18 +52,6 @@ xm2_08 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 p
 xm2_09 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xm2_10 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 xm2_11 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_12 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_13 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_14 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_15 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_16 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_17 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_18 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_19 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_20 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_21 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_22 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
-xm2_23 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 
 * IF low-pass
 xrlp d m vss sky130_fd_pr__res_high_po w=1.41 l=4.00 $ R_lp 1.2 kohm, ten times the pumped 1/g0
