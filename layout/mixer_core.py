@@ -11,24 +11,70 @@ import kitcells as kit  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # Device sizes in um. Keep spice/mixer_core.spice in step with every change here.
-SWITCH = {"w": 2, "l": 0.15, "units": 12}  # two-finger units a switch, 24 fingers
+SWITCH = {"w": 2, "l": 0.15, "units": 6}   # two-finger units a switch, 12 fingers
 C_BLK = {"w": 29.41, "units": 6}            # 10.5 pF in equal units, wmax is 30 um
 R_D = {"w": 0.35, "l": 4.05}                # 5 kohm
 R_SH = {"w": 5.73, "l": 0.55}               # 110 ohm, l = 0.5 fails P+poly.1a
 C_SH = {"w": 2.09}                          # 10 fF
-C_LO = {"w": 12.1}                          # 300 fF
+C_LO = {"w": 14.0}                          # 400 fF
 R_B = {"w": 0.35, "l": 9.07}                # 10 kohm
 R_LP = {"w": 1.41, "l": 4.0}                # 1.2 kohm
 C_LP = {"w": 22.21}                         # 1 pF
 R_IF = {"w": 5.73, "l": 0.55}               # 103 ohm, Magic flags the generated l = 0.5
 C_IF = {"w": 15.66}                         # 500 fF
 
-# ABBA BAAB keeps the centroid and makes the row mirror-antisymmetric
-PATTERN = "ABBABAAB"
+# Symmetric ABBA BAAB ABBA: six units a switch cannot also be mirror-antisymmetric
+# with an exact centroid, so the gate tracks swap sides at the axis instead and
+# each gate gets three short and three long risers.
+PATTERN = "ABBABAABABBA"
+
+# The LO splitter abuts the top edge with its lo_p and lo_n pins at the same pitch.
+LO_PIN_PITCH = 58.0
+LO_PIN_X = LO_PIN_PITCH / 2                 # lo_p at -29.0, lo_n at +29.0
+
+# Floorplan, um. x = 0 is the mirror axis between the gate networks, y = 0 the
+# centre line of the switch row. Columns of the gate networks are given for the
+# right-hand one (lo_n, g2); the left-hand one is its mirror image.
+ROW = {
+    "c_blk": (-21.405, -51.715),           # centres of the two C_blk rows
+    "c_blk_top": -6.5,                      # top edge of the C_blk array
+    "drain_m4": (-5.6, -3.6),               # d on met4 over the array's top plates
+    "drain_bus": (-4.6, -2.6),              # d on met2 under the switch row
+    "vss_bus": (-1.95, -1.62),              # the units' ring strap, widened
+    "switches": 0.0,
+    "track_inner": (2.15, 2.65),
+    "track_outer": (3.65, 4.15),
+    "networks": 5.15,                       # lowest edge of the gate networks
+    "c_sh": 8.8,
+    "c_lo": 12.35,
+    "r_b": 12.715,
+    "r_sh": 13.85,
+    "top": 21.05,                           # pins of vbias, lo_p and lo_n
+    "r_d": -10.355,
+    "r_lp": -10.33,
+    "c_lp": -16.905,
+    "c_if": -37.84,
+    "r_if": -36.5675,
+    "floor": (-48.47, -47.47),              # vss under C, back to the spine
+}
+
+COLUMN = {
+    "vbias": 0.0,
+    "r_b": 3.0,
+    "g_drop": (5.025, 6.025),               # met3 from C_lo's top plate to the gate track
+    "c_lo": 15.555,
+    "r_sh": LO_PIN_X,
+    "vss": (33.4, 34.4),                    # C_sh's bottom plate down to the vss bus
+    "c_blk": (-31.27, 0.0, 31.27),
+    "drain_bus": 11.8,                      # half length of the drain bus under the units
+    "spine": (48.505, 49.505),              # vss beside the C_blk array
+    "r_d": 51.13,
+    "r_lp": 56.27,
+    "c_lp": 73.32,
+}
 
 # gate tracks on met2, 1 um apart to keep g1 to g2 coupling down
 TRACK_WIDTH = 0.5
-TRACK_GAP = 1.0
 
 # a MIM bottom plate keeps 1.2 um from other met3 and its top plate 1.34 um
 MIM_CLEAR = 1.6
@@ -50,6 +96,12 @@ def devices():
     }
 
 
+def check_gap(name, low, high, gap):
+    """Stops the build when the floorplan puts two things closer than gap."""
+    if high - low < gap - 1e-6:
+        raise ValueError(f"floorplan: {name} is {high - low:.3f} um, needs {gap} um")
+
+
 def switch_geometry(cell):
     ring = kit.layer_box(cell, "li")
     tall = sorted((b for b in kit.layer_boxes(cell, "met1") if b[3] - b[1] > 1.0), key=lambda b: b[0])
@@ -60,7 +112,7 @@ def switch_geometry(cell):
     heads = [b for b in poly if b[3] - b[1] < 1.0]
     if len(tall) != 3 or len(small) != 2 or len(ring_met1) != 1 or len(fingers) != 2 or len(heads) != 2:
         raise ValueError("unexpected switch unit from the generator")
-    return {
+    geometry = {
         "ring": ring,
         "drain": tall[1],
         "source": tall[2],
@@ -70,30 +122,31 @@ def switch_geometry(cell):
         "finger_left": fingers[0],
         "head_top": max(heads, key=lambda b: b[1]),
     }
+    check_gap("ring to the inner gate track", ring[3], ROW["track_inner"][0], 0.28)
+    check_gap("vss bus over the ring strap", ROW["vss_bus"][0], ring_met1[0][1], 0.05)
+    return geometry
 
 
 def draw_row(top, unit, geometry):
-    """Switch row: dummies at both ends, ABBA BAAB between, sources and rings on vss."""
+    """Switch row: dummies at both ends, ABBA BAAB ABBA between, sources and rings on vss."""
     ring = geometry["ring"]
     pitch = kit.snap(ring[2] - ring[0] - 0.17)  # neighbours share a guard ring column
-    count = 2 * SWITCH["units"]
-    if count % len(PATTERN):
-        raise ValueError("the switch units must fill whole ABBA BAAB groups")
-    order = "D" + PATTERN * (count // len(PATTERN)) + "D"
+    if len(PATTERN) != 2 * SWITCH["units"]:
+        raise ValueError("the pattern must hold every switch unit")
+    order = "D" + PATTERN + "D"
     xs = [(i - (len(order) - 1) / 2) * pitch for i in range(len(order))]
+    check_gap("drain bus past the outer drains", xs[-2] + 0.15, COLUMN["drain_bus"], 0.0)
 
-    inner = (ring[3] + 0.28, ring[3] + 0.28 + TRACK_WIDTH)
-    outer = (inner[1] + TRACK_GAP, inner[1] + TRACK_GAP + TRACK_WIDTH)
+    inner, outer = ROW["track_inner"], ROW["track_outer"]
     ring_met1 = geometry["ring_met1"]
-    vss_bus = (ring_met1[1] - 0.05, ring_met1[3] + 0.05)
-    drain_bus = (vss_bus[0] - 2.65, vss_bus[0] - 0.65)
+    drain_bus = ROW["drain_bus"]
 
     drain, source = geometry["drain"], geometry["source"]
     pad_top, pad_bottom = geometry["pad_top"], geometry["pad_bottom"]
     finger, head = geometry["finger_left"], geometry["head_top"]
     column = ring[2] - 0.23  # met1 over the shared ring column
     for x, kind in zip(xs, order):
-        top.place(unit, x, 0)
+        top.place(unit, x, ROW["switches"])
 
         # The generator contacts one finger at the top and the other at the bottom. Both are
         # strapped to the top head in poly, and the unused bottom pad is widened to met1's least area.
@@ -121,14 +174,13 @@ def draw_row(top, unit, geometry):
         top.rect("met1", *riser)
         top.cuts("met1", (riser[0], track[0], riser[2], track[1]))
 
-    edge = xs[-1] + ring[2]
-    return {"xs": xs, "edge": edge, "inner": inner, "outer": outer, "vss_bus": vss_bus, "drain_bus": drain_bus}
+    return {"xs": xs, "edge": xs[-1] + ring[2]}
 
 
 def draw_tracks(top, row):
     """Gate tracks: g1 inner on the left and outer on the right, g2 the other way round."""
     xs = row["xs"]
-    inner, outer = row["inner"], row["outer"]
+    inner, outer = ROW["track_inner"], ROW["track_outer"]
     first, last = xs[1] - 0.2, xs[-2] + 0.6
 
     # g2 crosses on met2, g1 jumps over it on met3
@@ -143,40 +195,43 @@ def draw_tracks(top, row):
     top.rect("met3", -0.95, outer[0], 1.15, outer[1])
 
 
-def gate_network(cells, row):
+def gate_network(cells):
     """Network of the right-hand gate (lo_n, sh2, g2); the left one is its mirror image."""
     drawing = kit.Drawing("mixer_core_gate")
-    base = row["outer"][1] + 1.0
+    inner = ROW["track_inner"]
+    drop = COLUMN["g_drop"]
 
-    # R_b beside the axis, vbias at its top
+    # R_b, vbias at its top head and g at its bottom head
     r_b = cells["r_b"]
     rb_ring = kit.layer_box(r_b, "li")
     rb_low, rb_high = kit.resistor_terminals(r_b)
-    rb_x, rb_y = 3.0, base + 0.3 - rb_ring[1]
+    rb_x, rb_y = COLUMN["r_b"], ROW["r_b"]
+    check_gap("R_b over the gate tracks", ROW["track_outer"][1], rb_y + rb_ring[1], 1.3)
+    check_gap("R_b to the g drop", rb_x + rb_ring[2], drop[0], 1.2)
     drawing.place(r_b, rb_x, rb_y)
 
-    # g drop from C_lo's top plate to the inner track
-    drop = (rb_x + rb_ring[2] + 1.2, rb_x + rb_ring[2] + 2.2)
+    # C_lo, top plate (g) to the drop, bottom plate (sh) by its strip
     c_lo = cells["c_lo"]
     lo_met3, lo_top, lo_strip = kit.mim_parts(c_lo)
-    clo_x, clo_y = drop[1] + MIM_CLEAR - lo_met3[0], base - lo_met3[1]
+    clo_x, clo_y = COLUMN["c_lo"], ROW["c_lo"]
+    check_gap("g drop to C_lo", drop[1], clo_x + lo_met3[0], MIM_CLEAR)
+    check_gap("C_lo over the gate tracks", ROW["track_outer"][1], clo_y + lo_met3[1], 1.0)
     drawing.place(c_lo, clo_x, clo_y)
     drawing.rect("met4", drop[0], clo_y - 1.0, clo_x + lo_top[0] + 1.0, clo_y + 1.0)
     drawing.stack("met3", "met4", (drop[0], clo_y - 1.0, drop[1], clo_y + 1.0))
-    drawing.rect("met3", drop[0], row["inner"][0], drop[1], clo_y + 1.0)
-    drawing.stack("met2", "met3", (drop[0], row["inner"][0], drop[1], row["inner"][1]))
+    drawing.rect("met3", drop[0], inner[0], drop[1], clo_y + 1.0)
+    drawing.stack("met2", "met3", (drop[0], inner[0], drop[1], inner[1]))
 
-    # R_b's lower head joins the drop
     strap_y = rb_y + rb_low[1]
     drawing.rect("met1", rb_x + rb_low[0], strap_y, drop[1], strap_y + 0.6)
     drawing.stack("met1", "met3", (drop[0], strap_y, drop[1], strap_y + 0.6))
 
-    # R_sh beyond C_lo's strip, lo_n up from its top head
+    # R_sh under the lo_n pin, its lower head on sh
     r_sh = cells["r_sh"]
     sh_ring = kit.layer_box(r_sh, "li")
     sh_low, sh_high = kit.resistor_terminals(r_sh)
-    rsh_x = clo_x + lo_met3[2] + MIM_CLEAR + 0.3 - sh_ring[0]
-    rsh_y = clo_y + 1.5
+    rsh_x, rsh_y = COLUMN["r_sh"], ROW["r_sh"]
+    check_gap("C_lo to R_sh", clo_x + lo_met3[2], rsh_x + sh_ring[0], MIM_CLEAR + 0.3)
     drawing.place(r_sh, rsh_x, rsh_y)
     sh_node = kit.shift(sh_low, rsh_x, rsh_y)
     drawing.stack("met1", "met4", sh_node)
@@ -185,34 +240,35 @@ def gate_network(cells, row):
     # C_sh under R_sh, bottom plate to vss
     c_sh = cells["c_sh"]
     cs_met3, cs_top, _ = kit.mim_parts(c_sh)
-    csh_x = rsh_x
-    csh_y = rsh_y + sh_ring[1] - 0.8 - cs_met3[3]
-    if csh_y + cs_met3[1] < base:
-        raise ValueError("C_sh runs into the gate tracks")
+    csh_x, csh_y = COLUMN["r_sh"], ROW["c_sh"]
+    check_gap("C_sh to R_sh", csh_y + cs_met3[3], rsh_y + sh_ring[1], 0.8)
+    check_gap("C_sh over the gate tracks", ROW["networks"], csh_y + cs_met3[1], 0.0)
     drawing.place(c_sh, csh_x, csh_y)
     drawing.rect("met4", csh_x + cs_top[0], csh_y + cs_top[1], csh_x + cs_top[0] + 1.0, sh_node[1] + 0.5)
 
-    vss_x = max(row["edge"] + 0.5, rsh_x + sh_ring[2] + 0.8, csh_x + cs_met3[2] + 0.5)
-    drawing.rect("met3", csh_x + cs_met3[2] - 0.5, csh_y - 0.5, vss_x + 1.0, csh_y + 0.5)
-    vss_bus = row["vss_bus"]
-    drawing.rect("met3", vss_x, vss_bus[0] - 0.35, vss_x + 1.0, csh_y + 0.5)
-    drawing.stack("met1", "met3", (vss_x, vss_bus[0] - 0.35, vss_x + 1.0, vss_bus[1] + 0.42))
+    vss = COLUMN["vss"]
+    check_gap("R_sh to the vss column", rsh_x + sh_ring[2], vss[0], 0.8)
+    vss_bus = ROW["vss_bus"]
+    drawing.rect("met3", csh_x + cs_met3[2] - 0.5, csh_y - 0.5, vss[1], csh_y + 0.5)
+    drawing.rect("met3", vss[0], vss_bus[0] - 0.35, vss[1], csh_y + 0.5)
+    drawing.stack("met1", "met3", (vss[0], vss_bus[0] - 0.35, vss[1], vss_bus[1] + 0.42))
 
     # vbias and lo_n run to the top edge
-    top_y = max(rsh_y + sh_high[3], rb_y + rb_high[3], clo_y + lo_met3[3]) + 1.5
+    top_y = ROW["top"]
+    check_gap("top edge over C_lo", clo_y + lo_met3[3], top_y, 1.5)
+    check_gap("top edge over R_b", rb_y + rb_high[3], top_y, 1.5)
     vbias_y = rb_y + rb_high[3]
-    drawing.rect("met1", -0.2, vbias_y - 0.6, rb_x + rb_high[2], vbias_y)
-    drawing.rect("met1", -0.2, vbias_y - 0.6, 0.2, top_y)
+    drawing.rect("met1", COLUMN["vbias"] - 0.2, vbias_y - 0.6, rb_x + rb_high[2], vbias_y)
+    drawing.rect("met1", COLUMN["vbias"] - 0.2, vbias_y - 0.6, COLUMN["vbias"] + 0.2, top_y)
     drawing.rect("met1", rsh_x - 0.5, rsh_y + sh_high[1], rsh_x + 0.5, top_y)
 
-    return drawing.cell, {"top_y": top_y, "lo_x": rsh_x, "vss_x": vss_x}
+    return drawing.cell
 
 
-def draw_drain_side(top, cells, row):
-    """C_blk array under the drain bus, the IF low-pass and R_d to its right."""
-    drain_bus, vss_bus = row["drain_bus"], row["vss_bus"]
-    d_m4 = (drain_bus[0] - 1.0, drain_bus[0] + 1.0)
-    half = row["edge"] - 3.0
+def draw_drain_side(top, cells):
+    """C_blk array under the drain bus, R_d, R_lp and R beside it, C_lp and C in the last column."""
+    drain_bus, vss_bus, d_m4 = ROW["drain_bus"], ROW["vss_bus"], ROW["drain_m4"]
+    half = COLUMN["drain_bus"]
     top.rect("met2", -half, drain_bus[0], half, drain_bus[1])
     top.stack("met2", "met4", (-half, drain_bus[0], half, d_m4[1]))
     top.rect("met4", -half, d_m4[0], half, d_m4[1])
@@ -220,36 +276,31 @@ def draw_drain_side(top, cells, row):
     # C_blk: bottom plates merged into one rf plate, top plates strapped to d
     c_blk = cells["c_blk"]
     cb_met3, cb_top, _ = kit.mim_parts(c_blk)
-    columns = C_BLK["units"] // 2
-    if columns * 2 != C_BLK["units"]:
-        raise ValueError("C_blk units come in two rows")
-    pitch_x = cb_met3[2] - cb_met3[0]
-    pitch_y = cb_met3[3] - cb_met3[1] + 0.5
-    array_top = d_m4[0] - 0.9
-    centres_x = [(c - (columns - 1) / 2) * pitch_x - (cb_met3[0] + cb_met3[2]) / 2 for c in range(columns)]
-    centres_y = [array_top - cb_met3[3] - r * pitch_y for r in range(2)]
-    for x in centres_x:
-        for y in centres_y:
+    if len(COLUMN["c_blk"]) * len(ROW["c_blk"]) != C_BLK["units"]:
+        raise ValueError("the C_blk columns and rows must hold every unit")
+    check_gap("C_blk under the drain strap", ROW["c_blk"][0] + cb_met3[3], d_m4[0], 0.9)
+    for x in COLUMN["c_blk"]:
+        for y in ROW["c_blk"]:
             top.place(c_blk, x, y)
-        top.rect("met4", x + cb_top[0] + 1.0, centres_y[-1] + cb_top[1] + 1.0,
-                 x + cb_top[2] - 1.0, d_m4[1])
-    array = (centres_x[0] + cb_met3[0], centres_y[-1] + cb_met3[1], centres_x[-1] + cb_met3[2], array_top)
+        top.rect("met4", x + cb_top[0] + 1.0, ROW["c_blk"][-1] + cb_top[1] + 1.0, x + cb_top[2] - 1.0, d_m4[1])
+    array = (COLUMN["c_blk"][0] + cb_met3[0], ROW["c_blk"][-1] + cb_met3[1],
+             COLUMN["c_blk"][-1] + cb_met3[2], ROW["c_blk"][0] + cb_met3[3])
     top.rect("met3", *array)
-    top.rect("met4", min(-half, centres_x[0] + cb_top[0] + 1.0), d_m4[0],
-             max(half, centres_x[-1] + cb_top[2] - 1.0), d_m4[1])
+    top.rect("met4", COLUMN["c_blk"][0] + cb_top[0] + 1.0, d_m4[0], COLUMN["c_blk"][-1] + cb_top[2] - 1.0, d_m4[1])
     top.label("met3", "rf", 0, array[1] + 1.0)
 
     # vss spine down the right side of the array
-    spine = (array[2] + MIM_CLEAR, array[2] + MIM_CLEAR + 1.0)
+    spine = COLUMN["spine"]
+    check_gap("C_blk to the vss spine", array[2], spine[0], MIM_CLEAR)
     top.stack("met1", "met3", (spine[0], vss_bus[0] - 0.35, spine[1], vss_bus[1] + 0.42))
 
     # R_d and R_lp hang from the drain bus
     r_d, r_lp, r_if = cells["r_d"], cells["r_lp"], cells["r_if"]
     rd_ring, rlp_ring, rif_ring = (kit.layer_box(c, "li") for c in (r_d, r_lp, r_if))
-    rd_x = spine[1] + 0.8 - rd_ring[0]
-    rd_y = drain_bus[0] - 1.0 - rd_ring[3]
-    rlp_x = rd_x + rd_ring[2] + 0.8 - min(rlp_ring[0], rif_ring[0])
-    rlp_y = drain_bus[0] - 1.0 - rlp_ring[3]
+    rd_x, rd_y = COLUMN["r_d"], ROW["r_d"]
+    rlp_x, rlp_y = COLUMN["r_lp"], ROW["r_lp"]
+    check_gap("spine to R_d", spine[1], rd_x + rd_ring[0], 0.8)
+    check_gap("R_d to R and R_lp", rd_x + rd_ring[2], rlp_x + min(rlp_ring[0], rif_ring[0]), 0.8)
     top.place(r_d, rd_x, rd_y)
     top.place(r_lp, rlp_x, rlp_y)
     top.rect("met2", half, drain_bus[0], rlp_x + 0.5, drain_bus[1])
@@ -266,18 +317,16 @@ def draw_drain_side(top, cells, row):
     c_lp, c_if = cells["c_lp"], cells["c_if"]
     lp_met3, lp_top, _ = kit.mim_parts(c_lp)
     if_met3, if_top, _ = kit.mim_parts(c_if)
-    clp_x = rlp_x + max(rlp_ring[2], rif_ring[2]) + 1.5 - lp_met3[0]
-    clp_y = drain_bus[0] - 1.0 - lp_met3[3]
-    cif_x = clp_x
-    cif_y = clp_y + lp_met3[1] - MIM_CLEAR - if_met3[3]
+    clp_x, clp_y = COLUMN["c_lp"], ROW["c_lp"]
+    cif_x, cif_y = COLUMN["c_lp"], ROW["c_if"]
+    check_gap("R_lp and R to C_lp", rlp_x + max(rlp_ring[2], rif_ring[2]), clp_x + lp_met3[0], 1.5)
+    check_gap("C under C_lp", cif_y + if_met3[3], clp_y + lp_met3[1], MIM_CLEAR)
     top.place(c_lp, clp_x, clp_y)
     top.place(c_if, cif_x, cif_y)
 
     rif_low, rif_high = kit.resistor_terminals(r_if)
-    rif_x = rlp_x
-    rif_y = cif_y - (rif_low[1] + rif_low[3]) / 2
-    if rif_y + rif_ring[3] > rlp_y + rlp_ring[1] - 0.8:
-        raise ValueError("R runs into R_lp")
+    rif_x, rif_y = COLUMN["r_lp"], ROW["r_if"]
+    check_gap("R under R_lp", rif_y + rif_ring[3], rlp_y + rlp_ring[1], 0.8)
     top.place(r_if, rif_x, rif_y)
 
     m_node = kit.shift(kit.resistor_terminals(r_lp)[0], rlp_x, rlp_y)
@@ -292,12 +341,12 @@ def draw_drain_side(top, cells, row):
 
     # bottom plates of C_lp and C to the spine
     right = (clp_x + lp_met3[2] - 0.2, clp_x + lp_met3[2] + 0.8)
-    floor = (cif_y + if_met3[1] - MIM_CLEAR - 1.0, cif_y + if_met3[1] - MIM_CLEAR)
+    floor = ROW["floor"]
+    check_gap("vss floor under C", floor[1], cif_y + if_met3[1], MIM_CLEAR)
     top.rect("met3", right[0], floor[0], right[1], clp_y)
     top.rect("met3", cif_x + if_met3[2] - 0.2, cif_y - 0.5, right[1], cif_y + 0.5)
     top.rect("met3", spine[0], floor[0], right[1], floor[1])
     top.rect("met3", spine[0], floor[0], spine[1], vss_bus[1] + 0.42)
-    return spine
 
 
 def main():
@@ -306,19 +355,20 @@ def main():
 
     row = draw_row(top, cells["switch"], switch_geometry(cells["switch"]))
     draw_tracks(top, row)
+    check_gap("switch row to the vss column", row["edge"], COLUMN["vss"][0], 0.5)
 
-    network, place = gate_network(cells, row)
+    network = gate_network(cells)
     top.place(network, 0, 0)
     top.place(network, 0, 0, mirror=True)
 
-    spine = draw_drain_side(top, cells, row)
-    vss_bus = row["vss_bus"]
-    top.rect("met1", -place["vss_x"] - 1.0, vss_bus[0], spine[1], vss_bus[1])
+    draw_drain_side(top, cells)
+    vss_bus = ROW["vss_bus"]
+    top.rect("met1", -COLUMN["vss"][1], vss_bus[0], COLUMN["spine"][1], vss_bus[1])
 
-    label_y = place["top_y"] - 0.3
-    top.label("met1", "vbias", 0, label_y)
-    top.label("met1", "lo_p", -place["lo_x"], label_y)
-    top.label("met1", "lo_n", place["lo_x"], label_y)
+    label_y = ROW["top"] - 0.3
+    top.label("met1", "vbias", COLUMN["vbias"], label_y)
+    top.label("met1", "lo_p", -LO_PIN_X, label_y)
+    top.label("met1", "lo_n", LO_PIN_X, label_y)
     top.label("met1", "vss", 0, (vss_bus[0] + vss_bus[1]) / 2)
 
     kit.write(top.cell, os.path.join(ROOT, "build", "gds", "mixer_core.gds"))
