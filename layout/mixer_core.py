@@ -19,7 +19,7 @@ C_SH = {"w": 2.09}                          # 10 fF
 C_LO = {"w": 14.0}                          # 400 fF
 R_B = {"w": 0.35, "l": 9.07}                # 10 kohm
 R_LP = {"w": 1.41, "l": 4.0}                # 1.2 kohm
-C_LP = {"w": 22.21}                         # 1 pF
+C_LP = {"w": 15.66, "units": 2}             # 1 pF as two units of C's size, one column with C
 R_IF = {"w": 5.73, "l": 0.55}               # 103 ohm, Magic flags the generated l = 0.5
 C_IF = {"w": 15.66}                         # 500 fF
 
@@ -50,12 +50,11 @@ ROW = {
     "r_b": 12.715,
     "r_sh": 13.85,
     "top": 21.05,                           # pins of vbias, lo_p and lo_n
-    "r_d": -10.355,
-    "r_lp": -10.33,
-    "c_lp": -16.905,
-    "c_if": -37.84,
-    "r_if": -36.5675,
-    "floor": (-48.47, -47.47),              # vss under C, back to the spine
+    "r_d": 3.155,                           # R_d and R_lp stand on the drain bus
+    "r_lp": 3.13,
+    "c_lp": (-14.53, -32.19),               # the IF column, top down: C_lp, R, C
+    "r_if": -44.115,
+    "c_if": -56.04,
 }
 
 COLUMN = {
@@ -69,8 +68,8 @@ COLUMN = {
     "drain_bus": 11.8,                      # half length of the drain bus under the units
     "spine": (48.505, 49.505),              # vss beside the C_blk array
     "r_d": 51.13,
-    "r_lp": 56.27,
-    "c_lp": 73.32,
+    "r_lp": 54.5,
+    "if_column": 59.865,                    # C_lp, R and C, bottom plates merged with the spine
 }
 
 # gate tracks on met2, 1 um apart to keep g1 to g2 coupling down
@@ -266,7 +265,7 @@ def gate_network(cells):
 
 
 def draw_drain_side(top, cells):
-    """C_blk array under the drain bus, R_d, R_lp and R beside it, C_lp and C in the last column."""
+    """C_blk array under the drain bus, R_d and R_lp on it, C_lp, R and C in a column beside the array."""
     drain_bus, vss_bus, d_m4 = ROW["drain_bus"], ROW["vss_bus"], ROW["drain_m4"]
     half = COLUMN["drain_bus"]
     top.rect("met2", -half, drain_bus[0], half, drain_bus[1])
@@ -289,64 +288,70 @@ def draw_drain_side(top, cells):
     top.rect("met4", COLUMN["c_blk"][0] + cb_top[0] + 1.0, d_m4[0], COLUMN["c_blk"][-1] + cb_top[2] - 1.0, d_m4[1])
     top.label("met3", "rf", 0, array[1] + 1.0)
 
-    # vss spine down the right side of the array
+    # R_d and R_lp stand on the drain bus, their lower heads on d
     spine = COLUMN["spine"]
     check_gap("C_blk to the vss spine", array[2], spine[0], MIM_CLEAR)
-    top.stack("met1", "met3", (spine[0], vss_bus[0] - 0.35, spine[1], vss_bus[1] + 0.42))
-
-    # R_d and R_lp hang from the drain bus
     r_d, r_lp, r_if = cells["r_d"], cells["r_lp"], cells["r_if"]
-    rd_ring, rlp_ring, rif_ring = (kit.layer_box(c, "li") for c in (r_d, r_lp, r_if))
+    rd_ring, rlp_ring = kit.layer_box(r_d, "li"), kit.layer_box(r_lp, "li")
     rd_x, rd_y = COLUMN["r_d"], ROW["r_d"]
     rlp_x, rlp_y = COLUMN["r_lp"], ROW["r_lp"]
     check_gap("spine to R_d", spine[1], rd_x + rd_ring[0], 0.8)
-    check_gap("R_d to R and R_lp", rd_x + rd_ring[2], rlp_x + min(rlp_ring[0], rif_ring[0]), 0.8)
+    check_gap("R_d to R_lp", rd_x + rd_ring[2], rlp_x + rlp_ring[0], 0.8)
+    check_gap("drain bus under R_d", drain_bus[1], rd_y + rd_ring[1], 1.0)
+    check_gap("drain bus under R_lp", drain_bus[1], rlp_y + rlp_ring[1], 1.0)
     top.place(r_d, rd_x, rd_y)
     top.place(r_lp, rlp_x, rlp_y)
     top.rect("met2", half, drain_bus[0], rlp_x + 0.5, drain_bus[1])
     for x, y, cell in ((rd_x, rd_y, r_d), (rlp_x, rlp_y, r_lp)):
-        head = kit.resistor_terminals(cell)[1]
-        top.rect("met1", x - 0.3, y + head[1], x + 0.3, drain_bus[1] - 0.1)
+        head = kit.resistor_terminals(cell)[0]
+        top.rect("met1", x - 0.3, drain_bus[0] + 0.1, x + 0.3, y + head[3])
         top.cuts("met1", (x - 0.3, drain_bus[0] + 0.1, x + 0.3, drain_bus[1] - 0.1))
 
-    rd_low = kit.shift(kit.resistor_terminals(r_d)[0], rd_x, rd_y)
-    top.rect("met1", spine[0], rd_low[1], rd_low[2], rd_low[1] + 0.8)
-    top.stack("met1", "met3", (spine[0], rd_low[1], spine[1], rd_low[1] + 0.8))
+    # R_d's upper head to the spine, which runs on met3 from C's floor up to here
+    rd_high = kit.shift(kit.resistor_terminals(r_d)[1], rd_x, rd_y)
+    strap = (rd_high[1], rd_high[1] + 0.8)
+    top.rect("met1", spine[0], strap[0], rd_high[2], strap[1])
+    top.stack("met1", "met3", (spine[0], strap[0], spine[1], strap[1]))
+    top.stack("met1", "met3", (spine[0], vss_bus[0] - 0.35, spine[1], vss_bus[1] + 0.42))
 
-    # C_lp beside R_lp, C under it, R between them
+    # IF column: C_lp's two units, R, then C, top plates joined by one met4 strap
     c_lp, c_if = cells["c_lp"], cells["c_if"]
     lp_met3, lp_top, _ = kit.mim_parts(c_lp)
     if_met3, if_top, _ = kit.mim_parts(c_if)
-    clp_x, clp_y = COLUMN["c_lp"], ROW["c_lp"]
-    cif_x, cif_y = COLUMN["c_lp"], ROW["c_if"]
-    check_gap("R_lp and R to C_lp", rlp_x + max(rlp_ring[2], rif_ring[2]), clp_x + lp_met3[0], 1.5)
-    check_gap("C under C_lp", cif_y + if_met3[3], clp_y + lp_met3[1], MIM_CLEAR)
-    top.place(c_lp, clp_x, clp_y)
-    top.place(c_if, cif_x, cif_y)
+    column = COLUMN["if_column"]
+    if len(ROW["c_lp"]) != C_LP["units"]:
+        raise ValueError("the IF column must hold every C_lp unit")
+    check_gap("spine to the IF column", spine[1], column + lp_met3[0], MIM_CLEAR)
+    check_gap("IF column under the drain bus", ROW["c_lp"][0] + lp_met3[3], drain_bus[0], 1.9)
+    check_gap("C_lp units", ROW["c_lp"][1] + lp_met3[3], ROW["c_lp"][0] + lp_met3[1], MIM_CLEAR)
+    for y in ROW["c_lp"]:
+        top.place(c_lp, column, y)
+    top.place(c_if, column, ROW["c_if"])
 
     rif_low, rif_high = kit.resistor_terminals(r_if)
-    rif_x, rif_y = COLUMN["r_lp"], ROW["r_if"]
-    check_gap("R under R_lp", rif_y + rif_ring[3], rlp_y + rlp_ring[1], 0.8)
-    top.place(r_if, rif_x, rif_y)
+    rif_y = ROW["r_if"]
+    check_gap("R under C_lp", rif_y + rif_high[3], ROW["c_lp"][-1] + lp_met3[1], MIM_CLEAR)
+    check_gap("C under R", ROW["c_if"] + if_met3[3], rif_y + rif_low[1], MIM_CLEAR)
+    top.place(r_if, column, rif_y)
 
-    m_node = kit.shift(kit.resistor_terminals(r_lp)[0], rlp_x, rlp_y)
-    top.rect("met1", rlp_x - 0.5, rif_y + rif_high[1], rlp_x + 0.5, m_node[3])
-    top.stack("met1", "met4", m_node)
-    top.rect("met4", m_node[0], m_node[1], clp_x + lp_top[0] + 2.0, m_node[3])
+    # m: R_lp's upper head down across the drain bus to the C_lp units and R's upper head
+    m_head = kit.shift(kit.resistor_terminals(r_lp)[1], rlp_x, rlp_y)
+    top.stack("met1", "met4", m_head)
+    top.rect("met4", m_head[0], ROW["c_lp"][0], m_head[2], m_head[3])
+    m_high = kit.shift(rif_high, column, rif_y)
+    top.stack("met1", "met4", m_high)
+    top.rect("met4", column - 2.0, m_high[1], column + 2.0, ROW["c_lp"][0])
 
-    if_node = kit.shift(rif_low, rif_x, rif_y)
+    # if_port: R's lower head down to C
+    if_node = kit.shift(rif_low, column, rif_y)
     top.stack("met1", "met4", if_node)
-    top.rect("met4", if_node[0], if_node[1], cif_x + if_top[0] + 2.0, if_node[3])
-    top.label("met4", "if_port", cif_x + (if_top[0] + if_top[2]) / 2, cif_y + (if_top[1] + if_top[3]) / 2)
+    top.rect("met4", column - 2.0, ROW["c_if"], column + 2.0, if_node[3])
+    top.label("met4", "if_port", column + (if_top[0] + if_top[2]) / 2, ROW["c_if"] + (if_top[1] + if_top[3]) / 2)
 
-    # bottom plates of C_lp and C to the spine
-    right = (clp_x + lp_met3[2] - 0.2, clp_x + lp_met3[2] + 0.8)
-    floor = ROW["floor"]
-    check_gap("vss floor under C", floor[1], cif_y + if_met3[1], MIM_CLEAR)
-    top.rect("met3", right[0], floor[0], right[1], clp_y)
-    top.rect("met3", cif_x + if_met3[2] - 0.2, cif_y - 0.5, right[1], cif_y + 0.5)
-    top.rect("met3", spine[0], floor[0], right[1], floor[1])
-    top.rect("met3", spine[0], floor[0], spine[1], vss_bus[1] + 0.42)
+    # bottom plates of C_lp and C merged with the spine
+    top.rect("met3", spine[0], ROW["c_lp"][-1] + lp_met3[1], column + lp_met3[2], ROW["c_lp"][0] + lp_met3[3])
+    top.rect("met3", spine[0], ROW["c_if"] + if_met3[1], column + if_met3[2], ROW["c_if"] + if_met3[3])
+    top.rect("met3", spine[0], ROW["c_if"] + if_met3[1], spine[1], strap[1])
 
 
 def main():

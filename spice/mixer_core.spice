@@ -55,7 +55,8 @@ xm2_11 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 p
 
 * IF low-pass
 xrlp d m vss sky130_fd_pr__res_high_po w=1.41 l=4.00 $ R_lp 1.2 kohm, ten times the pumped 1/g0
-xclp m vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ C_lp 1 pF
+xclp_0 m vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_lp 1 pF in two units of C's size, one column with C
+xclp_1 m vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xr m if_port vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ R 100 ohm
 xc if_port vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C 500 fF
 
