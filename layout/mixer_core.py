@@ -36,44 +36,45 @@ LO_PIN_X = LO_PIN_PITCH / 2                 # lo_p at -29.0, lo_n at +29.0
 # centre line of the switch row. Columns of the gate networks are given for the
 # right-hand one (lo_n, g2); the left-hand one is its mirror image.
 ROW = {
-    "c_blk": (-21.405, -51.715),           # centres of the two C_blk rows
-    "c_blk_top": -6.5,                      # top edge of the C_blk array
-    "drain_m4": (-5.6, -3.6),               # d on met4 over the array's top plates
-    "drain_bus": (-4.6, -2.6),              # d on met2 under the switch row
-    "vss_bus": (-1.95, -1.62),              # the units' ring strap, widened
-    "switches": 0.0,
-    "track_inner": (2.15, 2.65),
-    "track_outer": (3.65, 4.15),
-    "networks": 5.15,                       # lowest edge of the gate networks
-    "c_sh": 8.8,
-    "c_lo": 12.35,
-    "r_b": 12.715,
+    # gate networks, with the pins on the top edge
+    "top": 21.05,
     "r_sh": 13.85,
-    "top": 21.05,                           # pins of vbias, lo_p and lo_n
-    "r_d": 3.155,                           # R_d and R_lp stand on the drain bus
+    "r_b": 12.715,
+    "c_lo": 12.35,
+    "c_sh": 8.8,
+    "networks": 5.15,                       # lowest edge of the gate networks
+
+    # switch row; the gate tracks are on met2, 1 um apart to keep g1 to g2 coupling down
+    "track_outer": (3.65, 4.15),
+    "track_inner": (2.15, 2.65),
+    "switches": 0.0,
+    "vss_bus": (-1.95, -1.62),              # the units' ring strap, widened
+    "drain_bus": (-4.6, -2.6),              # d on met2 under the switch row
+    "drain_m4": (-5.6, -3.6),               # d on met4 over the array's top plates
+
+    # drain side: R_d and R_lp stand on the drain bus, C_blk and the IF column hang below it
+    "r_d": 3.155,
     "r_lp": 3.13,
+    "c_blk": (-21.405, -51.715),            # centres of the two C_blk rows
     "c_lp": (-14.53, -32.19),               # the IF column, top down: C_lp, R, C
     "r_if": -44.115,
     "c_if": -56.04,
 }
 
 COLUMN = {
+    "c_blk": (-31.27, 0.0, 31.27),
     "vbias": 0.0,
     "r_b": 3.0,
     "g_drop": (5.025, 6.025),               # met3 from C_lo's top plate to the gate track
+    "drain_bus": 11.8,                      # half length of the drain bus under the units
     "c_lo": 15.555,
     "r_sh": LO_PIN_X,
     "vss": (33.4, 34.4),                    # C_sh's bottom plate down to the vss bus
-    "c_blk": (-31.27, 0.0, 31.27),
-    "drain_bus": 11.8,                      # half length of the drain bus under the units
     "spine": (48.505, 49.505),              # vss beside the C_blk array
     "r_d": 51.13,
     "r_lp": 54.5,
     "if_column": 59.865,                    # C_lp, R and C, bottom plates merged with the spine
 }
-
-# gate tracks on met2, 1 um apart to keep g1 to g2 coupling down
-TRACK_WIDTH = 0.5
 
 # a MIM bottom plate keeps 1.2 um from other met3 and its top plate 1.34 um
 MIM_CLEAR = 1.6
