@@ -1,8 +1,9 @@
 core_leak: mixer core alone, LO fundamental at the rf pin under antiphase gate drive
 
 * The push-pull drivers must stay near 300 ohm or under, or the gates' own in-phase h2 passes 1.5 %,
-* so the bench takes that as the splitter's output resistance, and 0.51 V behind it for 0.45 V at each gate at tt.
-.param lo_drive=0.51
+* so the bench takes that as the splitter's output resistance. 0.52 V behind it gives 0.45 V at each
+* gate of the extracted core at tt (0.46 V on the schematic).
+.param lo_drive=0.52
 .param lo_source=300
 .param g_finger=50u $ calibration conductance per finger at 15 mV
 .csparam g_finger={g_finger}

@@ -3,7 +3,7 @@
 .subckt mixer_core rf lo_p lo_n vbias if_port vss
 
 * RF feed and drain return
-* C_blk 10.5 pF in six units (bottom plates on rf), 0.17 of the 42 ohm node at ff_cold and 2.425 GHz
+* C_blk 10.5 pF in six units (bottom plates on rf), 0.11 of the drain node's 59 ohm at ff_cold and 2.425 GHz
 xcblk_0 d rf sky130_fd_pr__cap_mim_m3_1 w=29.41 l=29.41
 xcblk_1 d rf sky130_fd_pr__cap_mim_m3_1 w=29.41 l=29.41
 xcblk_2 d rf sky130_fd_pr__cap_mim_m3_1 w=29.41 l=29.41
@@ -54,7 +54,7 @@ xm2_10 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 p
 xm2_11 d g2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.62 pd=2.33 ps=4.62
 
 * IF low-pass
-xrlp d m vss sky130_fd_pr__res_high_po w=1.41 l=4.00 $ R_lp 1.2 kohm, ten times the pumped 1/g0
+xrlp d m vss sky130_fd_pr__res_high_po w=1.41 l=4.00 $ R_lp 1.2 kohm, 9 to 19 times the pumped 1/g0 at 0.45 V
 xclp_0 m vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ C_lp 1 pF in two units of C's size, one column with C
 xclp_1 m vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xr m if_port vss sky130_fd_pr__res_high_po w=5.73 l=0.55 $ R 100 ohm
