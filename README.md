@@ -7,7 +7,7 @@ Every analog block is transistors, the search is co-simulated through ngspice's 
 ## Block diagram
 
 ```
- rf --[50R]--+--||C_blk--+ d -- M1, M2 (24 x 2/0.15 um each, ABBA with dummies), R_d to vss
+ rf --[50R]--+--||C_blk--+ d -- M1, M2 (12 x 2/0.15 um each, ABBA with dummies), R_d to vss
                          |
                          +--[R_lp 1.2k]--+--[R]--+---------------- if_port
                                          = C_lp  = C

@@ -5,7 +5,7 @@ prasubharmonic is a 2.4 GHz sub-harmonically pumped resistive downconversion mix
 ## How it works
 
 ```
- rf --[50R]--+--||C_blk--+ d -- M1, M2 (24 x 2/0.15 um each, ABBA with dummies), R_d to vss
+ rf --[50R]--+--||C_blk--+ d -- M1, M2 (12 x 2/0.15 um each, ABBA with dummies), R_d to vss
                          |
                          +--[R_lp 1.2k]--+--[R]--+---------------- if_port
                                          = C_lp  = C
