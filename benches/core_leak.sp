@@ -5,7 +5,7 @@ core_leak: mixer core alone, LO fundamental at the rf pin under antiphase gate d
 * gate of the extracted core at tt (0.46 V on the schematic).
 .param lo_drive=0.52
 .param lo_source=300
-.param g_finger=50u $ calibration conductance per finger at 15 mV
+.param g_finger=38.5u $ calibration conductance per finger at 20 mV, 1/(13 R_t)
 .csparam g_finger={g_finger}
 
 * rf from 50 ohm, no tone
@@ -27,8 +27,8 @@ xcore rf lo_p lo_n vbias if_port 0 mixer_core
 cc if_port if_in 48p
 rin if_in 0 1.3k
 
-* one replica finger at 15 mV finds this corner's calibrated vbias
-vrep_d rep_d 0 15m
+* one replica finger at 20 mV finds this corner's calibrated vbias
+vrep_d rep_d 0 20m
 vrep_g rep_g 0 0.7
 xrep rep_d rep_g 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -37,7 +37,7 @@ set noaskquit
 
 * calibration point from a DC sweep of the replica finger
 dc vrep_g 0.3 1.3 2m
-let grep = -i(vrep_d)/15m
+let grep = -i(vrep_d)/20m
 let gcal = g_finger
 meas dc vcal when grep=$&gcal
 if vcal > 0.3 and vcal < 1.3

@@ -14,7 +14,7 @@ module sar_search_tb;
     localparam real V_LSB  = 9.83e-3;
     localparam int  N_REP  = 13;
     localparam real I_REP  = 10.0e-6;
-    localparam real R_T    = 1.5e3;
+    localparam real R_T    = 2.0e3;
     localparam real PHI_T  = 1.380649e-23 * 300.15 / 1.602176634e-19;
 
     // timing

@@ -1,7 +1,9 @@
-prasubharmonic strongarm bench: decisions at 15 mV common mode, half an LSB at rep each way, from the rep and tgt impedances
+prasubharmonic strongarm bench: decisions at 20 mV common mode, half an LSB at rep each way, from the rep and tgt impedances
 .include spice/strongarm.spice
 
-* Half an LSB at rep: one code step moves rep by about 3 mV near the crossing at tt.
+* Half an LSB at rep: near the crossing one code moves rep by 4 to 6 mV at tt and 2.7 to
+* 3.8 mV at ff_hot (model, R_t 2 kohm), so 1.5 mV is about half the smallest step.
+.param cm=20m
 .param hl=1.5m
 
 vsup vdd 0 {vdd}
@@ -16,20 +18,20 @@ xbuf_clk clk_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
 * side, above or below) comes twice per pass, in both orders, and the expected
 * answer alternates so that a stale latch fails.
 vinp inp_s 0 pwl(
-+ 0 0.015 400n 0.015 401n {0.015+hl} 800n {0.015+hl} 801n {0.015-hl} 1200n {0.015-hl}
-+ 1201n 0.015 1600n 0.015 1601n 0.015 2000n 0.015 2001n {0.015-hl} 2400n {0.015-hl}
-+ 2401n {0.015+hl} 2800n {0.015+hl} 2801n 0.015 3200n 0.015 3201n 0.015 3600n 0.015
-+ 3601n {0.015+hl} 4000n {0.015+hl} 4001n {0.015-hl} 4400n {0.015-hl} 4401n 0.015 4800n 0.015
-+ 4801n 0.015 5200n 0.015 5201n {0.015-hl} 5600n {0.015-hl} 5601n {0.015+hl} 6000n {0.015+hl}
-+ 6001n 0.015 6400n 0.015 6401n 0.015
++ 0 {cm} 400n {cm} 401n {cm+hl} 800n {cm+hl} 801n {cm-hl} 1200n {cm-hl}
++ 1201n {cm} 1600n {cm} 1601n {cm} 2000n {cm} 2001n {cm-hl} 2400n {cm-hl}
++ 2401n {cm+hl} 2800n {cm+hl} 2801n {cm} 3200n {cm} 3201n {cm} 3600n {cm}
++ 3601n {cm+hl} 4000n {cm+hl} 4001n {cm-hl} 4400n {cm-hl} 4401n {cm} 4800n {cm}
++ 4801n {cm} 5200n {cm} 5201n {cm-hl} 5600n {cm-hl} 5601n {cm+hl} 6000n {cm+hl}
++ 6001n {cm} 6400n {cm} 6401n {cm}
 + )
 vinn inn_s 0 pwl(
-+ 0 0.015 400n 0.015 401n 0.015 800n 0.015 801n 0.015 1200n 0.015
-+ 1201n {0.015+hl} 1600n {0.015+hl} 1601n {0.015-hl} 2000n {0.015-hl} 2001n 0.015 2400n 0.015
-+ 2401n 0.015 2800n 0.015 2801n {0.015-hl} 3200n {0.015-hl} 3201n {0.015+hl} 3600n {0.015+hl}
-+ 3601n 0.015 4000n 0.015 4001n 0.015 4400n 0.015 4401n {0.015+hl} 4800n {0.015+hl}
-+ 4801n {0.015-hl} 5200n {0.015-hl} 5201n 0.015 5600n 0.015 5601n 0.015 6000n 0.015
-+ 6001n {0.015-hl} 6400n {0.015-hl} 6401n {0.015+hl}
++ 0 {cm} 400n {cm} 401n {cm} 800n {cm} 801n {cm} 1200n {cm}
++ 1201n {cm+hl} 1600n {cm+hl} 1601n {cm-hl} 2000n {cm-hl} 2001n {cm} 2400n {cm}
++ 2401n {cm} 2800n {cm} 2801n {cm-hl} 3200n {cm-hl} 3201n {cm+hl} 3600n {cm+hl}
++ 3601n {cm} 4000n {cm} 4001n {cm} 4400n {cm} 4401n {cm+hl} 4800n {cm+hl}
++ 4801n {cm-hl} 5200n {cm-hl} 5201n {cm} 5600n {cm} 5601n {cm} 6000n {cm}
++ 6001n {cm-hl} 6400n {cm-hl} 6401n {cm+hl}
 + )
 
 * rep and tgt source impedance

@@ -107,8 +107,7 @@ xmfeed_tgt tgt iref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11
 
 * Replica of the mixer switch, N_rep single fingers like M1 and M2, behind a
 * copy of the mixer's R_b. The search holds 1/R_t = N_rep * g_cal, so with
-* g_cal = 0.05 mS per finger (the mixer's calibration point), N_rep = 13 and
-* R_t = 1.5 kohm.
+* N_rep = 13 and R_t = 2 kohm, g_cal is 38 uS per finger at 20 mV.
 xrb vbias rep_gate vss sky130_fd_pr__res_high_po w=0.35 l=9.07
 xmrep0 rep rep_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrep1 rep rep_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -124,8 +123,9 @@ xmrep10 rep rep_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmrep11 rep rep_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrep12 rep rep_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* R_t sets tgt = I_REF * R_t = 15 mV (l = 5.3 for 1.5 kohm)
-xrt tgt vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3
+* R_t 2 kohm, tgt = I_REF * R_t = 20 mV, the top of the range where the replica's
+* idle conductance holds over temperature; the model picked it for the least spread
+xrt tgt vss vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 
 * Off copy of the replica on tgt, so that both comparator inputs carry the
 * same capacitance and the comparator's kickback stays common mode.

@@ -11,9 +11,9 @@ CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 
 # design values the model holds, as the circuit is meant to be built
-SWITCH_FINGERS = 24
+SWITCH_FINGERS = 12
 REPLICA_FINGERS = 13
-TARGET_OHM = 1500.0
+TARGET_OHM = 2000.0
 I_REF = 10e-6
 SOURCE_OHM = 50.0
 
