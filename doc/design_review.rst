@@ -42,7 +42,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - serious
      - Voltage-mode IF with R_lp = 1.2 kohm, about fifteen times 1/g0; C_blk 10.5 pF (0.17 of the drain node at ff_cold); C_c 48 pF on stacked MIM.
      - AC run of the IF path with the pumped-equivalent source: the ``ifamp_noise`` bench's gain from the series source to if_out at 25 MHz, five corners.
-     - 18.56 (tt), 18.50 (ss_cold), 18.12 (ss_hot), 18.77 (ff_cold), 18.36 dB (ff_hot): 0.65 dB peak to peak, inside the 0.8 dB allowed. The AC run covers C_c, the IF low-pass and the amplifier, not C_blk. Not run: the passives-against-transistors crossing.
+     - First cut: 18.56 (tt), 18.50 (ss_cold), 18.12 (ss_hot), 18.77 (ff_cold), 18.36 dB (ff_hot), 0.65 dB peak to peak. The complementary amplifier that replaced it (Changes from the plan, IF amplifier) gives 17.83 to 18.76 dB, 0.93 dB peak to peak, over the 0.8 dB allowed, with the remaining spread taken by the model's whole-path budget. The AC run covers C_c, the IF low-pass and the amplifier, not C_blk. Not run: the passives-against-transistors crossing.
    * - R6
      - cal_cycles is fixed by the state machine, so the calibration row cannot fail.
      - serious

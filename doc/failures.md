@@ -116,7 +116,7 @@ Numbers in this section come from `signoff run signoff/mixer_core.toml` (DRC in 
 
 **A generated res_high_po_5p73 of l = 0.5 um fails Magic's P+poly.1a (DRC).** The generator's own cell, read back from its GDS and checked alone, leaves a 0.01 um sliver of resistor poly that Magic reads as a resistor narrower than 0.35 um. Lengths of 0.52 and 0.55 um are clean. R is drawn at l = 0.55 um (about 103 ohm instead of 100 ohm), and the schematic follows.
 
-**Two resistors could not be drawn at their schematic lengths.** R_sh (w = 1.41 um, l = 0.14 um) and R (l = 0.48 um) are shorter than the generator's 0.5 um minimum. R_sh is now 2.85 um by 1.49 um, which gives 305 ohm at tt in an ngspice operating point against 308 ohm for the old size.
+**Two resistors could not be drawn at their schematic lengths.** R_sh (w = 1.41 um, l = 0.14 um) and R (l = 0.48 um) are shorter than the generator's 0.5 um minimum. R_sh was then drawn 2.85 um by 1.49 um, 305 ohm at tt in an ngspice operating point against 308 ohm for the old size. That was the first cut's R_sh of about 300 ohm; the swing loop's first attempt brought it down to 110 ohm (w = 5.73 um, l = 0.55 um, the shortest that passes P+poly.1a), which is its value today.
 
 **Magic could not rewrite the generated devices.** Generating into a folder that still held the previous run's cells made Magic report "I/O error in writing file switch.gds" for every device but one, and gdstk then failed on the empty files. The script now empties the folder before it runs the generators.
 
