@@ -8,7 +8,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings offset model-records sheet-plots test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings mismatch offset model-records sheet-plots test check clean
 
 all: tables vlib
 
@@ -68,6 +68,11 @@ JOBS ?= 4
 crossings: setup vlib layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings
+
+# eight fixed-seed mismatch samples of the whole circuit at ss_hot and ff_cold,
+# outside CI (CI runs its eight at tt); recorded in doc/mismatch.md
+mismatch: setup vlib layout
+	signoff sim $(CONFIG) mixer --corner ss_hot,ff_cold --samples 8 -j $(JOBS) --out build/mismatch
 
 # StrongARM offset, 30 fixed-seed samples at tt and ss_cold, outside CI;
 # recorded in doc/strongarm_offset.md
