@@ -1,9 +1,31 @@
-gate_shape: LO splitter into the mixer core, gate swing and harmonics, conversion through the real IF path
+gate_shape: LO splitter into the mixer core at three LO levels, gate swing and harmonics, conversion through the real IF path
 
-* supplies, the splitter's apart for its current, and 0 dBm LO from 50 ohm
+* The LO runs at -6 dBm for tsettle, which must cover the swing loop's start from the operating
+* point, and then steps to 0 and +6 dBm, each after tresettle. Every level ends in an 80 ns
+* coherent window (1 IF, 48 LO and 97 RF periods a half), and gate_shape_post.py refuses a window
+* whose halves disagree. Waveforms are kept from tsave (--at tsave=0 shows the whole start).
+.param tsettle=1.5u
+.param tresettle=200n
+.param twindow=80n
+.param tsecond={tsettle+twindow+tresettle}
+.param tthird={tsecond+twindow+tresettle}
+.param tend={tthird+twindow}
+.param tsave={tsettle-1n}
+.csparam tsettle={tsettle}
+.csparam tsecond={tsecond}
+.csparam tthird={tthird}
+.csparam tend={tend}
+.csparam tsave={tsave}
+
+* supplies, the splitter's apart for its current
 vdd vdd 0 {vdd}
 vsplit vdd_split 0 {vdd}
-vlo lo_src 0 sin(0 0.632 1.2g)
+
+* LO from 50 ohm at -6, 0 and +6 dBm in turn (0.316, 0.632 and 1.262 V open circuit).
+* Each step adds a source in phase with the first, so the LO never jumps in phase.
+vlo_m6 lo_a 0 sin(0 0.316 1.2g)
+vlo_0 lo_b lo_a sin(0 0.316 1.2g {tsecond-tresettle} 0 {360*1.2g*(tsecond-tresettle)})
+vlo_p6 lo_src lo_b sin(0 0.630 1.2g {tthird-tresettle} 0 {360*1.2g*(tthird-tresettle)})
 rlo lo_src lo 50
 
 * -30 dBm RF from 50 ohm
@@ -22,9 +44,6 @@ rload if_out 0 5k
 iref_cal iref 0 dc 10u
 xbias iref c0 c1 c2 c3 c4 c5 vbias rep tgt vdd 0 gate_bias
 
-* absolute temperature, for the swing target
-btemp temp_k 0 v=temper+273.15
-
 * calibration code bits
 vc0 c0_s 0 dc 0
 rc0 c0_s c0 50
@@ -41,6 +60,9 @@ rc5 c5_s c5 50
 
 .control
 set noaskquit
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 let high = @vdd[dc]
 
 * calibrated code by the search's own rule, on DC operating points
@@ -58,51 +80,14 @@ foreach bit 5 4 3 2 1 0
 end
 op
 let vbias_cal = v(vbias)
-let kelvin = v(temp_k)
-set kelvin = "$&kelvin"
-echo "code = $&code"
-echo "vbias_v = $&vbias_cal"
+echo "$&code $&vbias_cal" > gate_code.txt
 destroy all
 
-* 200 ns for the swing loop and the IF coupling, then a 40 ns coherent window (97 RF, 48 LO and 1 IF periods)
+* the post reads the figures; nothing is printed here, so an unsettled window gives none
 save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_port) v(if_out) i(vsplit)
-tran 4p 240n 200n
-linearize v(xmixer.g1) v(xmixer.g2) v(rf) v(if_port) v(if_out) i(vsplit)
-let n = length(time)
-let last = n - 2
-let t = time[0,last]
-let phase = 2*pi*(t - t[0])/40n
-
-* tone amplitudes at bins of the window
-let g1 = v(xmixer.g1)[0,last]
-let g2 = v(xmixer.g2)[0,last]
-let rfv = v(rf)[0,last]
-let portv = v(if_port)[0,last]
-let outv = v(if_out)[0,last]
-let g1_1 = 2*sqrt(mean(g1*cos(48*phase))^2 + mean(g1*sin(48*phase))^2)
-let g1_2 = 2*sqrt(mean(g1*cos(96*phase))^2 + mean(g1*sin(96*phase))^2)
-let g1_3 = 2*sqrt(mean(g1*cos(144*phase))^2 + mean(g1*sin(144*phase))^2)
-let g2_1 = 2*sqrt(mean(g2*cos(48*phase))^2 + mean(g2*sin(48*phase))^2)
-let g2_2 = 2*sqrt(mean(g2*cos(96*phase))^2 + mean(g2*sin(96*phase))^2)
-let g2_3 = 2*sqrt(mean(g2*cos(144*phase))^2 + mean(g2*sin(144*phase))^2)
-let rf_97 = 2*sqrt(mean(rfv*cos(97*phase))^2 + mean(rfv*sin(97*phase))^2)
-let port_1 = 2*sqrt(mean(portv*cos(phase))^2 + mean(portv*sin(phase))^2)
-let out_1 = 2*sqrt(mean(outv*cos(phase))^2 + mean(outv*sin(phase))^2)
-
-let gate_amp_v = (g1_1 + g2_1)/2
-let swing_err_pct = 100*(gate_amp_v/(0.2*$kelvin/300.15) - 1)
-let h2_pct = 100*max(g1_2/g1_1, g2_2/g2_1)
-let h3_pct = 100*max(g1_3/g1_1, g2_3/g2_1)
-let cg_port_db = 20*log10(port_1/rf_97)
-let cg_if_db = 20*log10(out_1/rf_97)
-let split_ma = -1000*mean(i(vsplit)[0,last])
-echo "gate_amp_v = $&gate_amp_v"
-echo "swing_err_pct = $&swing_err_pct"
-echo "h2_pct = $&h2_pct"
-echo "h3_pct = $&h3_pct"
-echo "cg_port_db = $&cg_port_db"
-echo "cg_if_db = $&cg_if_db"
-echo "split_ma = $&split_ma"
+tran 20p $&tend $&tsave 20p
+echo "$&tsettle $&tsecond $&tthird" > gate_window.txt
+wrdata gate_wave.txt v(xmixer.g1) v(xmixer.g2) v(rf) v(if_port) v(if_out) i(vsplit)
 .endc
 
 .end

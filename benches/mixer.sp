@@ -1,6 +1,8 @@
 prasubharmonic mixer bench: calibration from reset with the LO idle, then downconversion
 .include spice/prasubharmonic.spice
 
+* The LO starts at ton and the window opens tsettle later (set it with --at tsettle=1u).
+* mixer_post.py refuses a window whose two halves disagree, so tsettle must cover the swing loop.
 .param ton=4.6u
 .param tsettle=320n
 .param twindow=80n

@@ -15,6 +15,7 @@ POST = os.path.join(ROOT, "benches", "mixer_post.py")
 
 RF = 2.425e9
 LO = 1.2e9
+LO2 = 2.4e9
 IF = 25e6
 
 
@@ -117,6 +118,11 @@ def write_case(folder, start, time, columns):
         handle.write(f"{start:.9e}\n")
 
 
+def figures_of(output):
+    lines = [line for line in output.strip().splitlines() if not line.startswith("note:")]
+    return dict(line.split(" = ") for line in lines)
+
+
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, POST], env=environment, capture_output=True, text=True, timeout=120)
@@ -125,7 +131,8 @@ def run_post(folder):
 def test_post_prints_the_mixer_figures(tmp_path):
     time = uneven_time(120e-9, 4e-12, seed=3)
     if_out = 0.05 * np.cos(2 * math.pi * IF * time) + 0.001 * np.cos(2 * math.pi * 50e6 * time)
-    rf = 0.02 * np.cos(2 * math.pi * RF * time) + 1e-3 * np.cos(2 * math.pi * LO * time)
+    rf = (0.02 * np.cos(2 * math.pi * RF * time) + 1e-3 * np.cos(2 * math.pi * LO * time)
+          + 2e-4 * np.sin(2 * math.pi * LO2 * time))
     test_voltage = 1e-3 * np.sin(2 * math.pi * IF * time)
     # a 1 kohm source: the current into the port is v / 1000, so i(vift) is its negative
     write_case(tmp_path, 20e-9, time, {
@@ -137,9 +144,11 @@ def test_post_prints_the_mixer_figures(tmp_path):
     })
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    values = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    values = figures_of(result.stdout)
+    assert "note: second half of the window" in result.stdout
     assert float(values["cg_db"]) == pytest.approx(20 * math.log10(0.05 / 0.02), abs=0.02)
     assert float(values["lo_rf_dbm"]) == pytest.approx(tones.dbm(1e-3), abs=0.05)
+    assert float(values["lo2_rf_dbm"]) == pytest.approx(tones.dbm(2e-4), abs=0.05)
     assert float(values["idd_ma"]) == pytest.approx(2.1, abs=1e-3)
     assert float(values["rs_if_ohm"]) == pytest.approx(1000.0, rel=1e-2)
 
@@ -150,7 +159,7 @@ def test_post_refuses_a_wrong_strongest_tone(tmp_path):
     zero = np.zeros_like(time)
     write_case(tmp_path, 20e-9, time, {
         "v(if_out)": if_out, "v(rf)": 0.02 * np.cos(2 * math.pi * RF * time),
-        "i(vsup)": zero, "v(ift)": zero, "i(vift)": zero,
+        "i(vsup)": zero - 2e-3, "v(ift)": zero, "i(vift)": zero,
     })
     result = run_post(tmp_path)
     assert result.returncode != 0
@@ -193,3 +202,115 @@ def test_missing_column_is_named(tmp_path):
         handle.write("time v(a)\n0 1\n1e-9 1\n2e-9 1\n")
     with pytest.raises(tones.WaveformError, match=r"no column for v\(b\)"):
         tones.read_wrdata(path, ["v(a)", "v(b)"])
+
+
+def stepped(time, middle, before, after):
+    return np.where(time < middle, before, after)
+
+
+def test_tone_change_reads_a_known_step_in_both_orders():
+    time = uneven_time(100e-9, 5e-12, seed=11)
+    grown = 0.3 * 10 ** (0.04 / 20)
+    rising = stepped(time, 50e-9, 0.3, grown) * np.cos(2 * math.pi * IF * time + 0.4)
+    falling = stepped(time, 50e-9, grown, 0.3) * np.cos(2 * math.pi * IF * time + 0.4)
+    assert tones.tone_change_db(time, rising, IF, 10e-9, 90e-9) == pytest.approx(0.04, abs=0.002)
+    assert tones.tone_change_db(time, falling, IF, 10e-9, 90e-9) == pytest.approx(-0.04, abs=0.002)
+    doubled = stepped(time, 50e-9, 0.3, 0.6) * np.cos(2 * math.pi * IF * time)
+    assert tones.tone_change_db(time, doubled, IF, 10e-9, 90e-9) == pytest.approx(6.02, abs=0.01)
+
+
+def test_tone_change_needs_coherent_halves():
+    time = np.linspace(0, 100e-9, 40001)
+    with pytest.raises(tones.WaveformError, match="whole number"):
+        tones.tone_change_db(time, signal(time), IF, 10e-9, 70e-9)
+
+
+def test_mean_change_follows_size_whatever_the_sign():
+    time = uneven_time(100e-9, 20e-12, seed=5)
+    assert tones.mean_change(time, stepped(time, 50e-9, 2.0e-3, 2.02e-3), 10e-9, 90e-9) == pytest.approx(0.01, abs=2e-4)
+    assert tones.mean_change(time, stepped(time, 50e-9, -2.0e-3, -2.02e-3), 10e-9, 90e-9) == pytest.approx(0.01, abs=2e-4)
+    assert tones.mean_change(time, stepped(time, 50e-9, -2.02e-3, -2.0e-3), 10e-9, 90e-9) == pytest.approx(-0.0099, abs=2e-4)
+    assert tones.mean_change(time, stepped(time, 50e-9, 1.0, -1.0), 10e-9, 90e-9) == pytest.approx(-2.0, abs=0.01)
+
+
+def test_mean_change_of_a_zero_first_half_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(tones.WaveformError, match="zero"):
+        tones.mean_change(time, stepped(time, 60e-9, 0.0, 1.0), 10e-9, 90e-9)
+
+
+def test_check_settled_passes_within_its_limits():
+    tones.check_settled([("IF (dB)", 0.049, 0.05), ("current (%)", -0.99, 1.0)])
+
+
+@pytest.mark.parametrize("change", [0.06, -0.06])
+def test_check_settled_refuses_either_sign(change):
+    with pytest.raises(tones.NotSettled, match=r"IF \(dB\) moved"):
+        tones.check_settled([("current (%)", 0.1, 1.0), ("IF (dB)", change, 0.05)])
+
+
+def test_check_settled_names_every_miss():
+    with pytest.raises(tones.NotSettled) as caught:
+        tones.check_settled([("IF (dB)", 0.2, 0.05), ("current (%)", 3.0, 1.0)])
+    assert "IF (dB)" in str(caught.value) and "current (%)" in str(caught.value)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([], "no settling figures"),
+    ([("IF (dB)", float("nan"), 0.05)], "nan"),
+    ([("IF (dB)", 0.0, 0.0)], "positive"),
+])
+def test_check_settled_fails_on_bad_input(changes, message):
+    with pytest.raises(tones.WaveformError, match=message):
+        tones.check_settled(changes)
+
+
+@pytest.mark.parametrize("mean_step", [8e-12, 25e-12])
+def test_second_lo_harmonic_stands_apart_from_the_rf_tone(mean_step):
+    # RF 34 dB over 2 LO, two bins apart in the 80 ns window; up to 45 ps steps at the coarser grid.
+    # Straight lines between samples lose (w h)^2 / 12 of a tone, 3 % at 45 ps.
+    time = uneven_time(100e-9, mean_step, seed=9)
+    window = (10e-9, 90e-9)
+    rf = 0.01 * np.cos(2 * math.pi * RF * time + 0.3)
+    lo2 = 2e-4 * np.cos(2 * math.pi * LO2 * time - 0.7)
+    assert abs(tones.tone(time, rf + lo2, LO2, *window)) == pytest.approx(2e-4, rel=0.04)
+    assert abs(tones.tone(time, rf + lo2, RF, *window)) == pytest.approx(0.01, rel=0.04)
+    # RF alone leaks under 1e-3 of itself into the 2 LO bin, -90 dBm here against the row's -55 dBm
+    assert abs(tones.tone(time, rf, LO2, *window)) < 1e-5
+    assert abs(tones.tone(time, lo2, RF, *window)) < 1e-6
+
+
+def write_settling_case(folder, if_after, supply_after):
+    time = uneven_time(120e-9, 4e-12, seed=3)
+    envelope = stepped(time, 60e-9, 0.05, if_after)
+    zero = np.zeros_like(time)
+    write_case(folder, 20e-9, time, {
+        "v(if_out)": envelope * np.cos(2 * math.pi * IF * time),
+        "v(rf)": 0.02 * np.cos(2 * math.pi * RF * time),
+        "i(vsup)": stepped(time, 60e-9, -2.0e-3, supply_after),
+        "v(ift)": 1e-3 * np.sin(2 * math.pi * IF * time),
+        "i(vift)": -1e-6 * np.sin(2 * math.pi * IF * time) + zero,
+    })
+
+
+@pytest.mark.parametrize("if_after, supply_after, message", [
+    (0.05 * 10 ** (0.08 / 20), -2.0e-3, "IF at if_out"),
+    (0.05 * 10 ** (-0.08 / 20), -2.0e-3, "IF at if_out"),
+    (0.05, -2.03e-3, "supply current"),
+    (0.05, -1.97e-3, "supply current"),
+])
+def test_post_refuses_an_unsettled_window(tmp_path, if_after, supply_after, message):
+    write_settling_case(tmp_path, if_after, supply_after)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "not settled" in result.stderr and message in result.stderr
+    assert figures_of(result.stdout) == {}
+
+
+def test_post_prints_a_window_settled_within_its_limits(tmp_path):
+    write_settling_case(tmp_path, 0.05 * 10 ** (0.03 / 20), -2.015e-3)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert set(figures_of(result.stdout)) == {"cg_db", "lo_rf_dbm", "lo2_rf_dbm", "idd_ma", "rs_if_ohm"}
+    assert "IF at if_out +0.03" in result.stdout
+    assert "supply current +0.75" in result.stdout

@@ -9,6 +9,10 @@ class WaveformError(ValueError):
     """A waveform file or window that cannot give a trustworthy tone."""
 
 
+class NotSettled(WaveformError):
+    """A window whose two halves disagree, so the circuit was still moving."""
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -130,3 +134,53 @@ def strongest(time, values, frequencies, start, stop):
     amplitudes = [abs(tone(time, values, f, start, stop)) for f in frequencies]
     best = int(np.argmax(amplitudes))
     return frequencies[best], amplitudes[best]
+
+
+def halves(start, stop):
+    """The two halves of [start, stop], first then second."""
+    if not stop > start:
+        raise WaveformError(f"empty window {start} to {stop}")
+    middle = (start + stop) / 2
+    return (start, middle), (middle, stop)
+
+
+def tone_change_db(time, values, frequency, start, stop):
+    """Amplitude of a tone over the second half of [start, stop] against the first, in dB.
+
+    Each half must hold a whole number of periods on its own.
+    """
+    first, second = halves(start, stop)
+    return amplitude_db(tone(time, values, frequency, *second), tone(time, values, frequency, *first))
+
+
+def mean_change(time, values, start, stop):
+    """Change of the mean from the first half of [start, stop] to the second, as a fraction of the first.
+
+    A mean that grows in size gives a positive change whatever its sign.
+    """
+    first, second = halves(start, stop)
+    before = mean(time, values, *first)
+    after = mean(time, values, *second)
+    if before == 0:
+        raise WaveformError("the mean over the first half is zero")
+    return (after - before) / before
+
+
+def check_settled(changes):
+    """Raise NotSettled unless every change lies within its limit.
+
+    changes holds (label, change, limit) triples, each change and limit in one unit;
+    the sign of a change does not matter.
+    """
+    if len(changes) == 0:
+        raise WaveformError("no settling figures to check")
+    missed = []
+    for label, change, limit in changes:
+        if not math.isfinite(change):
+            raise WaveformError(f"settling figure {label} is {change}")
+        if not limit > 0:
+            raise WaveformError(f"settling limit of {label} must be positive, not {limit}")
+        if abs(change) > limit:
+            missed.append(f"{label} moved {change:+.3g} against {limit:g}")
+    if missed:
+        raise NotSettled("window not settled: " + ", ".join(missed))
