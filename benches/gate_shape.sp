@@ -9,7 +9,7 @@ gate_shape: LO splitter into the mixer core at three LO levels, gate swing and h
 .param twindow=80n
 .param tsecond={tsettle+twindow+tresettle}
 .param tthird={tsecond+twindow+tresettle}
-.param tend={tthird+twindow}
+.param tend={tthird+twindow+1n}
 .param tsave={tsettle-1n}
 .csparam tsettle={tsettle}
 .csparam tsecond={tsecond}

@@ -4,9 +4,9 @@ prasubharmonic mixer bench: calibration from reset with the LO idle, then downco
 * The LO starts at ton and the window opens tsettle later (set it with --at tsettle=1u).
 * mixer_post.py refuses a window whose two halves disagree, so tsettle must cover the swing loop.
 .param ton=4.6u
-.param tsettle=320n
+.param tsettle=600n
 .param twindow=80n
-.param tend={ton+tsettle+twindow}
+.param tend={ton+tsettle+twindow+1n}
 .csparam ton={ton}
 .csparam wstart={ton+tsettle}
 .csparam tend={tend}
