@@ -37,20 +37,23 @@ def read_numbers(path, count):
 
 
 def gate_harmonics(time, gate, start, stop):
-    """Amplitudes of the first three LO harmonics of one gate."""
-    return [abs(tones.tone(time, gate, order * LO_HZ, start, stop)) for order in (1, 2, 3)]
+    """Phasors of the first three LO harmonics of one gate."""
+    return [tones.tone(time, gate, order * LO_HZ, start, stop) for order in (1, 2, 3)]
 
 
 def level_figures(time, wave, start, stop):
-    """Swing (mean of the two gates' fundamentals) and worst-gate h2 and h3 of one window, in volts and %."""
+    """Swing (mean of the two gates' fundamentals) in volts, and in % of it the worst gate's h2 and h3
+    and the second harmonic common to both gates."""
     gates = [gate_harmonics(time, wave[name], start, stop) for name in ("v(xmixer.g1)", "v(xmixer.g2)")]
-    for first, _, _ in gates:
-        if first == 0:
-            raise tones.WaveformError("a gate has no LO fundamental")
+    first = [abs(harmonics[0]) for harmonics in gates]
+    if min(first) == 0:
+        raise tones.WaveformError("a gate has no LO fundamental")
+    swing = sum(first) / 2
     return {
-        "swing": (gates[0][0] + gates[1][0]) / 2,
-        "h2": 100 * max(second / first for first, second, _ in gates),
-        "h3": 100 * max(third / first for first, _, third in gates),
+        "swing": swing,
+        "h2": 100 * max(abs(harmonics[1]) / size for harmonics, size in zip(gates, first)),
+        "h3": 100 * max(abs(harmonics[2]) / size for harmonics, size in zip(gates, first)),
+        "h2_common": 100 * abs(gates[0][1] + gates[1][1]) / 2 / swing,
     }
 
 
@@ -98,6 +101,7 @@ def figures(folder):
         "swing_high_v": max(levels[level]["swing"] for level in LEVELS),
         "h2_pct": levels[NOMINAL]["h2"],
         "h3_pct": levels[NOMINAL]["h3"],
+        "h2_common_pct": levels[NOMINAL]["h2_common"],
         "h2_worst_pct": max(levels[level]["h2"] for level in LEVELS),
         "h3_worst_pct": max(levels[level]["h3"] for level in LEVELS),
         "cg_port_db": tones.amplitude_db(tones.tone(time, wave["v(if_port)"], IF_HZ, start, stop), rf_tone),

@@ -89,6 +89,7 @@ def test_known_swing_harmonics_and_conversion(tmp_path):
     assert values["swing_high_v"] == pytest.approx(0.52, rel=2e-3)
     assert values["h2_pct"] == pytest.approx(1.2, abs=0.02)
     assert values["h3_pct"] == pytest.approx(2.5, abs=0.02)
+    assert values["h2_common_pct"] == pytest.approx(0.9, abs=0.02)
     assert values["h2_worst_pct"] == pytest.approx(3.0, abs=0.02)
     assert values["h3_worst_pct"] == pytest.approx(2.5, abs=0.02)
     assert values["cg_port_db"] == pytest.approx(20 * math.log10(0.4), abs=0.03)
@@ -107,8 +108,18 @@ def test_worst_and_extremes_in_the_other_order(tmp_path):
     assert values["swing_high_v"] == pytest.approx(0.52, rel=2e-3)
     assert values["h2_pct"] == pytest.approx(2.0, abs=0.02)
     assert values["h3_pct"] == pytest.approx(2.0, abs=0.02)
+    assert values["h2_common_pct"] == pytest.approx(1.5, abs=0.02)
     assert values["h2_worst_pct"] == pytest.approx(3.0, abs=0.02)
     assert values["h3_worst_pct"] == pytest.approx(2.5, abs=0.02)
+
+
+def test_second_harmonic_in_antiphase_is_not_common(tmp_path):
+    write_case(tmp_path, h2=((0.01, 0.02), (0.012, -0.006), (0.03, 0.01)))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures_of(result.stdout)
+    assert values["h2_pct"] == pytest.approx(1.2, abs=0.02)
+    assert values["h2_common_pct"] == pytest.approx(0.3, abs=0.02)
 
 
 @pytest.mark.parametrize("step, message", [
