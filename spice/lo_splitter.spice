@@ -26,87 +26,83 @@ xmxb_p a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * square drivers into the shaping ladders
 xmsa_n sqa a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20-80 % edges of 32 ps at ss_cold, under a third of R1 C1
-xmsa_p sqa a vdd_lo vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsa_p sqa a vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmsb_n sqb b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsb_p sqb b vdd_lo vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsb_p sqb b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* shaping ladders, three RC sections near 1.6 GHz with a 2x impedance step
-xr1a sqa la1 vss sky130_fd_pr__res_high_po w=0.35 l=1.04 $ 2 kohm
-xc1a la1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
-xr2a la1 la2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm
-xc2a la2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 $ 25 fF
-xr3a la2 la3 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 $ 4 kohm, low against the pair's gate load
-xc3a la3 vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 20 fF
-xcaca ga la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF coupling, bottom plate on la3
-xrbia ga vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10 $ 20 kohm
-xr1b sqb lb1 vss sky130_fd_pr__res_high_po w=0.35 l=1.04
-xc1b lb1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xr2b lb1 lb2 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xc2b lb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-xc3b lb3 vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xcacb gb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xrbib gb vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10
+* Shaping ladders, three RC sections near 1.6 GHz at half the first cut's impedance, so the
+* drivers' input loads the ladder less. The third section's capacitor is the
+* drivers' own input (both gates through their coupling MIMs, Miller included) and la3's wire.
+xr1a sqa la1 vss sky130_fd_pr__res_high_po w=0.35 l=0.55 $ 1 kohm
+xc1a la1 vss sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86 $ 100 fF
+xr2a la1 la2 vss sky130_fd_pr__res_high_po w=0.35 l=1.04 $ 2 kohm
+xc2a la2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+xr3a la2 la3 vss sky130_fd_pr__res_high_po w=0.35 l=0.55 $ 1 kohm into about 80 fF of driver input
+xr1b sqb lb1 vss sky130_fd_pr__res_high_po w=0.35 l=0.55
+xc1b lb1 vss sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86
+xr2b lb1 lb2 vss sky130_fd_pr__res_high_po w=0.35 l=1.04
+xc2b lb2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.35 l=0.55
 
-* input common mode, 0.71 vdd
-xrcm1 vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=11.08 $ 12 kohm
-xrcm2 vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=29.14 $ 30 kohm
-xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+* Push-pull linear drivers with split gates, one a phase. Each gate takes the ladder through
+* its own MIM, so Vthn + |Vthp| never has to fit under 1.62 V. The NMOS gate is self-biased
+* from the output through R_f, which holds lo_p near the NMOS's own Vgs. The PMOS gate sits
+* on vbp, so the PMOS sets the current and the swing loop trims it.
+xccna gna la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, bottom plate on la3
+xccpa gpa la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF
+xrfa_drv lo_p gna vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ R_f 50 kohm
+xrpa gpa vbp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm
+xmna_drv lo_p gna vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 0.3 um, half the even-order distortion of 0.15 um from its output conductance
+xmpa_drv lo_p gpa vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm matched to the NMOS, so the even-order currents cancel
+xccnb gnb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xccpb gpb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xrfb_drv lo_n gnb vss sky130_fd_pr__res_high_po w=0.35 l=49.21
+xrpb gpb vbp vss sky130_fd_pr__res_high_po w=0.35 l=49.21
+xmnb_drv lo_n gnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpb_drv lo_n gpb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* linear output pair, resistive loads, tail current set by the swing loop
-xmda lo_p ga tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ limits, so the swing follows the tail current
-xmdb lo_n gb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrla lo_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03 $ R_L 1.5 kohm, headroom for 1 mA at 1.62 V
-xrlb lo_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=2.03
-xmtail tail trim tx vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ set by the swing loop, a switch at the top of trim
+* drivers' PMOS bias, a mirror of the trim current
+xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ an eighth of one driver's PMOS
+xcbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set by the swing loop, a switch at the top of trim
 
-* Cap on the tail, eighteen times a supply-over-R reference, so the load's drop stays under
-* about 0.6 of (vdd - Vgs) at any corner. With the LO idle the integrator rails, and an
-* uncapped tail at 1.98 V puts the pair in triode, where the swing falls and the loop latches.
-xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=4 ad=10.44 as=13.92 pd=77.16 ps=96.32
+* Cap on the trim current, a share of a supply-over-R reference, so that the drivers'
+* current stays bounded while the LO is idle and the integrator rails.
+xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the current follows supply over R
 xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=17.1 $ 18 kohm, about 58 uA
 
-* Driver header. Where the loop would starve the pair's tail (trim within about 0.5 V of
-* the tail's threshold, at fast corners with passives low), the header takes the drivers'
-* supply down instead, so the pair's input shrinks and it stays linear. xmhc tracks the
-* tail device, so the header engages at the same tail overdrive at every corner.
-xmhc hg trim hs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrhs hs vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1 $ 20 kohm
-xrhg vdd hg vss sky130_fd_pr__res_high_po w=0.35 l=54.2 $ 55 kohm
-xmhdr vdd_lo hg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=7.83 pd=55.74 ps=62.71
-xclo_dec vdd_lo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+* Detector common modes. The taps sit V_ofs under the reference follower's gate, and the loop
+* holds the taps' swing where the full-wave peak follower makes up V_ofs. V_ofs is
+* vdd R_ofs / 42 kohm, so the target moves with R_ofs (the two lower resistors keep 30 kohm).
+xrcm1 vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=11.08 $ 12 kohm
+xrofs vcm vcmd vss sky130_fd_pr__res_high_po w=0.35 l=2.05 $ R_ofs
+xrcm2 vcmd vss vss sky130_fd_pr__res_high_po w=0.35 l=26.13 $ 30 kohm less R_ofs
+xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+xccmd vcmd vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 
 * loop bias, about 15 uA at tt
 xrref vdd bt vss sky130_fd_pr__res_high_po w=0.35 l=59.2 $ 60 kohm, sets only the loop's small currents
 xmref bt bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* Swing detector: capacitive taps of lo_p and lo_n into a pair of followers biased from vcm.
-* The taps' DC comes from vcm and not from the outputs, so with the tail off at power-up
-* the OTA's inputs still sit in its range.
+* Swing detector: capacitive taps of lo_p and lo_n into a pair of followers biased from vcmd
 xcdp1 dp lo_p sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 20 fF over 20 fF and the follower gate, near half the swing, bottom plate on lo_p
 xcdp2 dp vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xrdp vcm dp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, far above the tap at 1.2 GHz
+xrdp vcmd dp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, far above the tap at 1.2 GHz
 xcdn1 dn lo_n sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xcdn2 dn vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-xrdn vcm dn vss sky130_fd_pr__res_high_po w=0.35 l=49.21
+xrdn vcmd dn vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xmdp vdd dp pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1 uA
 xmdn vdd dn pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF hold, 4 mV droop between peaks
 xmspk pk bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, a sixteenth of the bias
 
-* Reference follower, twice the detector pair's width at the same current. In weak inversion
-* the loop then holds I0(A/nVt) = 2 at the taps (I0 the modified Bessel function), a swing of
-* about 1.8 nkT/q there and near 0.2 V at the gates at 300 K, so the gate swing keeps its ratio
-* to the switches' subthreshold knee and scales with absolute temperature. With no swing the
-* reference sits nVt ln 2 (23 mV) above pk, which the followers' and the OTA's mismatch must
-* not cancel, or the loop rests with the tail off. A ratio of 1.5 left 14 mV and one of eight
-* fixed-seed samples at tt started with no swing.
-xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.9 pd=18.58 ps=23.22
+* reference follower, the detector pair's total width at the same current
+xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcrs rs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmsrs rs bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrator: PMOS-input OTA into C_int on the tail gate
+* integrator: PMOS-input OTA into C_int on trim
 xmsp pb bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpt ot pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,6 +110,22 @@ xmp1 oa rs ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp2 trim pk ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2 trim oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ C_int 0.1 pF, crossover near 5 MHz
+xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ C_int 0.1 pF
+
+* estimated wire loads until the redraw, from the last drawing's extraction
+cw_x0 x0 vss 10f
+cw_x1 x1 vss 10f
+cw_a a vss 10f
+cw_b b vss 10f
+cw_sqa sqa vss 10f
+cw_sqb sqb vss 10f
+cw_la3 la3 vss 13f
+cw_lb3 lb3 vss 13f
+cw_gna gna vss 13f
+cw_gpa gpa vss 13f
+cw_gnb gnb vss 13f
+cw_gpb gpb vss 13f
+cw_lop lo_p vss 22f
+cw_lon lo_n vss 22f
 
 .ends lo_splitter
