@@ -53,7 +53,7 @@ xccpa gpa la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF
 xrfa_drv lo_p gna vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ R_f 50 kohm
 xrpa gpa vbp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm
 xmna_drv lo_p gna vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 0.3 um, half the even-order distortion of 0.15 um from its output conductance
-xmpa_drv lo_p gpa vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm matched to the NMOS, so the even-order currents cancel
+xmpa_drv lo_p gpa vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ about the NMOS gm at the same current
 xccnb gnb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xccpb gpb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xrfb_drv lo_n gnb vss sky130_fd_pr__res_high_po w=0.35 l=49.21
