@@ -45,30 +45,50 @@ xc2b lb2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.35 l=0.55
 
 * Push-pull linear drivers with split gates, one a phase. Each gate takes the ladder through
-* its own MIM, so Vthn + |Vthp| never has to fit under 1.62 V. The NMOS gate is self-biased
-* from the output through R_f, which holds lo_p near the NMOS's own Vgs. The PMOS gate sits
-* on vbp, so the PMOS sets the current and the swing loop trims it.
+* its own MIM, so Vthn + |Vthp| never has to fit under 1.62 V. The NMOS gates are self-biased
+* from the outputs through R_f and cmo, and the PMOS gates sit on vbp, so the PMOS sets the
+* current and the swing loop trims it.
 xccna gna la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, bottom plate on la3
 xccpa gpa la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF
-xrfa_drv lo_p gna vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ R_f 50 kohm
+xrgna gna cmo vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm from the common-mode bias
 xrpa gpa vbp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm
-xmna_drv lo_p gna vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 0.3 um, half the even-order distortion of 0.15 um from its output conductance
-xmpa_drv lo_p gpa vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ about the NMOS gm at the same current
+xmna_drv lo_p gna vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 0.3 um: at 0.15 um the gate h2 doubled (8.0 against 4.1 % at ss_hot)
+xmpa_drv lo_p gpa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about the NMOS gm at the same current
 xccnb gnb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 xccpb gpb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xrfb_drv lo_n gnb vss sky130_fd_pr__res_high_po w=0.35 l=49.21
+xrgnb gnb cmo vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xrpb gpb vbp vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xmnb_drv lo_n gnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpb_drv lo_n gpb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmpb_drv lo_n gpb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* Output common mode. Self-bias alone would hold lo_p at the NMOS's Vgs, 0.97 V at ss_cold and
+* 0.79 V at ff_cold, and the swing then clips on one side. An OTA compares the outputs' mean
+* with vdd/2 and pushes current into cmo, which shifts the self-bias by that current times R_f/2.
+xrfa_drv lo_p cmo vss sky130_fd_pr__res_high_po w=0.35 l=99.37 $ R_f 100 kohm
+xrfb_drv lo_n cmo vss sky130_fd_pr__res_high_po w=0.35 l=99.37
+xccmo cmo vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+xrsa lo_p cms vss sky130_fd_pr__res_high_po w=0.35 l=99.37 $ 100 kohm sense
+xrsb lo_n cms vss sky130_fd_pr__res_high_po w=0.35 l=99.37
+xccms cms vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, the common-mode loop's dominant pole
+xrh1 vdd vhalf vss sky130_fd_pr__res_high_po w=0.35 l=99.37 $ 100 kohm
+xrh2 vhalf vss vss sky130_fd_pr__res_high_po w=0.35 l=99.37
+xchalf vhalf vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xmca cd cms sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, so the tail keeps its headroom at 0.81 V
+xmcb cmo vhalf sb_cm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrca sa tcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10 $ 20 kohm degeneration holds the loop gain near 2 with a 15 uA tail
+xrcb sb_cm tcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10
+xmct tcm bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the loop bias, up to 0.75 V of shift
+xmcla cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclb cmo cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drivers' PMOS bias, a mirror of the trim current
-xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ an eighth of one driver's PMOS
+xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ an eighth of one driver's PMOS
 xcbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set by the swing loop, a switch at the top of trim
 
 * Cap on the trim current, a share of a supply-over-R reference, so that the drivers'
 * current stays bounded while the LO is idle and the integrator rails.
-xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the current follows supply over R
 xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=17.1 $ 18 kohm, about 58 uA
 
