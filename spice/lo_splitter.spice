@@ -130,7 +130,7 @@ xmp1 oa rs ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp2 trim pk ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2 trim oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ C_int 0.1 pF
+xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_int 0.3 pF
 
 * estimated wire loads until the redraw, from the last drawing's extraction
 cw_x0 x0 vss 10f
