@@ -86,9 +86,9 @@ xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xcbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set by the swing loop, a switch at the top of trim
 
-* Cap on the trim current, a share of a supply-over-R reference, so that the drivers'
-* current stays bounded while the LO is idle and the integrator rails.
-xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Cap on the trim current, so that the drivers' current stays bounded while the LO is idle and
+* the integrator rails.
+xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the reference, about 0.93 mA a driver at tt
 xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the current follows supply over R
 xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=17.1 $ 18 kohm, about 58 uA
 
