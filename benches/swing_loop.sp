@@ -30,13 +30,13 @@ rc4 c4_s c4 50
 vc5 c5_s 0 dc 0
 rc5 c5_s c5 50
 
-* probe tones at 2, 4, 6, 10, 16 and 30 MHz, 1 mV each, from 200 ns
-vprobe pk_in pk_mid sin(0 1m 2meg 200n)
-vprobe2 pk_mid pk_mid2 sin(0 1m 4meg 200n)
-vprobe3 pk_mid2 pk_mid3 sin(0 1m 6meg 200n)
-vprobe4 pk_mid3 pk_mid4 sin(0 1m 10meg 200n)
-vprobe5 pk_mid4 pk_mid5 sin(0 1m 16meg 200n)
-vprobe6 pk_mid5 pk sin(0 1m 30meg 200n)
+* probe tones at 2, 4, 6, 10, 16 and 30 MHz, 1 mV each, from 900 ns
+vprobe pk_in pk_mid sin(0 1m 2meg 900n)
+vprobe2 pk_mid pk_mid2 sin(0 1m 4meg 900n)
+vprobe3 pk_mid2 pk_mid3 sin(0 1m 6meg 900n)
+vprobe4 pk_mid3 pk_mid4 sin(0 1m 10meg 900n)
+vprobe5 pk_mid4 pk_mid5 sin(0 1m 16meg 900n)
+vprobe6 pk_mid5 pk sin(0 1m 30meg 900n)
 
 .control
 set noaskquit
@@ -52,9 +52,9 @@ foreach bit 5 4 3 2 1 0
 end
 destroy all
 
-* 300 ns for the loop to settle and the tones to start, then 500 ns of window
+* 1 us for the loop to start from its idle state and the tones to settle, then 500 ns of window
 save v(pk) v(pk_in)
-tran 5p 800n 300n
+tran 5p 1500n 1000n
 linearize v(pk) v(pk_in)
 let n = length(time)
 let last = n - 2
