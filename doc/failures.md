@@ -41,12 +41,27 @@ Each attempt gives the whole-circuit gain at the five corners from `signoff sim 
 | 1: swing loop on the tail alone | 7.60 | 7.98 | 6.17 | 7.09 | 7.24 | 1.81 |
 | 2: the same with the tail capped | 8.11 | 8.20 | 5.47 | 6.97 | 7.32 | 2.72 |
 | 3: driver header, lower target, extracted core | 6.27 | 4.96 | 5.21 | 6.97 | 6.07 | 2.01 |
+| 4: swing window, 12 fingers, R_t 2 kohm, push-pull drivers (extracted core, schematic splitter, sign-off run) | 8.43 | 8.54 | 6.83 | 7.72 | 7.84 | 1.71 |
 
 **Attempt 1, swing loop on the tail.** The linear pair's tail is set by the loop (detector, follower reference, OTA integrator, see the gain spread record), R_L went from 2.5 to 1.5 kohm for headroom, the ladder's third section from 8 kohm and 10 fF to 4 kohm and 20 fF, and R_sh in mixer_core from 300 to 100 ohm. The spread closed to 1.81 dB, but the loop holds a small swing at the fast corners by starving a clipping pair, and gate_h3 went to 11.4 % at ff_cold and 4.76 % at ff_hot (gate_shape, five corners). The loop also latched in triode at two crossings (above). Not kept.
 
 **Attempt 2, tail capped.** A mirror of a supply-over-R reference (nine times 0.13 mA at tt) under the loop's tail device caps the current. The latch is gone at the crossings (0.36 V at ss_hv_cold_phigh, 0.35 V at ff_hv_cold_phigh, gate_shape), and the spread is 2.72 dB, inside 3 dB. The cap costs ss_hot 0.7 dB, where the loop already sits at the top of its range. gate_h3 is 3.6 % at ff_hot but still 10.9 % at ff_cold, and h2 stays at 5 to 8 %. Not kept, because gate_h3 was met in the first cut.
 
 **Attempt 3, driver header.** A PMOS header now feeds the square drivers (vdd_lo), and its gate follows trim through a degenerated NMOS that tracks the tail device, so where the loop would starve the pair's tail (within about 0.5 V of its threshold) it takes the drivers' supply down instead and the pair stays linear. The reference follower went from three to two times the detector pair's width, which lowers the target from 0.35 to about 0.265 V at 300 K, and the tail cap from nine to twelve times the reference. First on the schematic core (gate_shape, five corners, with the real IF path) the spread was 2.25 dB and gate_h3 at most 3.65 %. The row above is the mixer bench on the extracted mixer_core with the splitter's schematic (`signoff sim signoff/prasubharmonic.toml mixer ... --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/att3`): 2.01 dB, with gate_h3 at most 3.35 % (ff_cold) and 2.40 mA at tt. What it leaves open is listed under the swing loop below.
+
+**Attempt 4, the flat of the conversion.** The model picked the point first (gain spread record, Operating point): a gate swing of 0.35 to 0.55 V, 12 fingers a switch, N_rep = 13 and R_t = 2 kohm. mixer_core was redrawn with 12 fingers and C_lo of 400 fF, and the splitter's resistor-loaded pair gave way to split-gate push-pull drivers with a common-mode loop and a swing loop on their PMOS mirror. In `signoff run signoff/prasubharmonic.toml` (extracted core, schematic splitter with estimated wire loads, mixer settled 600 ns after the LO starts) the gain spread is 1.71 dB, met, and the supply at tt 2.46 mA. What it leaves open is in signoff/pending: gate_h2 (4.2 to 8.9 %), the swing loop's margin and start-up, the -6 dBm LO at ss_cold, model_agree at ff_hot, unsettled mismatch samples and 2 LO at the rf pin at tt.
+
+**The resistor-loaded pair runs out of headroom at 1.62 V (W1).** With an ideal 0.9 mA tail and R_L of 1.5 kohm it gives at most 0.45 V at lo_p at ss_cold and 0.42 V at ss_hot while h3 at lo_p stays under 2 % (scratch runs with an ideal differential input into the 12-finger core). A split-gate push-pull (NMOS 6/0.3 um, PMOS 32/0.3 um, 200 uA a phase) reaches about 0.70 and 0.65 V there for a near-fixed 0.37 to 0.42 mA. It became the driver.
+
+**Short driver NMOS doubled the second harmonic.** At 0.15 um the NMOS gave 8.0 % of h2 at the gates against 4.1 % at 0.3 um (ss_hot). The NMOS output conductance is the main source, so the NMOS is 0.3 um long.
+
+**The self-biased drivers sat off centre.** lo_p rested at 0.97 V at ss_cold and 0.79 V at ff_cold, so the swing clipped on one side (10.9 % of h2). A common-mode OTA now shifts the NMOS gates' self-bias to hold the output near vdd/2. Its first version saturated (3.75 uA tail); it now has 15 uA and 20 kohm of degeneration.
+
+**gate_h2 is still 4 to 9 %.** The drivers add 4 to 10 % of in-phase second harmonic themselves against 0.3 to 1.5 % from the ladder. From an ideal source the gates carry 0.68 %, behind 300 ohm 1.46 % and behind 1 kohm 3.55 % (mixer_core schematic at tt), so a driver's common-mode output impedance at 2.4 GHz must stay near 300 ohm. An inverter driver with capacitive feedback (C_in over C_f) was studied in scratch runs and gave 3.2 to 6.9 %, with the gain only 40 to 50 % of the capacitor ratio because the inverter's own gain at 1.2 GHz is 4.5 to 6. At ss_cold the squares also carry 22 % of differential second harmonic from the squarer's duty-cycle error. Not fixed; listed in signoff/pending.
+
+**The swing loop rang at ff_cold with C_int of 0.1 pF** (trim 0.745, 0.786, 0.647 V at 300, 400 and 440 ns). C_int is 0.3 pF, which slows the start from an idle LO: 1110 ns at ss_hot in the sign-off run.
+
+**The benches read the old loop's transient (U2).** With the window checked, the mixer bench refused tt at 320 and 500 ns of settling (the IF moved 0.083 and 0.105 dB between the halves) and settled from 600 ns, where the old design gave 5.95 dB at tt instead of the 7.25 dB of the last sign-off. gate_shape had read 200 ns after its operating point, when the swing at tt was 0.227 V; settled it was 0.163 V. Each 100 ns of settling costs about 42 s of a mixer run, so the mixer settles 600 ns and gate_shape 1.5 us. Three of eight mismatch samples at tt still refuse at 600 ns with the new loop.
 
 **The swing loop's own rows after attempt 3 (same run).** The loop holds the swing 5 to 22 % under its target at the corners it reaches (ss_hot stays railed at -38 %), so gate_swing is not met. The loop's phase margin is 28.8 degrees at tt with a crossover near 14 MHz (swing_loop, smooth phase from -98 degrees at 2 MHz to -157 degrees at 16 MHz), 75 degrees at ff_hot, and at ss_cold the six probe tones gave scattered magnitudes and phases, so its 24.5 degrees is not a reading to trust. The start-up with the LO running (splitter_startup) is 470 ns at tt, 985 ns at ss_hot and 1176 ns at ss_cold, over the 1000 ns of the project row. Two quick changes were tried and not kept: C_int of 0.3 pF (crossover lower, but the loop then took 1155 ns to start at tt and over 1.5 us at ss_cold, so the loop-gain bench measured before it had settled), and 130 kohm of source degeneration in the OTA with twice its tail current (start-up over 1.4 us at tt and ss_cold, loop gain bench unsettled). Both rows stay open in signoff/pending.
 
