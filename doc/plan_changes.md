@@ -6,7 +6,7 @@ The first cut left the plan (architecture and its fixes after the design review)
 
 The plan drives each gate with the splitter's squares through one R_sh/C_sh section and expects at most 4 % third harmonic at the gate. One pole attenuates the third harmonic of a square at most three times more than the fundamental, so one section leaves at least 11 % (13.8 % simulated at tt). Ladders and notches of kit R and C driven straight into the gates could not hold 0.25 V of gate swing with 4 % over the RC corners, because the 24 gate fingers load the last section.
 
-We keep the squaring splitter, so the phase split stays digital and matched. Each phase now goes through a high-impedance three-section RC ladder (2 k/50 f, 4 k/25 f, 8 k/10 f, sections near 1.6 GHz), whose shape is set by kit passives and not by driver edges. An NMOS differential pair with a mirrored tail and 2.5 kohm loads re-amplifies the two near-sinusoids onto lo_p and lo_n. mixer_core keeps its own R_sh, C_sh, C_lo and R_b. The third harmonic at the gates is at most 3.3 % at the five corners (gate_shape bench in signoff run, schematic).
+We keep the squaring splitter, so the phase split stays digital and matched. Each phase goes through a three-section RC ladder whose shape is set by kit passives and not by driver edges, and linear drivers re-amplify the two near-sinusoids onto lo_p and lo_n. In the first cut the ladder was 2 k/50 f, 4 k/25 f, 8 k/10 f and the drivers an NMOS pair with 2.5 kohm loads; the swing loop's attempts took the loads to 1.5 kohm and the third section to 4 kohm and 20 fF, and the present design (below) uses a ladder of half that impedance into push-pull drivers. mixer_core keeps its own R_sh, C_sh, C_lo and R_b. The third harmonic at the gates is at most 3.3 % at the five corners (gate_shape bench in signoff run, schematic).
 
 What this costs: the gate swing now follows the pair's tail current and gain (0.24 V at ss_cold to 0.43 V at ff_cold), and that is where most of the mixer's conversion spread comes from. Both gates also carry 3 to 6 % second harmonic, in phase, that no row measures.
 
@@ -53,3 +53,17 @@ The noise is closest to its limit at ss_hot (5 % margin) and the start-up at ff_
 ## Source resistance and gain
 
 The pumped switch resistance 1/g0 came out near 80 ohm, so R_lp is 1.2 kohm instead of about 600 ohm, and the IF source seen by the amplifier is 1.1 to 1.4 kohm. R_f followed to 12.7 kohm to keep R_f's noise under budget, which puts the amplifier's closed-loop gain near 18.6 dB instead of 14 dB. The IP's conversion gain is therefore several dB above the plan's +3.3 dB, and the stretch row `conv_gain_high` (at most 0 dB) is not met.
+
+## Operating point and push-pull drivers (third review)
+
+The third design review moved the gates onto the flat of the conversion (U1), and its check (W1 to W5) set how. The plan's revision takes the changes above as reviewed: the three-section ladder and linear re-amplification, the DAC range, the complementary IF amplifier and R_lp of 1.2 kohm stand, while the swing loop's header and its 0.2 V target are superseded. What was built on it:
+
+| Part | Before | Now | Why |
+|---|---|---|---|
+| Switches | 24 fingers a switch | 12 fingers, C_lo 400 fF | 1/g0 at 0.45 V equals that of 24 fingers at 0.23 V (model records) |
+| Calibration point | N_rep 13, R_t 1.5 kohm | N_rep 13, R_t 2 kohm (tgt 20 mV) | least worst-case spread over the corners, the window and one code either side (gain spread record) |
+| Linear drivers | NMOS pair, 1.5 kohm loads, tail on the loop, driver header | split-gate push-pull per phase (NMOS 6/0.3 um self-biased, PMOS 24/0.15 um on a mirror of the loop's trim), output common mode held at vdd/2 by an OTA | a resistor-loaded pair tops out near 0.44 V at lo_p at 1.62 V (W1), and its current grows with the swing (W2) |
+| Ladder | 2 k/50 f, 4 k/25 f, 4 k/20 f | 1 k/100 f, 2 k/50 f, 1 k into the drivers | more output at the slow corners with passives high |
+| Swing loop target | 1.8 nkT/q at the taps, 0.2 V at the gates at 300 K | set by R_ofs, about 0.45 V at the gates | a window needs only coarse regulation (U1) |
+
+The amplitude loop stays (W3): the drive at its full current gives 0.38 V at ss_hot while the loop trims the same drive to 0.53 V at ff_cold, a range the window alone cannot hold. Its margin, range at ss_hot and the idle hold of trim are open (signoff/pending). These changes keep the plan's architecture and were not reviewed separately from the plan's own revision.
