@@ -17,7 +17,32 @@ Lowering the bias raises the gain by about 0.026 dB per mV at every corner (the 
 
 A common-mode second harmonic moves the gain by +0.27 to -0.30 dB at 1.5 % and by +0.86 to -1.05 dB at 5 %, with the largest change in phase or in antiphase with the fundamental's peak. A third harmonic of 1.6 % moves it by about 0.28 dB, and 4 % by -0.73 to +0.67 dB. The harmonics therefore stay near their limits' low end, and the gate_h2 and gate_h3 rows keep 1.5 % and 4 %.
 
-## The swing loop
+## Drivers for the larger swing
+
+A headroom table at 1.62 V, each driver into the 12-finger core with an ideal input (scratch runs through `signoff sim` at ss_cold and ss_hot, schematic). Linear means h3 at lo_p at most 2 %.
+
+| Driver | lo_p at ss_cold | lo_p at ss_hot | h2 at lo_p | Current, both phases |
+|---|---|---|---|---|
+| Resistor-loaded pair, 10/0.15 um, R_L 1.5 kohm, ideal 0.9 mA tail | 0.45 V | about 0.42 V | 1 to 2.2 % | at least 0.95 mA for 0.5 V, growing with the swing (about 2 A / (0.7 R_L)) |
+| Split-gate push-pull, NMOS 6/0.3 um, PMOS 32/0.3 um, 200 uA a phase | about 0.70 V | about 0.65 V | 4 to 6 % at 0.5 V | 0.37 to 0.42 mA, near fixed |
+
+The pair cannot reach the upper half of the window at the slow corners, so the splitter now has push-pull drivers, trimmed by the swing loop.
+
+## As changed (sign-off run)
+
+`signoff run signoff/prasubharmonic.toml` with the 12-finger core extracted and the splitter's schematic (estimated wire loads). The mixer bench reads its window 600 ns after the LO starts and refuses it unless the IF and the supply current agree between its halves within 0.05 dB and 1 %; gate_shape steps the LO through -6, 0 and +6 dBm and checks each window.
+
+| Corner | Whole circuit, mixer (dB) | Supply (mA) | 2 LO at the rf pin (dBm) |
+|---|---|---|---|
+| tt | 8.43 | 2.46 | -54.8 |
+| ss_cold | 8.54 | 2.32 | -56.2 |
+| ss_hot | 6.83 | 2.49 | -59.6 |
+| ff_cold | 7.72 | 2.75 | -58.8 |
+| ff_hot | 7.84 | 3.10 | -55.2 |
+
+The spread is 1.71 dB against 3 dB, from 6.24 dB in the last sign-off of the drawn design (5.80 dB when that design's mixer bench was made to read a settled window). The gate swing lies inside 0.35 to 0.55 V at 0 dBm at every corner (0.51 V at most, ff_hot), but the splitter does not square the LO at -6 dBm at ss_cold, and the gates carry 4.2 to 8.9 % of second harmonic against 1.5 % (gate_shape). ss_hot is the low corner, where the swing loop is at the top of its range (about 0.38 V at the gates in the splitter's own runs). Not run for this state: the recorded 1.5 us settle at the five corners, gain_split, the crossings and the mismatch samples at ss_hot and ff_cold.
+
+## The swing loop (before this change)
 
 The loop sits inside lo_splitter and closes around the gate load as drawn (R_sh, C_sh, C_lo and the switch gates of mixer_core on lo_p and lo_n).
 
@@ -30,7 +55,7 @@ The loop sits inside lo_splitter and closes around the gate load as drawn (R_sh,
 | Actuator | xmtail (32/0.5 um) on trim, capped by xmlim (18 x a 58 uA supply-over-R reference) | tail current of the linear pair |
 | Header | xmhc (2/0.5 um) and 20 kohm on trim, 55 kohm load, xmhdr (pfet 48/0.15 um), 1 pF on vdd_lo | lowers the square drivers' supply where the tail would starve, so the pair stays linear |
 
-With both followers in weak inversion the loop settles where I0(a) equals the reference follower's width ratio, I0 being the modified Bessel function and a the tap amplitude over nkT/q. The second attempt used a ratio of 3 (a about 2.4) and the drawn design uses 2 (a about 1.8) with larger taps. The swing at the taps is then a fixed multiple of the subthreshold knee nkT/q, and the gate swing keeps its ratio to the switches' own knee, which is what the conversion of a sine-pumped pair near threshold follows. The target therefore scales with absolute temperature. It was 0.35 V at the gates at 300 K in the second attempt and is 0.2 V in the drawn design (0.155 V at -40 C, 0.24 V at 85 C), the figure the gate_swing row compares with (swing_err_pct from the gate_shape bench).
+With both followers in weak inversion the loop settles where I0(a) equals the reference follower's width ratio, I0 being the modified Bessel function and a the tap amplitude over nkT/q. The second attempt used a ratio of 3 (a about 2.4) and the drawn design uses 2 (a about 1.8) with larger taps. The swing at the taps is then a fixed multiple of the subthreshold knee nkT/q, and the gate swing keeps its ratio to the switches' own knee, which is what the conversion of a sine-pumped pair near threshold follows. The target therefore scales with absolute temperature. It was 0.35 V at the gates at 300 K in the second attempt and is 0.2 V in the drawn design (0.155 V at -40 C, 0.24 V at 85 C), the figure the old gate_swing row compared with (swing_err_pct from the gate_shape bench). The row is now the window of gate_swing_min and gate_swing_max, in volts.
 
 No port was added. The reference is made inside the cell from the follower ratio, so the cell keeps its ports lo lo_p lo_n vdd vss.
 
@@ -115,4 +140,4 @@ At the crossings the loop holds the swing within a third of its target, and neit
 
 Start-up of the loop with the LO running (splitter_startup, project configuration): 285 ns at tt, 747 ns at ss_cold, 67 ns at ff_cold and 95 ns at ff_hot. At ss_hot the loop sits at the top of its range and trim still creeps after 1.2 us, so the bench prints no figure there.
 
-Not done here: the calibration point was not re-picked. Two scratch points on attempt 1 (R_t of 1.0 and 2.2 kohm instead of 1.5 kohm, gate_shape at ss_hot and ff_cold) moved both ends of the spread alike (-0.8 and +0.7 dB), so N_rep = 13 and R_t = 1.5 kohm stay. calib was run at the five corners on attempt 1 (50 cycles, code equal to the swept crossing at each) and at tt on attempt 2 (code 24, crossing 24). lo_leak was not run under mismatch; the nominal LO at the rf pin is -85 to -97 dBm at the five corners (mixer bench).
+Not done in that work: the calibration point was not re-picked (it was with the model, see Operating point). Two scratch points on attempt 1 (R_t of 1.0 and 2.2 kohm instead of 1.5 kohm, gate_shape at ss_hot and ff_cold) moved both ends of the spread alike (-0.8 and +0.7 dB), so N_rep = 13 and R_t = 1.5 kohm stay. calib was run at the five corners on attempt 1 (50 cycles, code equal to the swept crossing at each) and at tt on attempt 2 (code 24, crossing 24). The nominal LO at the rf pin was -85 to -97 dBm at the five corners (mixer bench); lo_leak under the eight mismatch samples is run by every sign-off and was met on the drawn design (-71.4 dBm at worst).
