@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and fixed. A second reading of the plan and the specification raised two more cases (S1 and S2). This table keeps every finding with the test or run that covers it and what that run has shown so far. Results of R1 to S2 are from ngspice runs of the first cut's schematic, except where a result names the model bench, and those of T1 to T7 from the drawn design, through ``signoff run signoff/prasubharmonic.toml`` (the five corners) or ``signoff sim`` of one bench, as named.
+The plan was reviewed before any design work, by reading and hand calculation, and fixed. A second reading of the plan and the specification raised two more cases (S1 and S2). This table keeps every finding with the test or run that covers it and what that run has shown so far. Results of R1 to S2 are from ngspice runs of the first cut's schematic, except where a result names the model bench or a later run, those of T1 to T7 from the drawn design, and those of U1 to W5 from the design at its new operating point (12-finger core drawn, splitter schematic), through ``signoff run signoff/prasubharmonic.toml`` (the five corners) or ``signoff sim`` of one bench, as named.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - blocking
      - Near-sinusoidal gate drive set by kit R and C, third harmonic at most 4 %. Because of S2 this is now a three-section RC ladder per phase and a linear NMOS pair (see Changes from the plan, Gate drive).
      - ``gate_shape`` bench at the five corners (``signoff sim``); mixer bench at the five corners; the model bench (row model_agree), whose model takes the gate's first five harmonics from its own transient.
-     - Model bench in the sign-off run of the drawn design: the model and the transistors agree within 0.04 to 0.20 dB at the five corners, met. Gate third harmonic 1.12 % (tt), 1.00 % (ss_cold), 0.14 % (ss_hot), 3.34 % (ff_cold), 2.21 % (ff_hot): met. Conversion does not stay within 1 dB: the gate swing runs from 0.19 V (ss_hot) to 0.44 V (ff_cold), and the whole-circuit gain spreads 5.39 dB (4.72 to 10.10 dB). Open, listed in ``signoff/pending``. Not run: the crossings.
+     - Model bench in the sign-off run of the drawn design: the model and the transistors agree within 0.04 to 0.20 dB at the five corners, met. Gate third harmonic 1.12 % (tt), 1.00 % (ss_cold), 0.14 % (ss_hot), 3.34 % (ff_cold), 2.21 % (ff_hot): met. In the first cut the conversion did not stay within 1 dB (swing 0.19 to 0.44 V, gain spread 5.39 dB). At the new operating point (U1) the gain spreads 1.71 dB over the corners in ``signoff run`` (6.83 to 8.54 dB), met, and gate_h3 is at most 2.13 %. Not run: the crossings.
    * - R2
      - An NMOS-input StrongARM cannot compare rep and tgt near 15 mV, so the search walks to a rail.
      - blocking
@@ -103,3 +103,69 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Complementary current-reuse stages with a split, AC-coupled first-stage PMOS gate, nfet_01v8_lvt NMOS, 0.76 mA at tt.
      - ``ifamp_noise``, ``ifamp_loop``, ``startup`` at the five corners and four crossings; supply_current.
      - if_noise at most 2.86 nV/rtHz (ss_hot), if_phase_margin at least 68.4 deg, ifamp_startup at most 638 ns at the corners (874 ns at ff_hv_cold_phigh). Met.
+   * - U1
+     - The switches are pumped on the knee of their conversion (0.12 to 0.27 V at the gates), where the gain follows the swing.
+     - blocking
+     - Gate swing window 0.35 to 0.55 V, 12 fingers a switch (1/g0 kept), push-pull drivers with a coarse swing loop.
+     - Model records at five corners (``make model-records``, section Operating point); ``gate_shape`` rows gate_swing_min and gate_swing_max; the goal cg_spread_db in ``signoff run``.
+     - Model: 0.88 dB of spread at 0.45 V and 1.29 dB over the window. Sign-off run: cg_spread_db 1.71 dB (6.83 to 8.54 dB), met; swing at most 0.51 V and inside the window at 0 dBm; gate_swing_min open at -6 dBm at ss_cold (U5).
+   * - U2
+     - The benches read the swing loop's transient, not a settled circuit.
+     - blocking
+     - The mixer and gate_shape benches compare the IF and the supply current in the two halves of their window and print nothing unless they agree within 0.05 dB and 1 %; mixer settles 600 ns, gate_shape 1.5 us.
+     - Each bench's own check at every corner and sample in ``signoff run``; tests of the comparison in tests/.
+     - The old design refused at 320 and 500 ns at tt and read 5.95 dB settled (7.25 dB before). In the sign-off run every corner settled; three of eight mismatch samples at tt did not (lo_leak, lo2_leak open). The recorded 1.5 us settle at the five corners was not run.
+   * - U3
+     - In-phase second harmonic at the gates moves the gain about 1 dB and puts 2 LO on the rf pin.
+     - serious
+     - Row gate_h2 (at most 1.5 %) and a new row lo2_leak (2 LO at the rf pin at most -55 dBm, corners and samples).
+     - ``gate_shape`` and the mixer bench in ``signoff run``.
+     - gate_h2 4.2 to 8.9 %, lo2_leak -54.8 dBm at tt: open. The push-pull drivers add most of it (Design failures).
+   * - U4
+     - The calibration holds the bias on the falling side of the whole path's gain, with the old point.
+     - serious
+     - N_rep 13 and R_t 2 kohm chosen with the model for the least worst-case spread over the corners, the window and one code either side, codes at least 8 off either rail.
+     - Model records, calibration point table and gain over every code at five corners; calib at the five corners.
+     - Model: 1.53 dB worst case, codes 23, 25, 12, 38, 24. calib holds code 23 at tt, equal to its swept crossing. Not run: the codes at the crossings.
+   * - U5
+     - The LO range was taken at tt only, and the splitter stops at a few dB under 0 dBm at ss_cold.
+     - serious
+     - gate_shape reads the swing at -6, 0 and +6 dBm at every corner (rows gate_swing_min, gate_swing_max).
+     - ``gate_shape`` in ``signoff run``.
+     - At -6 dBm the splitter does not square the LO at ss_cold (0.0005 V at the gates): open. The datasheet's LO range was not redone.
+   * - U6
+     - R_lp's own noise sets the noise figure.
+     - serious for the stretch row
+     - R_lp toward three or four times 1/g0 with the amplifier rechecked.
+     - nf_dsb on the model.
+     - Not worked on; left for the next issue. nf_dsb 27.1 dB.
+   * - W1
+     - A resistor-loaded pair gives at most about 0.44 V at lo_p at 1.62 V.
+     - serious
+     - Push-pull drivers.
+     - Headroom table at ss_cold and ss_hot (gain spread record).
+     - Confirmed: 0.45 and 0.42 V with an ideal tail; push-pull reaches about 0.70 and 0.65 V.
+   * - W2
+     - A class-A pair's current grows with the swing.
+     - serious
+     - Current budgeted from the driver's own equation; supply checked on the schematic splitter.
+     - Headroom table; supply_current in ``signoff run``.
+     - 2.46 mA at tt, met (schematic splitter). Not run: the extracted splitter.
+   * - W3
+     - An open-loop drive moves over 2 to 1, so a loop most likely stays, with a slow start.
+     - serious
+     - The loop stays, trimming the drivers' PMOS mirror.
+     - ``swing_loop``, ``splitter_startup`` at the five corners.
+     - swing_startup 1110 ns at ss_hot, swing_phase_margin without a value at three corners, trim not held while the LO is idle: open.
+   * - W4
+     - The flat-in-bias point lies too low, where the corners spread 2.56 dB.
+     - serious
+     - Calibration point picked on the worst-case spread instead (U4).
+     - Model records, bias-offset and calibration point tables.
+     - Held codes 12 to 38, the gain falling about 0.026 dB per mV at every corner.
+   * - W5
+     - The spread budget left out h3 and counted the gates' own h2 as moving with the corner.
+     - serious
+     - Harmonics budgeted at their measured phasors through the model; C_lo 400 fF, 15 times the gate.
+     - Model records, harmonics table; gate_h2, gate_h3.
+     - h3 at 4 % moves the gain -0.73 to +0.67 dB; gate_h3 2.13 % at worst, met.
