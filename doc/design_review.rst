@@ -108,7 +108,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - blocking
      - Gate swing window 0.35 to 0.55 V, 12 fingers a switch (1/g0 kept), push-pull drivers with a coarse swing loop.
      - Model records at five corners (``make model-records``, section Operating point); ``gate_shape`` rows gate_swing_min and gate_swing_max; the goal cg_spread_db in ``signoff run``.
-     - Model: 0.88 dB of spread at 0.45 V and 1.29 dB over the window. Sign-off run: cg_spread_db 1.71 dB (6.83 to 8.54 dB), met; swing at most 0.51 V and inside the window at 0 dBm; gate_swing_min open at -6 dBm at ss_cold (U5).
+     - Model: 0.88 dB of spread at 0.45 V and 1.29 dB over the window. Sign-off run: cg_spread_db 1.71 dB (6.83 to 8.54 dB), met; swing 0.39 to 0.51 V at four corners, 0.32 V at ss_hot where the loop is railed; gate_swing_min open there and at -6 dBm at ss_cold (U5).
    * - U2
      - The benches read the swing loop's transient, not a settled circuit.
      - blocking

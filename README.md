@@ -44,7 +44,7 @@ Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the
 | IF amplifier start-up (ifamp_startup) | at most 1000 ns | 645 ns | tt | 355 to 645 | schematic | met |
 | LO splitter start-up (losplit_startup) | at most 1000 ns | 0 ns | every corner | | schematic | met |
 | Model against transistors (model_agree) | at most 1 dB | 1.20 dB | ff_hot | 0.20 to 1.20 dB | model against extracted core | pending |
-| Gate swing window (gate_swing_min, gate_swing_max, project rows) | 0.35 to 0.55 V at -6, 0 and +6 dBm | 0.0005 V (min), 0.51 V (max) | ss_cold at -6 dBm | | extracted core | min pending, max met |
+| Gate swing window (gate_swing_min, gate_swing_max, project rows) | 0.35 to 0.55 V at -6, 0 and +6 dBm | 0.0005 V (min), 0.51 V (max) | ss_cold at -6 dBm; ss_hot 0.32 V at every level | | extracted core | min pending, max met |
 | Gate third harmonic (gate_h3, project row) | at most 4 % | 2.13 % | ff_cold | 1.45 to 2.13 | extracted core | met |
 | Gate second harmonic (gate_h2, project row) | at most 1.5 % | 8.87 % | ff_cold | 4.17 to 8.87 | extracted core | pending |
 | Swing loop start-up (swing_startup, project row) | at most 1000 ns | 1110 ns | ss_hot | 493 to 1110 | schematic splitter | pending |

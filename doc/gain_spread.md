@@ -40,7 +40,7 @@ The pair cannot reach the upper half of the window at the slow corners, so the s
 | ff_cold | 7.72 | 2.75 | -58.8 |
 | ff_hot | 7.84 | 3.10 | -55.2 |
 
-The spread is 1.71 dB against 3 dB, from 6.24 dB in the last sign-off of the drawn design (5.80 dB when that design's mixer bench was made to read a settled window). The gate swing lies inside 0.35 to 0.55 V at 0 dBm at every corner (0.51 V at most, ff_hot), but the splitter does not square the LO at -6 dBm at ss_cold, and the gates carry 4.2 to 8.9 % of second harmonic against 1.5 % (gate_shape). ss_hot is the low corner, where the swing loop is at the top of its range (about 0.38 V at the gates in the splitter's own runs). Not run for this state: the recorded 1.5 us settle at the five corners, gain_split, the crossings and the mismatch samples at ss_hot and ff_cold.
+The spread is 1.71 dB against 3 dB, from 6.24 dB in the last sign-off of the drawn design (5.80 dB when that design's mixer bench was made to read a settled window). The gate swing at 0 dBm is 0.448 V at tt, 0.394 V at ss_cold, 0.502 V at ff_cold and 0.511 V at ff_hot, inside 0.35 to 0.55 V, but only 0.318 V at ss_hot, where the swing loop is at the top of its range. The splitter does not square the LO at -6 dBm at ss_cold, and the gates carry 4.2 to 8.9 % of second harmonic against 1.5 % (gate_shape). ss_hot is also the corner of least gain. Not run for this state: the recorded 1.5 us settle at the five corners, gain_split, the crossings and the mismatch samples at ss_hot and ff_cold.
 
 ## The swing loop (before this change)
 
