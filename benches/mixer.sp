@@ -1,14 +1,21 @@
 prasubharmonic mixer bench: calibration from reset with the LO idle, then downconversion
 .include spice/prasubharmonic.spice
 
-* The LO starts at ton and the window opens tsettle later (set it with --at tsettle=1u).
-* mixer_post.py refuses a window whose two halves disagree, so tsettle must cover the swing loop.
+* The LO and the RF start at ton and the IF window opens tsettle later (set it with --at tsettle=1u).
+* The RF then stops, and 2 LO at the rf pin is read tquiet later with the RF idle, because the RF
+* puts its own product (RF - IF) in the same bin. mixer_post.py refuses a window whose two halves
+* disagree, so tsettle must cover the swing loop.
 .param ton=4.6u
 .param tsettle=600n
 .param twindow=80n
-.param tend={ton+tsettle+twindow+1n}
+.param tquiet=40n
+.param tleak=40n
+.param trfoff={ton+tsettle+twindow}
+.param tleakstart={trfoff+tquiet}
+.param tend={tleakstart+tleak+1n}
 .csparam ton={ton}
 .csparam wstart={ton+tsettle}
+.csparam lstart={tleakstart}
 .csparam tend={tend}
 .csparam supply={vdd}
 
@@ -23,10 +30,11 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 1.52u 0 1.521u {vdd})
 rrst rst_s rst_n 50
 
-* LO and RF from 50 ohm, both idle until ton
+* LO and RF from 50 ohm, both idle until ton; a second source in antiphase stops the RF at trfoff
 vlo lo_s 0 dc 0 sin(0 0.632 1.2g {ton} 0 0)
 rlo lo_s lo 50
-vrf rf_s 0 dc 0 sin(0 0.02 2.425g {ton} 0 0)
+vrf rf_on 0 dc 0 sin(0 0.02 2.425g {ton} 0 0)
+vrf_off rf_s rf_on dc 0 sin(0 0.02 2.425g {trfoff} 0 {180+360*2.425g*(trfoff-ton)})
 rrf rf_s rf 50
 
 * IF load
@@ -36,7 +44,7 @@ rload if_out 0 5k
 xdut rf lo if_out clk rst_n iref done vdd 0 prasubharmonic
 
 * Step control only, connected to nothing else. Its corners are breakpoints every 40 ps
-* through the window, so no step there exceeds 40 ps at any corner (a pulse of zero width
+* through both windows, so no step there exceeds 40 ps at any corner (a pulse of zero width
 * sets none). The calibration before it keeps its long steps.
 vgrid grid 0 pwl(0 0 40p 1 80p 0 r=0 td={ton+tsettle-1n})
 rgrid grid 0 1k
@@ -56,7 +64,7 @@ vift ift 0 dc 0 sin(0 1m 25meg {ton} 0 0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_out) v(rf) i(vsup) v(ift) i(vift) v(done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
+save v(if_out) v(rf) i(vsup) v(ift) i(vift) v(xdut.xlosplit.trim) v(done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 tran 1n $&tend 0 1n uic
 
 * calibration must be done before the LO starts
@@ -75,8 +83,8 @@ if t_done > 0
       let weight = weight * 2
     end
     echo "code = $&code"
-    echo "$&wstart" > mixer_window.txt
-    wrdata mixer_wave.txt v(if_out) v(rf) i(vsup) v(ift) i(vift)
+    echo "$&wstart $&lstart" > mixer_window.txt
+    wrdata mixer_wave.txt v(if_out) v(rf) i(vsup) v(ift) i(vift) v(xdut.xlosplit.trim)
   end
 end
 .endc

@@ -13,43 +13,48 @@ LO_HZ = 1.2e9
 LO2_HZ = 2.4e9
 IF_HZ = 25e6
 WINDOW_S = 80e-9
+LEAK_WINDOW_S = 40e-9
 IF_NEIGHBOURS_HZ = [12.5e6, 25e6, 37.5e6, 50e6, 62.5e6, 75e6, 100e6]
-
-# halves of the window that must agree before any figure is printed
-SETTLED_IF_DB = 0.05
-SETTLED_SUPPLY_PCT = 1.0
+COLUMNS = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)", "v(xdut.xlosplit.trim)"]
 
 
-def read_window(folder):
+def read_windows(folder):
+    """Starts of the IF window and of the leakage window, RF idle, in seconds."""
     path = os.path.join(folder, "mixer_window.txt")
     try:
         with open(path) as handle:
             fields = handle.read().split()
     except OSError as error:
-        raise tones.WaveformError(f"{path}: cannot read the window start ({error.strerror})") from error
-    if len(fields) != 1:
-        raise tones.WaveformError(f"{path}: expected one number, got {fields!r}")
+        raise tones.WaveformError(f"{path}: cannot read the window starts ({error.strerror})") from error
+    if len(fields) != 2:
+        raise tones.WaveformError(f"{path}: expected two numbers, got {fields!r}")
     try:
-        return float(fields[0])
+        starts = [float(field) for field in fields]
     except ValueError as error:
-        raise tones.WaveformError(f"{path}: '{fields[0]}' is not a number") from error
+        raise tones.WaveformError(f"{path}: {error}") from error
+    if starts[1] < starts[0] + WINDOW_S:
+        raise tones.WaveformError(f"{path}: the leakage window starts inside the IF window")
+    return starts
+
+
+def report_changes(name, changes):
+    print(f"note: {name}, second half against the first: "
+          + ", ".join(f"{label} {change:+.4g}" for label, change, _ in changes))
 
 
 def figures(folder):
-    start = read_window(folder)
+    start, leak_start = read_windows(folder)
     stop = start + WINDOW_S
-    time, wave = tones.read_wrdata(
-        os.path.join(folder, "mixer_wave.txt"), ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)"]
-    )
+    leak_stop = leak_start + LEAK_WINDOW_S
+    time, wave = tones.read_wrdata(os.path.join(folder, "mixer_wave.txt"), COLUMNS)
 
-    if_change = tones.tone_change_db(time, wave["v(if_out)"], IF_HZ, start, stop)
-    supply_change = 100 * tones.mean_change(time, wave["i(vsup)"], start, stop)
-    print(f"note: second half of the window against the first: IF at if_out {if_change:+.4f} dB, "
-          f"supply current {supply_change:+.3f} %")
-    tones.check_settled([
-        ("IF at if_out (dB)", if_change, SETTLED_IF_DB),
-        ("supply current (%)", supply_change, SETTLED_SUPPLY_PCT),
-    ])
+    trim = wave["v(xdut.xlosplit.trim)"]
+    changes = tones.window_changes(time, wave["i(vsup)"], trim, start, stop, wave["v(if_out)"], IF_HZ)
+    leak_changes = tones.window_changes(time, wave["i(vsup)"], trim, leak_start, leak_stop)
+    report_changes("IF window", changes)
+    report_changes("leakage window (RF idle)", leak_changes)
+    tones.check_settled(changes + [("leakage window " + label, change, limit)
+                                   for label, change, limit in leak_changes])
 
     strongest, _ = tones.strongest(time, wave["v(if_out)"], IF_NEIGHBOURS_HZ, start, stop)
     if strongest != IF_HZ:
@@ -58,7 +63,7 @@ def figures(folder):
     if_tone = tones.tone(time, wave["v(if_out)"], IF_HZ, start, stop)
     rf_tone = tones.tone(time, wave["v(rf)"], RF_HZ, start, stop)
     lo_tone = tones.tone(time, wave["v(rf)"], LO_HZ, start, stop)
-    lo2_tone = tones.tone(time, wave["v(rf)"], LO2_HZ, start, stop)
+    lo2_tone = tones.tone(time, wave["v(rf)"], LO2_HZ, leak_start, leak_stop)
     supply = tones.mean(time, wave["i(vsup)"], start, stop)
 
     # the test source drives the bench copy of the mixer core; its current flows out of the + node

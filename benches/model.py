@@ -17,7 +17,9 @@ from prasubharmonic import model, tones  # noqa: E402
 F_LO = 1.2e9
 F_RF = 2.425e9
 F_IF = 25e6
-WINDOW = (200e-9, 240e-9)
+# the window opens once the swing loop has settled from its parked start, and is refused otherwise
+SETTLE = 400e-9
+WINDOW = (SETTLE, SETTLE + 80e-9)
 HARMONICS = 5
 LO_AMP = 0.632
 RF_AMP = 0.02
@@ -131,9 +133,15 @@ def dc_run(folder):
 def tran_run(folder, code, lo_amp=LO_AMP, rf_amp=RF_AMP):
     """Gate drive, rf pin and IF output of the whole path at one code, over one coherent window."""
     bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
-    run_deck(folder, "model_tran", {"lo_amp": lo_amp, "rf_amp": rf_amp, **bits})
-    time, wave = tones.read_wrdata(folder / "model_wave", ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_out)"])
     start, stop = WINDOW
+    run_deck(folder, "model_tran", {"lo_amp": lo_amp, "rf_amp": rf_amp, "tstart": start, "tstop": stop, **bits})
+    columns = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_out)", "i(vsplit)", "v(xlosplit.trim)"]
+    time, wave = tones.read_wrdata(folder / "model_wave", columns)
+    changes = tones.window_changes(time, wave["i(vsplit)"], wave["v(xlosplit.trim)"], start, stop,
+                                   wave["v(if_out)"], F_IF)
+    print("note: transient window, second half against the first: "
+          + ", ".join(f"{label} {change:+.4g}" for label, change, _ in changes))
+    tones.check_settled(changes)
     gates = ("v(xmixer.g1)", "v(xmixer.g2)")
     return {
         "gates": [[tones.tone(time, wave[node], order * F_LO, start, stop) for order in range(1, HARMONICS + 1)]

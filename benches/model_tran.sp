@@ -34,15 +34,19 @@ rc4 c4_s c4 50
 vc5 c5_s 0 dc {bit5*vdd}
 rc5 c5_s c5 50
 
+.csparam tstop_run={tstop+1n}
+.csparam tsave={tstart-1n}
+
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
 
-* 200 ns for the swing loop and the IF coupling, then a 40 ns coherent window (97 RF, 48 LO and 1 IF periods)
-save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out)
-tran 4p 241n 199n
-wrdata model_wave v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out)
+* The swing loop starts parked at the operating point, since the LO is at zero there. The window
+* from tstart to tstop holds two coherent 40 ns halves (97 RF, 48 LO and 1 IF periods each).
+save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out) i(vsplit) v(xlosplit.trim)
+tran 4p $&tstop_run $&tsave
+wrdata model_wave v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out) i(vsplit) v(xlosplit.trim)
 .endc
 
 .end

@@ -108,14 +108,23 @@ def test_coarse_steps_fail():
         tones.tone(time, signal(time), RF, 10e-9, 90e-9)
 
 
-def write_case(folder, start, time, columns):
-    names = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)"]
+# the mixer bench's two windows: IF from 20 to 100 ns, RF idle from 140 to 180 ns
+IF_START = 20e-9
+LEAK_START = 140e-9
+CASE_STOP = 190e-9
+TRIM = "v(xdut.xlosplit.trim)"
+
+
+def write_case(folder, start, time, columns, leak_start=LEAK_START):
+    names = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)", TRIM]
+    columns = dict(columns)
+    columns.setdefault(TRIM, np.full_like(time, 0.9))
     with open(os.path.join(folder, "mixer_wave.txt"), "w") as handle:
         handle.write("time " + " ".join(names) + "\n")
         for index, moment in enumerate(time):
             handle.write(f" {moment:.9e} " + " ".join(f"{columns[name][index]:.9e}" for name in names) + "\n")
     with open(os.path.join(folder, "mixer_window.txt"), "w") as handle:
-        handle.write(f"{start:.9e}\n")
+        handle.write(f"{start:.9e} {leak_start:.9e}\n")
 
 
 def figures_of(output):
@@ -129,7 +138,7 @@ def run_post(folder):
 
 
 def test_post_prints_the_mixer_figures(tmp_path):
-    time = uneven_time(120e-9, 4e-12, seed=3)
+    time = uneven_time(CASE_STOP, 4e-12, seed=3)
     if_out = 0.05 * np.cos(2 * math.pi * IF * time) + 0.001 * np.cos(2 * math.pi * 50e6 * time)
     rf = (0.02 * np.cos(2 * math.pi * RF * time) + 1e-3 * np.cos(2 * math.pi * LO * time)
           + 2e-4 * np.sin(2 * math.pi * LO2 * time))
@@ -145,7 +154,7 @@ def test_post_prints_the_mixer_figures(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures_of(result.stdout)
-    assert "note: second half of the window" in result.stdout
+    assert "note: IF window, second half against the first" in result.stdout
     assert float(values["cg_db"]) == pytest.approx(20 * math.log10(0.05 / 0.02), abs=0.02)
     assert float(values["lo_rf_dbm"]) == pytest.approx(tones.dbm(1e-3), abs=0.05)
     assert float(values["lo2_rf_dbm"]) == pytest.approx(tones.dbm(2e-4), abs=0.05)
@@ -154,7 +163,7 @@ def test_post_prints_the_mixer_figures(tmp_path):
 
 
 def test_post_refuses_a_wrong_strongest_tone(tmp_path):
-    time = np.linspace(0, 120e-9, 40001)
+    time = np.linspace(0, CASE_STOP, 40001)
     if_out = 0.001 * np.cos(2 * math.pi * IF * time) + 0.05 * np.cos(2 * math.pi * 50e6 * time)
     zero = np.zeros_like(time)
     write_case(tmp_path, 20e-9, time, {
@@ -170,14 +179,14 @@ def test_post_refuses_a_wrong_strongest_tone(tmp_path):
 @pytest.mark.parametrize("case, message", [
     (None, "cannot read"),
     ("short_wave.txt", "only 2 samples"),
-    ("ragged_wave.txt", "has 5 fields"),
+    ("ragged_wave.txt", "has 6 fields"),
     ("garbled_wave.txt", "unparsed number|nan"),
 ])
 def test_post_fails_on_bad_files(tmp_path, case, message):
     if case is not None:
         shutil.copy(os.path.join(CASES, case), os.path.join(tmp_path, "mixer_wave.txt"))
     with open(os.path.join(tmp_path, "mixer_window.txt"), "w") as handle:
-        handle.write("0\n")
+        handle.write("0 1e-7\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout.strip() == ""
@@ -187,7 +196,7 @@ def test_post_fails_on_bad_files(tmp_path, case, message):
 
 
 def test_post_fails_without_window_file(tmp_path):
-    time = np.linspace(0, 120e-9, 40001)
+    time = np.linspace(0, CASE_STOP, 40001)
     zero = np.zeros_like(time)
     write_case(tmp_path, 20e-9, time, {name: zero for name in ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)"]})
     os.remove(os.path.join(tmp_path, "mixer_window.txt"))
@@ -281,7 +290,7 @@ def test_second_lo_harmonic_stands_apart_from_the_rf_tone(mean_step):
 
 
 def write_settling_case(folder, if_after, supply_after):
-    time = uneven_time(120e-9, 4e-12, seed=3)
+    time = uneven_time(CASE_STOP, 4e-12, seed=3)
     envelope = stepped(time, 60e-9, 0.05, if_after)
     zero = np.zeros_like(time)
     write_case(folder, 20e-9, time, {
@@ -312,5 +321,71 @@ def test_post_prints_a_window_settled_within_its_limits(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert set(figures_of(result.stdout)) == {"cg_db", "lo_rf_dbm", "lo2_rf_dbm", "idd_ma", "rs_if_ohm"}
-    assert "IF at if_out +0.03" in result.stdout
-    assert "supply current +0.75" in result.stdout
+    assert "IF at if_out (dB) +0.03" in result.stdout
+    assert "supply current (%) +0.75" in result.stdout
+
+
+def leak_case(folder, lo2_if_window, lo2_leak_window, trim=None, leak_supply=-2.0e-3):
+    """RF during the IF window only, and a 2 LO tone that differs between the two windows."""
+    time = uneven_time(CASE_STOP, 4e-12, seed=5)
+    rf_on = time < 100e-9
+    lo2 = np.where(rf_on, lo2_if_window, lo2_leak_window)
+    columns = {
+        "v(if_out)": 0.05 * np.cos(2 * math.pi * IF * time),
+        "v(rf)": np.where(rf_on, 0.02 * np.cos(2 * math.pi * RF * time), 0) + lo2 * np.sin(2 * math.pi * LO2 * time),
+        "i(vsup)": np.where(time < LEAK_START + 20e-9, -2.0e-3, leak_supply),
+        "v(ift)": 1e-3 * np.sin(2 * math.pi * IF * time),
+        "i(vift)": -1e-6 * np.sin(2 * math.pi * IF * time),
+    }
+    if trim is not None:
+        columns[TRIM] = trim(time)
+    write_case(folder, IF_START, time, columns)
+
+
+@pytest.mark.parametrize("if_window, leak_window", [(2e-4, 1e-4), (1e-4, 2e-4)])
+def test_second_lo_harmonic_comes_from_the_idle_window(tmp_path, if_window, leak_window):
+    leak_case(tmp_path, if_window, leak_window)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(figures_of(result.stdout)["lo2_rf_dbm"]) == pytest.approx(tones.dbm(leak_window), abs=0.05)
+
+
+@pytest.mark.parametrize("slope", [0.1e6, -0.1e6])
+def test_post_refuses_a_drifting_trim(tmp_path, slope):
+    # 100 mV/us moves the half means 4 mV apart in the IF window, against 2 mV
+    leak_case(tmp_path, 2e-4, 2e-4, trim=lambda time: 0.9 + slope * time)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "not settled" in result.stderr and "trim (mV)" in result.stderr
+    assert figures_of(result.stdout) == {}
+
+
+def test_post_takes_a_trim_drift_within_its_limit(tmp_path):
+    leak_case(tmp_path, 2e-4, 2e-4, trim=lambda time: 0.9 + 0.02e6 * time)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+
+def test_post_refuses_an_unsettled_leakage_window(tmp_path):
+    leak_case(tmp_path, 2e-4, 2e-4, leak_supply=-2.05e-3)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "leakage window supply current" in result.stderr
+
+
+@pytest.mark.parametrize("text, message", [("20e-9\n", "expected two numbers"),
+                                           ("20e-9 60e-9\n", "inside the IF window"),
+                                           ("20e-9 late\n", "could not convert")])
+def test_post_refuses_a_bad_window_file(tmp_path, text, message):
+    leak_case(tmp_path, 2e-4, 2e-4)
+    with open(os.path.join(tmp_path, "mixer_window.txt"), "w") as handle:
+        handle.write(text)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_mean_shift_keeps_its_sign():
+    time = np.linspace(0, 80e-9, 8001)
+    assert tones.mean_shift(time, np.where(time < 40e-9, 1.0, 1.003), 0, 80e-9) == pytest.approx(0.003, rel=1e-3)
+    assert tones.mean_shift(time, np.where(time < 40e-9, 1.003, 1.0), 0, 80e-9) == pytest.approx(-0.003, rel=1e-3)

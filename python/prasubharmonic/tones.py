@@ -5,6 +5,14 @@ import math
 import numpy as np
 
 
+# A settled window: the IF amplitude and the mean supply current agree between its halves, and the
+# swing loop's integrator holds. A loop tail of 300 ns passes the first two checks with 0.4 dB still
+# to come, so trim's own drift is checked too (2 mV between 40 ns halves is 50 mV/us).
+SETTLED_IF_DB = 0.05
+SETTLED_SUPPLY_PCT = 1.0
+SETTLED_TRIM_MV = 2.0
+
+
 class WaveformError(ValueError):
     """A waveform file or window that cannot give a trustworthy tone."""
 
@@ -164,6 +172,27 @@ def mean_change(time, values, start, stop):
     if before == 0:
         raise WaveformError("the mean over the first half is zero")
     return (after - before) / before
+
+
+def mean_shift(time, values, start, stop):
+    """Mean over the second half of [start, stop] less the mean over the first, in the values' own unit."""
+    first, second = halves(start, stop)
+    return mean(time, values, *second) - mean(time, values, *first)
+
+
+def window_changes(time, supply, trim, start, stop, signal=None, frequency=None):
+    """Settling figures of one window of the whole circuit, as (label, change, limit) triples.
+
+    The mean supply current and the swing loop's trim node must hold across the two halves, and
+    where a signal is given, its tone at frequency too. The limits are SETTLED_* above.
+    """
+    changes = [
+        ("supply current (%)", 100 * mean_change(time, supply, start, stop), SETTLED_SUPPLY_PCT),
+        ("trim (mV)", 1e3 * mean_shift(time, trim, start, stop), SETTLED_TRIM_MV),
+    ]
+    if signal is not None:
+        changes.insert(0, ("IF at if_out (dB)", tone_change_db(time, signal, frequency, start, stop), SETTLED_IF_DB))
+    return changes
 
 
 def check_settled(changes):
