@@ -8,7 +8,7 @@ comma := ,
 space := $(subst ,, )
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings mismatch offset model-records sheet-plots test check clean
+.PHONY: all setup tables vlib layout layout-png mixer sim flow crossings mismatch offset lo2-floor model-records sheet-plots test check clean
 
 all: tables vlib
 
@@ -79,6 +79,11 @@ mismatch: setup vlib layout
 offset: setup
 	signoff sim records/strongarm_offset.toml strongarm_offset --corner tt,ss_cold \
 	    -j $(JOBS) --out build/offset
+
+# 2 LO at the rf pin with an ideal drive at four swings, outside CI; recorded in doc/failures.md
+lo2-floor: setup vlib layout
+	signoff sim records/lo2_floor.toml lo2_floor --corner tt,ss_cold,ff_hot --at amp=0.39,0.45,0.50,0.56 \
+	    -j $(JOBS) --out build/lo2_floor
 
 # model curves (LO power, RF power and IF at tt, gain over every code at three
 # corners), outside CI; recorded in doc/model_records.md with their plots
