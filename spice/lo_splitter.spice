@@ -4,17 +4,17 @@
 
 * self-biased input inverter
 xcin sb lo sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, 0.66 kohm at 1.2 GHz against the gate, bottom plate on lo
-xmin_n x0 sb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ low threshold, so the stage keeps a gain over 2 at ss_cold
-xmin_p x0 sb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Wp = 4 Wn evens the edges of the 0.35 um PMOS
+xmin_n x0 sb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ low threshold, so the stage keeps a gain over 2 at ss_cold
+xmin_p x0 sb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 0.35 um is the kit's least for this PMOS, and Wp = 4 Wn evens the edges
 xrfb x0 sb vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ R_fb 50 kohm, loop pole far below the LO
 
 * second gain stage squares the LO at ss_cold
 * Two copies of the input inverter's devices rather than wider ones: the kit bins its
 * models by width, and one bin for both stages keeps their trip points equal.
-xmsq_n1 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsq_n2 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmsq_p1 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmsq_p2 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsq_n1 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmsq_n2 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmsq_p1 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsq_p2 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
 * inverter path and matched pass-gate path
 xminv_n a x1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
