@@ -4,17 +4,17 @@
 
 * self-biased input inverter
 xcin sb lo sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, 0.66 kohm at 1.2 GHz against the gate, bottom plate on lo
-xmin_n x0 sb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ low threshold keeps a gain over 2 at ss_cold
-xmin_p x0 sb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ the lvt PMOS's minimum length, with Wp = 4 Wn for even edges
+xmin_n x0 sb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ low threshold keeps a gain over 2 at ss_cold
+xmin_p x0 sb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ the lvt PMOS's minimum length, with Wp = 4.5 Wn for even edges
 xrfb x0 sb vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ R_fb 50 kohm, loop pole far below the LO
 
 * second gain stage squares the LO at ss_cold
 * We repeat the input inverter's devices here rather than widen them, because the kit bins
 * its models by width and a shared bin keeps the two trip points equal.
-xmsq_n1 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmsq_n2 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmsq_p1 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xmsq_p2 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.35 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xmsq_n1 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmsq_n2 x1 x0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmsq_p1 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xmsq_p2 x1 x0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 * inverter path and matched pass-gate path
 xminv_n a x1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
