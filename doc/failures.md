@@ -32,6 +32,21 @@ Each entry is a failure met in simulation while the first cut was built, with it
 
 **More filtering in the gate network starved ss_hot.** R_sh of 500 ohm with C_sh of 100 fF took the ss_hot swing from 0.24 to 0.13 V, with the tail already at its top (gate_shape, scratch copy).
 
+**The standard-threshold input stages stopped squaring a weak LO at ss_cold (V4).** At ss_cold and -6 dBm the squarer's output x1 swung only from 0.55 to 1.63 V and never flipped the cross-coupled pair, so the gates carried 0.0005 V (gate_shape). Each stage drew 2.4 uA there, with a gain at 1.2 GHz of 0.48 (inverter) and 0.45 (squarer) in an .ac at the self-biased point. With the pair removed from a scratch copy the old chain did square, so the failure is the drive into the pair as much as the small-signal gain. Low-threshold stages at today's 60 uA (1/2 um) still did not flip the pair at ss_cold (16 uA, gains 2.29 and 1.53). The stages are now low-threshold units of 1.2/0.15 um NMOS and 5.4/0.35 um PMOS (the lvt PMOS's shortest length), one unit in the inverter and two in the squarer, repeated rather than widened so both trip points fall in one model bin (different widths put them 100 mV apart at tt). Wp of 2 to 3 times Wn gave 8 to 31 % of differential h2 at the squares through the slow PMOS, and 4.5 times gives an even duty cycle. Gains at 1.2 GHz are 2.15 and 4.47 at ss_cold and 2.03 and 3.01 at ss_hot. ss_cold now holds 0.398, 0.398 and 0.395 V at -6, 0 and +6 dBm, and ss_lv_cold_plow 0.423 V (gate_shape). The cost is current: at tt with the LO running the splitter draws 1.599 mA against 1.542 mA, and with the LO idle the two stages draw 0.36 mA at tt against 0.13 mA. The self-bias loop's margin stays 63.9 to 85.2 degrees (losplit_loop, five corners and the crossing).
+
+**A common-mode load on lo_p and lo_n lowered gate_h2 but broke the supply (V1).** The in-phase 2.4 GHz current at lo_p comes mostly from the push-pull drivers, not from the switch gates. Each driver runs class AB, so it rectifies the LO: at tt the NMOS and PMOS drivers put out 21 and 32 uA at 2.4 GHz against 6.2 uA into mixer_core's lo_p, and at ff_cold 78 and 67 uA against 18.6 uA, where the drivers' DC current (0.177 mA) is under their fundamental (0.244 mA). So the ideal common-mode load of the design review still left about 3 %, and the attempts below are listed under gate_h2 in the design review table. Figures are h2_pct over h2_common_pct (%) from gate_shape, unless a scratch copy of its deck at 0 dBm is named.
+
+| Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | Splitter at tt (mA) |
+|---|---|---|---|---|---|---|
+| Before (gate_shape, design before this work) | 4.85 / 4.36 | 8.59 / 5.31 | 4.17 / 3.73 | 8.87 / 8.56 | 5.22 / 4.62 | 1.54 |
+| 1: NMOS load 12/0.15 on each output, gates on one node fed by 20 fF MIMs (gate_shape) | 3.64 / 3.11 | 8.49 / 2.83 | 3.35 / 2.15 | 3.98 / 3.88 | 2.90 / 2.40 | 2.39 |
+| 2: complementary pairs with tails (scratch, tt and ff_cold) | 4.68 / 4.56 to 7.82 / 7.54 | | | 4.47 / 4.17 to 5.82 / 5.69 | | 1.50 to 2.18 |
+| 3: NMOS and PMOS drivers' 2.4 GHz currents put in phase (PMOS 32/0.25, NMOS 9/0.3, scratch) | 3.67 / 3.03 | 9.49 / 3.23 | 3.38 / 2.22 | 4.81 / 4.61 | 3.45 / 2.89 | 1.89 |
+
+Attempt 1 sinks 0.18 mA a side at tt, and the load's MIMs, drain capacitance and drain-dependent current cost the outputs differential current, so the swing loop doubled the PMOS drivers' current. The splitter then drew 0.3 to 0.85 mA more and the slow corners lost swing (0.24 V at ss_hot). Narrower and wider loads (8 and 24 um) gave 3.4 to 3.5 % at tt for 2.27 to 2.47 mA. The tails of attempt 2 have no headroom at 1.62 V (the NMOS tail sat in triode at 0.19 V), and their nodes carried 19 to 22 mV of 2.4 GHz into the outputs. Attempt 3 costs the least current, but the balance between NMOS and PMOS moves with the corner. None went in. What is left is a driver whose output currents sum to a constant with small, held tail nodes together with a common-mode load, which these runs put well over the 0.25 mA the supply budget leaves.
+
+**A lower common mode moves 2 LO toward the switches' floor.** With attempt 1 in the mixer (tt and ff_hot, read from the bench's waveform without its settling check, because trim still drifted 7 to 15 mV between the halves on the loop of that time) 2 LO at the rf pin was -55.06 dBm against -55.07 dBm at tt and -53.49 against -55.48 dBm at ff_hot, while the LO fundamental fell by about 6 dB (the phase error between the gates went from 3 to about 1 degree). The drivers' common mode partly cancels the switches' own charge today, so lowering gate_h2 alone does not help lo2_leak.
+
 ## Gain spread attempts
 
 Each attempt gives the whole-circuit gain at the five corners from `signoff sim signoff/prasubharmonic.toml mixer --corner X --samples 0` (schematic), and cg_spread_db is the highest minus the lowest. The first cut spread 5.39 dB (4.72 dB at ss_hot to 10.10 dB at ff_cold, sign-off run in the README).
@@ -68,6 +83,21 @@ Each attempt gives the whole-circuit gain at the five corners from `signoff sim 
 **The drawn splitter took the supply over 2.8 mA (tt).** With the splitter drawn, the whole circuit drew 2.99 mA at tt (mixer bench, extracted cells): 0.22 mA goes into the wiring of the six rail-to-rail nodes, and the loop raised the tail to make up swing lost to wiring on lo_p and the ladder. The loop's target came down, the tail cap went back to nine times its reference, and the cap's reference went from 8 to 18 kohm with the mirror ratio doubled (the reference itself drew 0.13 mA). With the loop back in regulation at tt the whole circuit draws 2.64 mA there (mixer bench, extracted cells).
 
 **One of eight mismatch samples started with no swing (tt, sample 7).** With the reference follower 1.5 times the detector pair's width, the OTA's inputs sit only nVt ln 1.5 (14 mV) apart when there is no swing. In sample 7 of the lo_leak run the followers' and the OTA's mismatch cancelled that, so the integrator rested low with the tail and the drivers' header off: the mixer gave -47.7 dB and drew 1.49 mA (`signoff run signoff/prasubharmonic.toml`, extracted cells). The reference went back to twice the width (23 mV), and larger detector taps (20 fF over 20 fF, near half of lo_p's swing at the followers) keep the target near 0.2 V at the gates. A first try took the taps the wrong way (10 fF over 33 fF), which raised the target, railed the loop at tt and drew 2.80 mA there.
+
+## 2 LO at the rf pin
+
+The 2.4 GHz bin at the rf pin holds the switches' own channel charge, the drivers' common mode through both gate overlaps, and, while the RF runs, a product of the RF with the IF (RF - IF is exactly 2 LO). The mixer bench now stops the RF after the IF window and reads 2 LO 40 ns later over a 40 ns window with the RF idle, with the same settling check. At tt on the design before this work it read -55.45 dBm with the RF idle against -54.75 dBm with it, in the same run (`signoff sim signoff/prasubharmonic.toml mixer --corner tt --samples 0`).
+
+**The switches' own charge sits at the limit (floor, ideal drive).** `make lo2-floor` drives lo_p and lo_n with an ideal antiphase sine about mid-rail into the extracted 12-finger core, calibrated by the search's rule, with the RF idle. This is not a circuit of the IP; it shows what is left with nothing from the splitter.
+
+| Gate swing (V, tt) | tt (dBm) | ss_cold (dBm) | ff_hot (dBm) |
+|---|---|---|---|
+| 0.35 | -55.4 | -54.3 | -56.9 |
+| 0.40 | -53.7 | -52.8 | -55.0 |
+| 0.45 | -52.6 | -51.8 | -53.7 |
+| 0.50 | -51.4 | -50.7 | -52.4 |
+
+The floor rises about 2.5 dB for each 0.05 V of swing. Even at the bottom of the window ss_cold stays 0.7 dB over the limit with 12 fingers, so no swing in the window meets -55 dBm by itself, and the drivers' common mode decides the sign of the margin at each corner. The model gives 0.91 dB of gain spread at 0.40 V and 1.02 dB at 0.35 V with 12 fingers (model records, whole-path gain against swing), so a lower swing costs the spread little. With 8 fingers the design review measured -54.8, -54.0 and -56.0 dBm at tt, ss_cold and ff_hot at 0.45 V (schematic core), and the model gives 0.98 dB of spread at 0.45 V and 1.83 dB over the window. Eight fingers with a swing near 0.35 V is the combination that the floor table points to, about 2 dB under the 0.45 V figures by the slope above. It needs mixer_core redrawn, the replica and R_t re-picked, and the spread checked again, which was not done in this work.
 
 ## Mixer core
 
