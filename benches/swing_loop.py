@@ -10,8 +10,9 @@ from prasubharmonic import loop_probe  # noqa: E402
 
 
 def detector_input(words):
-    """The integrator's input device is the one PMOS whose gate is pk: move that gate to pk_in."""
-    if "pfet" in " ".join(words) and len(words) > 2 and words[2] == "pk":
+    """The integrator's input device is the one PMOS with its drain on trim and its gate on pk: move
+    that gate to pk_in. The park comparator keeps the real pk."""
+    if "pfet" in " ".join(words) and len(words) > 2 and words[1] == "trim" and words[2] == "pk":
         words[2] = "pk_in"
         return True
     return False
@@ -22,7 +23,7 @@ def main():
         open(os.environ["SIGNOFF_NETLIST"]).read(), "lo_splitter_swing", ["pk", "pk_in"], detector_input
     )
     if moved != 1:
-        raise SystemExit("swing_loop: expected one PMOS gate on pk, found %d" % moved)
+        raise SystemExit("swing_loop: expected one PMOS from trim gated by pk, found %d" % moved)
     return loop_probe.run("swing_loop", "lo_splitter_swing", text, ["pm_deg", "f_cross_mhz", "loop_low"])
 
 

@@ -84,22 +84,53 @@ xmclb cmo cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * drivers' PMOS bias, a mirror of the trim current
 xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ an eighth of one driver's PMOS
 xcbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
-xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ set by the swing loop, a switch at the top of trim
+xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so it stays saturated under vbp at 1.62 V
 
-* Cap on the trim current, so that the drivers' current stays bounded while the LO is idle and
-* the integrator rails.
-xmlim tx bq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the reference, about 0.93 mA a driver at tt
-xmtref bq bq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the current follows supply over R
-xrtref vdd bq vss sky130_fd_pr__res_high_po w=0.35 l=17.1 $ 18 kohm, about 58 uA
+* Cap on the trim current, a mirror of the constant-gm reference. It bounds the drivers' current
+* while the loop is out of regulation, and leaves the loop its range at both slow corners.
+xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4.25 times the reference
+
+* Constant-gm reference, a beta multiplier whose current goes as 1/R, with its start-up
+xmbn1 bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn2 bpg bn bns vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbn bns vss vss sky130_fd_pr__res_high_po w=0.35 l=4 $ about 5 kohm, 29 uA at tt
+xmbp1 bn bpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp2 bpg bpg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsu1 bpg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsu2 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, so xmsu3 holds su low once bn is up
+xmsu3 su bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Park. While the LO is idle trim is tied to vpark, the gate of a quarter copy of xmtrim over a
+* quarter copy of xmlim, fed near the working current, so every LO start settles small-signal.
+xmbp3 vpark bpg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1.5 times the reference at full scale
+xmtpk vpark vpark tpk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlpk tpk bn vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=1 ad=0.61 as=0.61 pd=4.82 ps=4.82
+xmpkn trim park vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpkp trim run vpark vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Park comparator, pk against rh, three quarters of V_ofs under the regulated level
+xmct_pk ct pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq1 qa pk ct vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq2 cmp rh ct vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqn1 qa qa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqn2 cmp qa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi1n park cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi1p park cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi2n run park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi2p run park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Detector common modes. The taps sit V_ofs under the reference follower's gate, and the loop
 * holds the taps' swing where the full-wave peak follower makes up V_ofs. V_ofs is
 * vdd R_ofs / 42 kohm, so the target moves with R_ofs (the two lower resistors keep 30 kohm).
+* R_ofs is tapped for the park comparator's reference.
 xrcm1 vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=11.08 $ 12 kohm
-xrofs vcm vcmd vss sky130_fd_pr__res_high_po w=0.35 l=2.05 $ R_ofs
+xrofs1 vcm vcmh vss sky130_fd_pr__res_high_po w=0.35 l=1.36 $ R_ofs tapped a quarter up from vcmd
+xrofs2 vcmh vcmd vss sky130_fd_pr__res_high_po w=0.35 l=0.54
+xrofs3 vcmh vcmd vss sky130_fd_pr__res_high_po w=0.35 l=0.54
 xrcm2 vcmd vss vss sky130_fd_pr__res_high_po w=0.35 l=26.13 $ 30 kohm less R_ofs
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xccmd vcmd vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
+xccmh vcmh vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * loop bias, about 15 uA at tt
 xrref vdd bt vss sky130_fd_pr__res_high_po w=0.35 l=59.2 $ 60 kohm, sets only the loop's small currents
@@ -117,15 +148,18 @@ xmdn vdd dn pk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xcpk pk vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF hold, 4 mV droop between peaks
 xmspk pk bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA, a sixteenth of the bias
 
-* reference follower, the detector pair's total width at the same current
+* reference followers, the detector pair's total width at the same current
 xmdr vdd vcm rs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcrs rs vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmsrs rs bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdh vdd vcmh rh vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmsrh rh bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrator: PMOS-input OTA into C_int on trim
 xmsp pb bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpt ot pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpt ott pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmoff ot park ott vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the tail while parked, so the switches need not overpower the OTA
 xmp1 oa rs ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain of about 100, so the offset from trim's level stays small
 xmp2 trim pk ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
