@@ -44,6 +44,11 @@ rload if_out 0 5k
 iref_cal iref 0 dc 10u
 xbias iref c0 c1 c2 c3 c4 c5 vbias rep tgt vdd 0 gate_bias
 
+* Ceiling probe: for one operating point trim is pulled to the supply, so the trim device
+* carries the cap's current. The resistor stays at 1 Tohm otherwise.
+rceiling xlosplit.trim trim_pull 1e12
+vceiling trim_pull 0 {vdd}
+
 * calibration code bits
 vc0 c0_s 0 dc 0
 rc0 c0_s c0 50
@@ -81,13 +86,22 @@ end
 op
 let vbias_cal = v(vbias)
 echo "$&code $&vbias_cal" > gate_code.txt
+
+* the drivers' current ceiling, with trim pulled up
+alter rceiling = 1
+op
+let ceiling = @m.xlosplit.xmtrim.msky130_fd_pr__nfet_01v8[id]
+echo "$&ceiling" > gate_ceiling.txt
+alter rceiling = 1e12
 destroy all
 
 * the post reads the figures; nothing is printed here, so an unsettled window gives none
-save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_port) v(if_out) i(vsplit)
+save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_port) v(if_out) i(vsplit) @m.xlosplit.xmpa_drv.msky130_fd_pr__pfet_01v8[id] @m.xlosplit.xmpb_drv.msky130_fd_pr__pfet_01v8[id] @m.xlosplit.xmtrim.msky130_fd_pr__nfet_01v8[id]
 tran 20p $&tend $&tsave 20p
 echo "$&tsettle $&tsecond $&tthird" > gate_window.txt
-wrdata gate_wave.txt v(xmixer.g1) v(xmixer.g2) v(rf) v(if_port) v(if_out) i(vsplit)
+let drivers = @m.xlosplit.xmpa_drv.msky130_fd_pr__pfet_01v8[id] + @m.xlosplit.xmpb_drv.msky130_fd_pr__pfet_01v8[id]
+let trim_current = @m.xlosplit.xmtrim.msky130_fd_pr__nfet_01v8[id]
+wrdata gate_wave.txt v(xmixer.g1) v(xmixer.g2) v(rf) v(if_port) v(if_out) i(vsplit) drivers trim_current
 .endc
 
 .end

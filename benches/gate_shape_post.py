@@ -14,7 +14,7 @@ IF_HZ = 25e6
 WINDOW_S = 80e-9
 LEVELS = ["m6dbm", "0dbm", "p6dbm"]
 NOMINAL = "0dbm"
-COLUMNS = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_port)", "v(if_out)", "i(vsplit)"]
+COLUMNS = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_port)", "v(if_out)", "i(vsplit)", "drivers", "trim_current"]
 
 # halves of each window that must agree before any figure is printed
 SETTLED_GATE_DB = 0.05
@@ -68,6 +68,9 @@ def swing_change_db(time, wave, start, stop):
 
 def figures(folder):
     code, vbias = read_numbers(os.path.join(folder, "gate_code.txt"), 2)
+    (ceiling,) = read_numbers(os.path.join(folder, "gate_ceiling.txt"), 1)
+    if ceiling <= 0:
+        raise tones.WaveformError(f"gate_ceiling.txt: the trim device's ceiling current is {ceiling:g} A")
     starts = read_numbers(os.path.join(folder, "gate_window.txt"), len(LEVELS))
     time, wave = tones.read_wrdata(os.path.join(folder, "gate_wave.txt"), COLUMNS)
 
@@ -107,7 +110,14 @@ def figures(folder):
         "cg_port_db": tones.amplitude_db(tones.tone(time, wave["v(if_port)"], IF_HZ, start, stop), rf_tone),
         "cg_if_db": tones.amplitude_db(tones.tone(time, wave["v(if_out)"], IF_HZ, start, stop), rf_tone),
         "split_ma": -1e3 * tones.mean(time, wave["i(vsplit)"], start, stop),
+        "drivers_ma": 1e3 * tones.mean(time, wave["drivers"], start, stop),
+        "trim_ua": 1e6 * tones.mean(time, wave["trim_current"], start, stop),
+        "ceiling_ua": 1e6 * ceiling,
     })
+
+    # actuator headroom: the share of the ceiling the trim current leaves, least over the levels
+    used = [tones.mean(time, wave["trim_current"], begin, begin + WINDOW_S) / ceiling for begin in starts]
+    values["headroom_pct"] = 100 * (1 - max(used))
     return values
 
 

@@ -24,7 +24,7 @@ def main():
     )
     if moved != 1:
         raise SystemExit("swing_loop: expected one PMOS from trim gated by pk, found %d" % moved)
-    return loop_probe.run("swing_loop", "lo_splitter_swing", text, ["pm_deg", "f_cross_mhz", "loop_low"])
+    return loop_probe.run("swing_loop", "lo_splitter_swing", text, ["pm_deg", "f_cross_mhz", "loop_low", "trim_v", "trim_drift_mv", "trim_hold_mv", "pk_error_mv"])
 
 
 if __name__ == "__main__":

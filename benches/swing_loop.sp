@@ -4,7 +4,7 @@ swing_loop: LO splitter swing loop, loop gain by voltage injection at the integr
 * In that copy the OTA's input on the detector output pk moves to a port pk_in, and the
 * probe below sits in series between them. That gate draws no current, so the voltage
 * ratio alone is the loop gain. The loop only exists with the LO running, so the probe
-* is a transient one: six tones on one 500 ns window.
+* is a transient one: six tones on one 1 us window, read only once the loop has settled.
 
 vdd vdd 0 {vdd}
 vlo lo_src 0 sin(0 0.632 1.2g)
@@ -30,13 +30,14 @@ rc4 c4_s c4 50
 vc5 c5_s 0 dc 0
 rc5 c5_s c5 50
 
-* probe tones at 2, 4, 6, 10, 16 and 30 MHz, 1 mV each, from 900 ns
-vprobe pk_in pk_mid sin(0 1m 2meg 900n)
-vprobe2 pk_mid pk_mid2 sin(0 1m 4meg 900n)
-vprobe3 pk_mid2 pk_mid3 sin(0 1m 6meg 900n)
-vprobe4 pk_mid3 pk_mid4 sin(0 1m 10meg 900n)
-vprobe5 pk_mid4 pk_mid5 sin(0 1m 16meg 900n)
-vprobe6 pk_mid5 pk sin(0 1m 30meg 900n)
+* Probe tones at 1, 2, 3, 4, 6 and 10 MHz, 1 mV each, from 800 ns. Each is a whole number of
+* cycles in the 1 us window from 1000 ns, which also leaves their start-up 200 ns.
+vprobe pk_in pk_mid sin(0 1m 1meg 800n)
+vprobe2 pk_mid pk_mid2 sin(0 1m 2meg 800n)
+vprobe3 pk_mid2 pk_mid3 sin(0 1m 3meg 800n)
+vprobe4 pk_mid3 pk_mid4 sin(0 1m 4meg 800n)
+vprobe5 pk_mid4 pk_mid5 sin(0 1m 6meg 800n)
+vprobe6 pk_mid5 pk sin(0 1m 10meg 800n)
 
 .control
 set noaskquit
@@ -52,24 +53,63 @@ foreach bit 5 4 3 2 1 0
 end
 destroy all
 
-* 1 us for the loop to start from its idle state and the tones to settle, then 500 ns of window
-save v(pk) v(pk_in)
-tran 5p 1500n 1000n
-linearize v(pk) v(pk_in)
+* The LO runs from the operating point, where the loop is parked, so the loop starts small-signal.
+* 800 ns for it to settle, then 200 ns for the tones to start and 1 us of window.
+save v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park)
+tran 5p 2000n 300n
+linearize v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park)
+let tstep = time[1] - time[0]
+
+* the loop must be running and settled before the tones start, and hold across the window
+let early = (time ge 500n) * (time lt 650n)
+let late = (time ge 650n) * (time lt 800n)
+let window = (time ge 1000n) * (time lt 2000n)
+let trim_early = sum(early * v(xdut.trim))/sum(early)
+let trim_late = sum(late * v(xdut.trim))/sum(late)
+let trim_window = sum(window * v(xdut.trim))/sum(window)
+let error_late = sum(late * (v(pk) - v(xdut.rs)))/sum(late)
+let drift_mv = 1e3*abs(trim_late - trim_early)
+let hold_mv = 1e3*abs(trim_window - trim_late)
+let error_mv = 1e3*error_late
+let parked = vecmax((time ge 500n) * v(xdut.park))
+echo "trim_v = $&trim_late"
+echo "trim_drift_mv = $&drift_mv"
+echo "trim_hold_mv = $&hold_mv"
+echo "pk_error_mv = $&error_mv"
+let settled = 1
+if parked > high/2
+  echo "no figure: the park comparator still holds trim after 500 ns"
+  let settled = 0
+end
+if abs(error_mv) > 5
+  echo "no figure: the loop is out of regulation, pk sits $&error_mv mV from rs before the probe"
+  let settled = 0
+end
+if drift_mv > 2
+  echo "no figure: trim moved $&drift_mv mV between 500 to 650 ns and 650 to 800 ns (limit 2 mV)"
+  let settled = 0
+end
+if hold_mv > 2
+  echo "no figure: trim's mean over the window differs by $&hold_mv mV from before the probe (limit 2 mV)"
+  let settled = 0
+end
+
 let n = length(time)
-let last = n - 2
-let phase = 2*pi*(time[0,last] - time[0])/500n
-let ret = v(pk)[0,last]
-let inj = v(pk_in)[0,last]
+let first = floor((1000n - time[0])/tstep + 0.5)
+let count = floor(1u/tstep + 0.5)
+let last = first + count - 1
+let phase = 2*pi*(time[first,last] - time[first])/1u
+let ret = v(pk)[first,last]
+let inj = v(pk_in)[first,last]
 
 * loop gain -v(pk)/v(pk_in) at each tone
 let bins = vector(6)
 let bins[0] = 1
 let bins[1] = 2
 let bins[2] = 3
-let bins[3] = 5
-let bins[4] = 8
-let bins[5] = 15
+let bins[3] = 4
+let bins[4] = 6
+let bins[5] = 10
 let loop_mag = vector(6)
 let loop_deg = vector(6)
 let k = 0
@@ -92,7 +132,7 @@ while k < 5
     if loop_mag[k] >= 1
       if loop_mag[k+1] < 1
         let x = ln(loop_mag[k])/(ln(loop_mag[k]) - ln(loop_mag[k+1]))
-        let f_cross = 2e6*exp(ln(bins[k]) + x*(ln(bins[k+1]) - ln(bins[k])))
+        let f_cross = 1e6*exp(ln(bins[k]) + x*(ln(bins[k+1]) - ln(bins[k])))
         let deg_cross = loop_deg[k] + x*(loop_deg[k+1] - loop_deg[k])
         let found = 1
       end
@@ -100,15 +140,18 @@ while k < 5
   end
   let k = k + 1
 end
+if found = 0
+  echo "no figure: no crossover between 1 and 10 MHz"
+end
 if found = 1
-  let pm = 180 + deg_cross
-  let f_cross_mhz = f_cross/1e6
-  let loop_low = loop_mag[0]
-  echo "loop_low = $&loop_low"
-  echo "f_cross_mhz = $&f_cross_mhz"
-  echo "pm_deg = $&pm"
-else
-  echo "no crossover between 2 and 30 MHz"
+  if settled = 1
+    let pm = 180 + deg_cross
+    let f_cross_mhz = f_cross/1e6
+    let loop_low = loop_mag[0]
+    echo "loop_low = $&loop_low"
+    echo "f_cross_mhz = $&f_cross_mhz"
+    echo "pm_deg = $&pm"
+  end
 end
 quit
 .endc

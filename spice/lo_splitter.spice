@@ -88,7 +88,7 @@ xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 
 * Cap on the trim current, a mirror of the constant-gm reference. It bounds the drivers' current
 * while the loop is out of regulation, and leaves the loop its range at both slow corners.
-xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ 4.25 times the reference
+xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the reference
 
 * Constant-gm reference, a beta multiplier whose current goes as 1/R, with its start-up
 xmbn1 bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,9 +104,9 @@ xmsu3 su bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 * quarter copy of xmlim, fed near the working current, so every LO start settles small-signal.
 xmbp3 vpark bpg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1.5 times the reference at full scale
 xmtpk vpark vpark tpk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlpk tpk bn vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=1 ad=0.61 as=0.61 pd=4.82 ps=4.82
-xmpkn trim park vpark vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpkp trim run vpark vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlpk tpk bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xmpkn trim park vpark vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so the switch still conducts near 0.9 V at 1.62 V and -40 C
+xmpkp trim run vpark vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Park comparator, pk against rh, three quarters of V_ofs under the regulated level
 xmct_pk ct pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -124,10 +124,10 @@ xmi2p run park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * vdd R_ofs / 42 kohm, so the target moves with R_ofs (the two lower resistors keep 30 kohm).
 * R_ofs is tapped for the park comparator's reference.
 xrcm1 vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=11.08 $ 12 kohm
-xrofs1 vcm vcmh vss sky130_fd_pr__res_high_po w=0.35 l=1.36 $ R_ofs tapped a quarter up from vcmd
+xrofs1 vcm vcmh vss sky130_fd_pr__res_high_po w=0.35 l=1.1 $ R_ofs, about 2.75 kohm, tapped near a quarter up from vcmd
 xrofs2 vcmh vcmd vss sky130_fd_pr__res_high_po w=0.35 l=0.54
 xrofs3 vcmh vcmd vss sky130_fd_pr__res_high_po w=0.35 l=0.54
-xrcm2 vcmd vss vss sky130_fd_pr__res_high_po w=0.35 l=26.13 $ 30 kohm less R_ofs
+xrcm2 vcmd vss vss sky130_fd_pr__res_high_po w=0.35 l=26.39 $ 30 kohm less R_ofs
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xccmd vcmd vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xccmh vcmh vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -164,7 +164,7 @@ xmp1 oa rs ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp2 trim pk ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2 trim oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C_int 0.3 pF
+xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ C_int 0.55 pF, crossover 4 MHz at ff_cold and 1 MHz at tt
 
 * estimated wire loads until the redraw, from the last drawing's extraction
 cw_x0 x0 vss 10f

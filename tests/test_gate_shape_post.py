@@ -13,7 +13,8 @@ RF = 2.425e9
 LO = 1.2e9
 IF = 25e6
 STARTS = [20e-9, 120e-9, 220e-9]
-COLUMNS = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_port)", "v(if_out)", "i(vsplit)"]
+COLUMNS = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_port)", "v(if_out)", "i(vsplit)", "drivers", "trim_current"]
+CEILING = 100e-6
 
 
 def level_of(time):
@@ -21,7 +22,7 @@ def level_of(time):
 
 
 def write_case(folder, swings=(0.30, 0.45, 0.52), h2=((0.01, 0.02), (0.012, 0.006), (0.03, 0.01)),
-               h3=((0.02, 0.01), (0.015, 0.025), (0.01, 0.01)), step=None):
+               h3=((0.02, 0.01), (0.015, 0.025), (0.01, 0.01)), step=None, trims=(40e-6, 60e-6, 50e-6)):
     """Three LO levels, each window from STARTS[k] for 80 ns; step = (column, level, factor) scales
     one column's signal over the second half of that window."""
     generator = np.random.default_rng(4)
@@ -43,6 +44,8 @@ def write_case(folder, swings=(0.30, 0.45, 0.52), h2=((0.01, 0.02), (0.012, 0.00
         "v(if_port)": 0.004 * np.cos(2 * math.pi * IF * time + 1.0),
         "v(if_out)": 0.9 + 0.03 * np.cos(2 * math.pi * IF * time + 2.0),
         "i(vsplit)": np.full_like(time, -1.5e-3),
+        "drivers": 0.6e-3 + 0.2e-3 * np.cos(2 * math.pi * LO * time),
+        "trim_current": np.asarray(trims)[level],
     }
     if step is not None:
         name, index, factor = step
@@ -64,6 +67,8 @@ def write_case(folder, swings=(0.30, 0.45, 0.52), h2=((0.01, 0.02), (0.012, 0.00
         handle.write(" ".join(f"{start:.9e}" for start in STARTS) + "\n")
     with open(os.path.join(folder, "gate_code.txt"), "w") as handle:
         handle.write("24 0.684\n")
+    with open(os.path.join(folder, "gate_ceiling.txt"), "w") as handle:
+        handle.write(f"{CEILING:.6e}\n")
 
 
 def run_post(folder):
@@ -95,7 +100,20 @@ def test_known_swing_harmonics_and_conversion(tmp_path):
     assert values["cg_port_db"] == pytest.approx(20 * math.log10(0.4), abs=0.03)
     assert values["cg_if_db"] == pytest.approx(20 * math.log10(3.0), abs=0.03)
     assert values["split_ma"] == pytest.approx(1.5, rel=1e-4)
+    assert values["drivers_ma"] == pytest.approx(0.6, rel=1e-3)
+    assert values["trim_ua"] == pytest.approx(60, rel=1e-4)
+    assert values["ceiling_ua"] == pytest.approx(100, rel=1e-4)
+    assert values["headroom_pct"] == pytest.approx(40, abs=1e-3)
     assert "note: second half of each window" in result.stdout
+
+
+def test_headroom_is_the_least_over_the_levels(tmp_path):
+    write_case(tmp_path, trims=(85e-6, 30e-6, 20e-6))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures_of(result.stdout)
+    assert values["trim_ua"] == pytest.approx(30, rel=1e-4)
+    assert values["headroom_pct"] == pytest.approx(15, abs=1e-3)
 
 
 def test_worst_and_extremes_in_the_other_order(tmp_path):
@@ -146,6 +164,8 @@ def test_if_off_the_nominal_level_is_not_judged(tmp_path):
 @pytest.mark.parametrize("remove, garble, message", [
     ("gate_wave.txt", None, "cannot read"),
     ("gate_code.txt", None, "cannot read"),
+    ("gate_ceiling.txt", None, "cannot read"),
+    (None, ("gate_ceiling.txt", "0\n"), "ceiling current is 0"),
     (None, ("gate_window.txt", "2e-8 1.2e-7\n"), "expected 3 numbers"),
     (None, ("gate_code.txt", "24 zero\n"), "could not convert"),
     (None, ("gate_window.txt", "2e-8 1.2e-7 5e-7\n"), "outside the waveform"),

@@ -38,7 +38,8 @@ def probed_splitter(text, copy_name, ports, retarget):
 def run(bench, copy_name, probed_text, figures):
     """Write the probed copy and the bench's deck in $SIGNOFF_DIR, run ngspice, print figures.
 
-    Returns the exit code: 1 when ngspice fails or prints no pm_deg.
+    Returns the exit code: 1 when ngspice fails or prints no pm_deg, with the deck's own
+    "no figure: ..." reasons first on stderr.
     """
     work = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -59,6 +60,10 @@ def run(bench, copy_name, probed_text, figures):
     pattern = r"^(%s) = ([-+0-9.eE]+)\s*$" % "|".join(figures)
     found = re.findall(pattern, result.stdout, re.M)
     if result.returncode != 0 or not any(name == "pm_deg" for name, _ in found):
+        reasons = re.findall(r"^no figure: .*$", result.stdout, re.M)
+        if result.returncode != 0:
+            reasons.append("ngspice exited with %d" % result.returncode)
+        sys.stderr.write("%s: %s\n" % (bench, "; ".join(reasons) or "ngspice printed no pm_deg"))
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         return 1
     for name, value in found:
