@@ -18,13 +18,42 @@ def detector_input(words):
     return False
 
 
+# the loop's state before and across the probe window
+DRIFT_MV = 2
+HOLD_MV = 2
+ERROR_MV = 5
+
+
+def settled(values):
+    """Reasons why the probe did not read a settled, running loop."""
+    needed = ["trim_drift_mv", "trim_hold_mv", "pk_error_mv", "park_v", "supply_v"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        return ["the deck printed no %s" % ", ".join(missing)]
+    reasons = []
+    if values["park_v"] > values["supply_v"] / 2:
+        reasons.append("the park comparator still held trim after 500 ns (park at %.3g V)" % values["park_v"])
+    if abs(values["pk_error_mv"]) > ERROR_MV:
+        reasons.append("the loop is out of regulation, pk sits %.3g mV from rs before the probe (limit %g mV)"
+                       % (values["pk_error_mv"], ERROR_MV))
+    if values["trim_drift_mv"] > DRIFT_MV:
+        reasons.append("trim moved %.3g mV between 500 to 650 ns and 650 to 800 ns (limit %g mV)"
+                       % (values["trim_drift_mv"], DRIFT_MV))
+    if values["trim_hold_mv"] > HOLD_MV:
+        reasons.append("trim's mean over the window is %.3g mV from its mean before the probe (limit %g mV)"
+                       % (values["trim_hold_mv"], HOLD_MV))
+    return reasons
+
+
 def main():
     text, moved = loop_probe.probed_splitter(
         open(os.environ["SIGNOFF_NETLIST"]).read(), "lo_splitter_swing", ["pk", "pk_in"], detector_input
     )
     if moved != 1:
         raise SystemExit("swing_loop: expected one PMOS from trim gated by pk, found %d" % moved)
-    return loop_probe.run("swing_loop", "lo_splitter_swing", text, ["pm_deg", "f_cross_mhz", "loop_low", "trim_v", "trim_drift_mv", "trim_hold_mv", "pk_error_mv"])
+    figures = ["pm_deg", "f_cross_mhz", "loop_low", "trim_v", "trim_drift_mv", "trim_hold_mv", "pk_error_mv",
+               "park_v", "supply_v"]
+    return loop_probe.run("swing_loop", "lo_splitter_swing", text, figures, judge=settled)
 
 
 if __name__ == "__main__":

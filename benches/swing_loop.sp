@@ -55,44 +55,31 @@ destroy all
 
 * The LO runs from the operating point, where the loop is parked, so the loop starts small-signal.
 * 800 ns for it to settle, then 200 ns for the tones to start and 1 us of window.
-save v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park)
+save v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
 tran 5p 2000n 300n
-linearize v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park)
+linearize v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
 let tstep = time[1] - time[0]
 
-* the loop must be running and settled before the tones start, and hold across the window
+* The loop must be running and settled before the tones start, and hold across the window;
+* swing_loop.py judges these figures and prints no margin without them.
 let early = (time ge 500n) * (time lt 650n)
 let late = (time ge 650n) * (time lt 800n)
 let window = (time ge 1000n) * (time lt 2000n)
-let trim_early = sum(early * v(xdut.trim))/sum(early)
-let trim_late = sum(late * v(xdut.trim))/sum(late)
-let trim_window = sum(window * v(xdut.trim))/sum(window)
-let error_late = sum(late * (v(pk) - v(xdut.rs)))/sum(late)
+let trim_early = mean(early * v(xdut.trim))/mean(early)
+let trim_late = mean(late * v(xdut.trim))/mean(late)
+let trim_window = mean(window * v(xdut.trim))/mean(window)
+let error_late = mean(late * (v(pk) - v(xdut.rs)))/mean(late)
 let drift_mv = 1e3*abs(trim_late - trim_early)
 let hold_mv = 1e3*abs(trim_window - trim_late)
 let error_mv = 1e3*error_late
-let parked = vecmax((time ge 500n) * v(xdut.park))
+let park_v = vecmax((time ge 500n) * v(xdut.park))
+let supply_v = mean(v(vdd))
 echo "trim_v = $&trim_late"
 echo "trim_drift_mv = $&drift_mv"
 echo "trim_hold_mv = $&hold_mv"
 echo "pk_error_mv = $&error_mv"
-let settled = 1
-if parked > high/2
-  echo "no figure: the park comparator still holds trim after 500 ns"
-  let settled = 0
-end
-if abs(error_mv) > 5
-  echo "no figure: the loop is out of regulation, pk sits $&error_mv mV from rs before the probe"
-  let settled = 0
-end
-if drift_mv > 2
-  echo "no figure: trim moved $&drift_mv mV between 500 to 650 ns and 650 to 800 ns (limit 2 mV)"
-  let settled = 0
-end
-if hold_mv > 2
-  echo "no figure: trim's mean over the window differs by $&hold_mv mV from before the probe (limit 2 mV)"
-  let settled = 0
-end
+echo "park_v = $&park_v"
+echo "supply_v = $&supply_v"
 
 let n = length(time)
 let first = floor((1000n - time[0])/tstep + 0.5)
@@ -144,14 +131,12 @@ if found = 0
   echo "no figure: no crossover between 1 and 10 MHz"
 end
 if found = 1
-  if settled = 1
-    let pm = 180 + deg_cross
-    let f_cross_mhz = f_cross/1e6
-    let loop_low = loop_mag[0]
-    echo "loop_low = $&loop_low"
-    echo "f_cross_mhz = $&f_cross_mhz"
-    echo "pm_deg = $&pm"
-  end
+  let pm = 180 + deg_cross
+  let f_cross_mhz = f_cross/1e6
+  let loop_low = loop_mag[0]
+  echo "loop_low = $&loop_low"
+  echo "f_cross_mhz = $&f_cross_mhz"
+  echo "pm_deg = $&pm"
 end
 quit
 .endc

@@ -35,11 +35,12 @@ def probed_splitter(text, copy_name, ports, retarget):
     return "\n".join(out) + "\n", moved
 
 
-def run(bench, copy_name, probed_text, figures):
+def run(bench, copy_name, probed_text, figures, judge=None):
     """Write the probed copy and the bench's deck in $SIGNOFF_DIR, run ngspice, print figures.
 
-    Returns the exit code: 1 when ngspice fails or prints no pm_deg, with the deck's own
-    "no figure: ..." reasons first on stderr.
+    judge({name: value}) returns the reasons, if any, why the probe's reading is not to be
+    trusted. Returns the exit code: 1 when ngspice fails, prints no pm_deg or is judged
+    unsettled, with the reasons first on stderr.
     """
     work = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
@@ -59,11 +60,15 @@ def run(bench, copy_name, probed_text, figures):
         handle.write(result.stdout + result.stderr)
     pattern = r"^(%s) = ([-+0-9.eE]+)\s*$" % "|".join(figures)
     found = re.findall(pattern, result.stdout, re.M)
-    if result.returncode != 0 or not any(name == "pm_deg" for name, _ in found):
-        reasons = re.findall(r"^no figure: .*$", result.stdout, re.M)
-        if result.returncode != 0:
-            reasons.append("ngspice exited with %d" % result.returncode)
-        sys.stderr.write("%s: %s\n" % (bench, "; ".join(reasons) or "ngspice printed no pm_deg"))
+    reasons = re.findall(r"^no figure: (.*)$", result.stdout, re.M)
+    if result.returncode != 0:
+        reasons.append("ngspice exited with %d" % result.returncode)
+    if not any(name == "pm_deg" for name, _ in found) and not reasons:
+        reasons.append("ngspice printed no pm_deg")
+    if judge is not None and not reasons:
+        reasons += judge({name: float(value) for name, value in found})
+    if reasons:
+        sys.stderr.write("%s: no figure: %s\n" % (bench, "; ".join(reasons)))
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         return 1
     for name, value in found:
