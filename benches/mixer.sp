@@ -64,7 +64,7 @@ vift ift 0 dc 0 sin(0 1m 25meg {ton} 0 0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_out) v(rf) i(vsup) v(ift) i(vift) v(xdut.xlosplit.trim) v(done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
+save v(if_out) v(rf) i(vsup) v(ift) i(vift) v(xdut.xlosplit.vbp) v(done) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5)
 tran 1n $&tend 0 1n uic
 
 * calibration must be done before the LO starts
@@ -84,7 +84,7 @@ if t_done > 0
     end
     echo "code = $&code"
     echo "$&wstart $&lstart" > mixer_window.txt
-    wrdata mixer_wave.txt v(if_out) v(rf) i(vsup) v(ift) i(vift) v(xdut.xlosplit.trim)
+    wrdata mixer_wave.txt v(if_out) v(rf) i(vsup) v(ift) i(vift) v(xdut.xlosplit.vbp)
   end
 end
 .endc

@@ -15,7 +15,7 @@ IF_HZ = 25e6
 WINDOW_S = 80e-9
 LEAK_WINDOW_S = 40e-9
 IF_NEIGHBOURS_HZ = [12.5e6, 25e6, 37.5e6, 50e6, 62.5e6, 75e6, 100e6]
-COLUMNS = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)", "v(xdut.xlosplit.trim)"]
+COLUMNS = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)", "v(xdut.xlosplit.vbp)"]
 
 
 def read_windows(folder):
@@ -48,9 +48,9 @@ def figures(folder):
     leak_stop = leak_start + LEAK_WINDOW_S
     time, wave = tones.read_wrdata(os.path.join(folder, "mixer_wave.txt"), COLUMNS)
 
-    trim = wave["v(xdut.xlosplit.trim)"]
-    changes = tones.window_changes(time, wave["i(vsup)"], trim, start, stop, wave["v(if_out)"], IF_HZ)
-    leak_changes = tones.window_changes(time, wave["i(vsup)"], trim, leak_start, leak_stop)
+    actuator = wave["v(xdut.xlosplit.vbp)"]
+    changes = tones.window_changes(time, wave["i(vsup)"], actuator, start, stop, wave["v(if_out)"], IF_HZ)
+    leak_changes = tones.window_changes(time, wave["i(vsup)"], actuator, leak_start, leak_stop)
     report_changes("IF window", changes)
     report_changes("leakage window (RF idle)", leak_changes)
     tones.check_settled(changes + [("leakage window " + label, change, limit)

@@ -135,9 +135,9 @@ def tran_run(folder, code, lo_amp=LO_AMP, rf_amp=RF_AMP):
     bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
     start, stop = WINDOW
     run_deck(folder, "model_tran", {"lo_amp": lo_amp, "rf_amp": rf_amp, "tstart": start, "tstop": stop, **bits})
-    columns = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_out)", "i(vsplit)", "v(xlosplit.trim)"]
+    columns = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_out)", "i(vsplit)", "v(xlosplit.vbp)"]
     time, wave = tones.read_wrdata(folder / "model_wave", columns)
-    changes = tones.window_changes(time, wave["i(vsplit)"], wave["v(xlosplit.trim)"], start, stop,
+    changes = tones.window_changes(time, wave["i(vsplit)"], wave["v(xlosplit.vbp)"], start, stop,
                                    wave["v(if_out)"], F_IF)
     print("note: transient window, second half against the first: "
           + ", ".join(f"{label} {change:+.4g}" for label, change, _ in changes))

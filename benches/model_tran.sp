@@ -44,9 +44,9 @@ set wr_vecnames
 
 * The swing loop starts parked at the operating point, since the LO is at zero there. The window
 * from tstart to tstop holds two coherent 40 ns halves (97 RF, 48 LO and 1 IF periods each).
-save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out) i(vsplit) v(xlosplit.trim)
+save v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out) i(vsplit) v(xlosplit.vbp)
 tran 4p $&tstop_run $&tsave
-wrdata model_wave v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out) i(vsplit) v(xlosplit.trim)
+wrdata model_wave v(xmixer.g1) v(xmixer.g2) v(rf) v(if_out) i(vsplit) v(xlosplit.vbp)
 .endc
 
 .end

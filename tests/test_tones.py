@@ -112,13 +112,13 @@ def test_coarse_steps_fail():
 IF_START = 20e-9
 LEAK_START = 140e-9
 CASE_STOP = 190e-9
-TRIM = "v(xdut.xlosplit.trim)"
+ACTUATOR = "v(xdut.xlosplit.vbp)"
 
 
 def write_case(folder, start, time, columns, leak_start=LEAK_START):
-    names = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)", TRIM]
+    names = ["v(if_out)", "v(rf)", "i(vsup)", "v(ift)", "i(vift)", ACTUATOR]
     columns = dict(columns)
-    columns.setdefault(TRIM, np.full_like(time, 0.9))
+    columns.setdefault(ACTUATOR, np.full_like(time, 0.9))
     with open(os.path.join(folder, "mixer_wave.txt"), "w") as handle:
         handle.write("time " + " ".join(names) + "\n")
         for index, moment in enumerate(time):
@@ -325,7 +325,7 @@ def test_post_prints_a_window_settled_within_its_limits(tmp_path):
     assert "supply current (%) +0.75" in result.stdout
 
 
-def leak_case(folder, lo2_if_window, lo2_leak_window, trim=None, leak_supply=-2.0e-3):
+def leak_case(folder, lo2_if_window, lo2_leak_window, actuator=None, leak_supply=-2.0e-3):
     """RF during the IF window only, and a 2 LO tone that differs between the two windows."""
     time = uneven_time(CASE_STOP, 4e-12, seed=5)
     rf_on = time < 100e-9
@@ -337,8 +337,8 @@ def leak_case(folder, lo2_if_window, lo2_leak_window, trim=None, leak_supply=-2.
         "v(ift)": 1e-3 * np.sin(2 * math.pi * IF * time),
         "i(vift)": -1e-6 * np.sin(2 * math.pi * IF * time),
     }
-    if trim is not None:
-        columns[TRIM] = trim(time)
+    if actuator is not None:
+        columns[ACTUATOR] = actuator(time)
     write_case(folder, IF_START, time, columns)
 
 
@@ -351,17 +351,17 @@ def test_second_lo_harmonic_comes_from_the_idle_window(tmp_path, if_window, leak
 
 
 @pytest.mark.parametrize("slope", [0.1e6, -0.1e6])
-def test_post_refuses_a_drifting_trim(tmp_path, slope):
+def test_post_refuses_a_drifting_actuator(tmp_path, slope):
     # 100 mV/us moves the half means 4 mV apart in the IF window, against 2 mV
-    leak_case(tmp_path, 2e-4, 2e-4, trim=lambda time: 0.9 + slope * time)
+    leak_case(tmp_path, 2e-4, 2e-4, actuator=lambda time: 0.9 + slope * time)
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "not settled" in result.stderr and "trim (mV)" in result.stderr
+    assert "not settled" in result.stderr and "loop actuator vbp (mV)" in result.stderr
     assert figures_of(result.stdout) == {}
 
 
-def test_post_takes_a_trim_drift_within_its_limit(tmp_path):
-    leak_case(tmp_path, 2e-4, 2e-4, trim=lambda time: 0.9 + 0.02e6 * time)
+def test_post_takes_an_actuator_drift_within_its_limit(tmp_path):
+    leak_case(tmp_path, 2e-4, 2e-4, actuator=lambda time: 0.9 + 0.02e6 * time)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
 

@@ -6,11 +6,13 @@ import numpy as np
 
 
 # A settled window: the IF amplitude and the mean supply current agree between its halves, and the
-# swing loop's integrator holds. A loop tail of 300 ns passes the first two checks with 0.4 dB still
-# to come, so trim's own drift is checked too (2 mV between 40 ns halves is 50 mV/us).
+# swing loop's actuator holds. A loop tail of 300 ns passes the first two checks with 0.4 dB still
+# to come, so the loop is checked too (2 mV between 40 ns halves is 50 mV/us). It is read at vbp,
+# the drivers' bias that trim sets, because where the loop sits at its current ceiling trim itself
+# keeps creeping while vbp and the circuit hold.
 SETTLED_IF_DB = 0.05
 SETTLED_SUPPLY_PCT = 1.0
-SETTLED_TRIM_MV = 2.0
+SETTLED_ACTUATOR_MV = 2.0
 
 
 class WaveformError(ValueError):
@@ -180,15 +182,15 @@ def mean_shift(time, values, start, stop):
     return mean(time, values, *second) - mean(time, values, *first)
 
 
-def window_changes(time, supply, trim, start, stop, signal=None, frequency=None):
+def window_changes(time, supply, actuator, start, stop, signal=None, frequency=None):
     """Settling figures of one window of the whole circuit, as (label, change, limit) triples.
 
-    The mean supply current and the swing loop's trim node must hold across the two halves, and
+    The mean supply current and the swing loop's actuator must hold across the two halves, and
     where a signal is given, its tone at frequency too. The limits are SETTLED_* above.
     """
     changes = [
         ("supply current (%)", 100 * mean_change(time, supply, start, stop), SETTLED_SUPPLY_PCT),
-        ("trim (mV)", 1e3 * mean_shift(time, trim, start, stop), SETTLED_TRIM_MV),
+        ("loop actuator vbp (mV)", 1e3 * mean_shift(time, actuator, start, stop), SETTLED_ACTUATOR_MV),
     ]
     if signal is not None:
         changes.insert(0, ("IF at if_out (dB)", tone_change_db(time, signal, frequency, start, stop), SETTLED_IF_DB))
