@@ -92,7 +92,7 @@ xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.5
 
 * Cap on the trim current, a mirror of the constant-gm reference. It bounds the drivers' current
 * while the loop is out of regulation, and leaves the loop its range at both slow corners.
-xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ five times the reference
+xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 times the reference
 
 * Constant-gm reference, a beta multiplier whose current goes as 1/R, with its start-up
 xmbn1 bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -108,7 +108,7 @@ xmsu3 su bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 * quarter copy of xmlim, fed near the working current, so every LO start settles small-signal.
 xmbp3 vpark bpg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1.5 times the reference at full scale
 xmtpk vpark vpark tpk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlpk tpk bn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xmlpk tpk bn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 xmpkn trim park vpark vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so the switch still conducts near 0.9 V at 1.62 V and -40 C
 xmpkp trim run vpark vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
