@@ -6,7 +6,7 @@ prasubharmonic mixer bench: calibration from reset with the LO idle, then downco
 * puts its own product (RF - IF) in the same bin. mixer_post.py refuses a window whose two halves
 * disagree, so tsettle must cover the swing loop.
 .param ton=4.6u
-.param tsettle=600n
+.param tsettle=850n
 .param twindow=80n
 .param tquiet=40n
 .param tleak=40n

@@ -18,7 +18,7 @@ F_LO = 1.2e9
 F_RF = 2.425e9
 F_IF = 25e6
 # the window opens once the swing loop has settled from its parked start, and is refused otherwise
-SETTLE = 400e-9
+SETTLE = 850e-9
 WINDOW = (SETTLE, SETTLE + 80e-9)
 HARMONICS = 5
 LO_AMP = 0.632

@@ -90,8 +90,9 @@ xmpr vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xcbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so it stays saturated under vbp at 1.62 V
 
-* Cap on the trim current, a mirror of the constant-gm reference. It bounds the drivers' current
-* while the loop is out of regulation, and leaves the loop its range at both slow corners.
+* Cap on the trim current, a mirror of the constant-gm reference. At ss_hot the drivers' swing
+* peaks near 90 uA of trim current and falls beyond it, so the cap sits there (87 uA) rather than
+* higher, where the loop would push past the peak and take the gain down with it.
 xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 times the reference
 
 * Constant-gm reference, a beta multiplier whose current goes as 1/R, with its start-up
