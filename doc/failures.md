@@ -34,6 +34,21 @@ Each entry is a failure met in simulation while the first cut was built, with it
 
 **The standard-threshold input stages stopped squaring a weak LO at ss_cold (V4).** At ss_cold and -6 dBm the squarer's output x1 swung only from 0.55 to 1.63 V and never flipped the cross-coupled pair, so the gates carried 0.0005 V (gate_shape). Each stage drew 2.4 uA there, with a gain at 1.2 GHz of 0.48 (inverter) and 0.45 (squarer) in an .ac at the self-biased point. With the pair removed from a scratch copy the old chain did square, so the failure is the drive into the pair as much as the small-signal gain. Low-threshold stages at today's 60 uA (1/2 um) still did not flip the pair at ss_cold (16 uA, gains 2.29 and 1.53). The stages are now low-threshold units of 1.2/0.15 um NMOS and 5.4/0.35 um PMOS (the lvt PMOS's shortest length), one unit in the inverter and two in the squarer, repeated rather than widened so both trip points fall in one model bin (different widths put them 100 mV apart at tt). Wp of 2 to 3 times Wn gave 8 to 31 % of differential h2 at the squares through the slow PMOS, and 4.5 times gives an even duty cycle. Gains at 1.2 GHz are 2.15 and 4.47 at ss_cold and 2.03 and 3.01 at ss_hot. ss_cold now holds 0.398, 0.398 and 0.395 V at -6, 0 and +6 dBm, and ss_lv_cold_plow 0.423 V (gate_shape). The cost is current: at tt with the LO running the splitter draws 1.599 mA against 1.542 mA, and with the LO idle the two stages draw 0.36 mA at tt against 0.13 mA. The self-bias loop's margin stays 63.9 to 85.2 degrees (losplit_loop, five corners and the crossing).
 
+**With the LO idle the swing loop railed, and every LO start slewed (V3).** The integrator saw pk about V_ofs under rs while the LO was idle, so trim rose to the top and the drivers sat at their ceiling: the splitter drew 1.80 mA at tt with the LO idle, and each start took 493 to 1110 ns (splitter_startup). The mixer's window check, with trim's drift added, refused tt on that loop at 600 ns (trim moved 7.95 mV between the halves while the IF moved 0.021 dB and the supply 0.81 %), and the model bench refused tt at 400 ns (trim 34.8 mV, supply 4.3 %), which confirms the cause of model_agree's 1.20 dB. A comparator now parks trim on a quarter copy of the actuator while pk stays under a follower three quarters of V_ofs under rs, and cuts the OTA's tail. At half of V_ofs the loop chattered between park and run at ss_hot, and a standard-threshold pass gate could not hold trim at ss_cold, so the threshold and the low-threshold pass gate are as built. The LO-idle current fell to 1.14 mA at tt and 0.83 mA at ss_hot, and swing_startup is 516, 743, 350 and 529 ns at tt, ss_cold, ff_cold and ff_hot (splitter_startup, helper runs on the loop alone).
+
+**The ceiling followed (vdd - V_GS)/R and was lowest at ss_hot (V5).** It now mirrors a constant-gm reference (29 uA at tt, 17.5 uA at ss_cold, 23 uA at ss_hot, 28 uA at ff_cold, 45 uA at ff_hot), with trim on an 8/0.5 um device. The drivers themselves then set the limit at ss_hot: with a fixed ideal current in place of the trim device the gate swing there was 0.295, 0.319, 0.324 and 0.314 V at 50, 70, 90 and 110 uA, so past about 90 uA more current lowers the swing and raises h2. The estimated wire loads, raised to the last extraction, took about 0.02 V more off it. Four ceilings were run (gate_shape and mixer at ss_hot and ss_cold, schematic splitter, extracted core):
+
+| Ceiling | ss_hot swing at -6/0 dBm (V) | ss_hot rf to if_out (dB) | ss_hot h2 (%) | ss_cold swing at -6/0 dBm (V) | Mixer settled at ss_hot and ss_cold |
+|---|---|---|---|---|---|
+| 5 times the reference (123 uA at ss_hot) | 0.271 / 0.290 | 5.28 | 8.75 | 0.365 / 0.389 | no, 600 ns |
+| 4 times (100 uA) | 0.284 / 0.305 | 6.21 | 5.74 | 0.356 / 0.381 | no, 600 ns |
+| 3.5 times (87 uA) | 0.284 / 0.306 | 6.51 | 4.49 | 0.347 / 0.372 | no at 600 ns, yes at 850 ns |
+| 3 times (74 uA) | 0.279 / 0.302 | 6.65 | 3.52 | 0.331 / 0.355 | no at 600 ns, yes at 850 ns |
+
+At 5 times the loop pushed ss_hot past the drivers' peak and the gain there fell 1.5 dB. The ceiling is 3.5 times, which keeps ss_cold nearest the window at -6 dBm. No ceiling brings ss_hot into the window: the drivers need more gain at slow and hot (open, signoff/pending).
+
+**At the slow corners the loop creeps toward its ceiling.** There the swing stays a little under the target, so the integrator moves trim at about 0.3 V/us and the drivers' current approaches the ceiling with a time constant near 0.5 us. The mixer refused ss_hot and ss_cold at 600 ns (IF 0.057 to 0.11 dB between the halves) and settles at 850 ns, which the mixer and the model bench now wait. Once the current is at the ceiling trim itself keeps rising through the cap device's output conductance while the drivers' bias vbp holds within a few mV, so the window check reads the actuator at vbp rather than at trim. A mixer run at 850 ns took 310 to 340 s with eight runs sharing the eight cores.
+
 **A common-mode load on lo_p and lo_n lowered gate_h2 but broke the supply (V1).** The in-phase 2.4 GHz current at lo_p comes mostly from the push-pull drivers, not from the switch gates. Each driver runs class AB, so it rectifies the LO: at tt the NMOS and PMOS drivers put out 21 and 32 uA at 2.4 GHz against 6.2 uA into mixer_core's lo_p, and at ff_cold 78 and 67 uA against 18.6 uA, where the drivers' DC current (0.177 mA) is under their fundamental (0.244 mA). So the ideal common-mode load of the design review still left about 3 %, and the attempts below are listed under gate_h2 in the design review table. Figures are h2_pct over h2_common_pct (%) from gate_shape, unless a scratch copy of its deck at 0 dBm is named.
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | Splitter at tt (mA) |
