@@ -2,7 +2,7 @@
 
 prasubharmonic is a 2.4 GHz sub-harmonically pumped resistive downconversion mixer for low-IF ISM receivers on SKY130. Two nfet_01v8 switches share a drain node at the RF input and are pumped in antiphase from a 1.2 GHz LO, so their conductance toggles at 2.4 GHz and a 2.425 GHz RF tone lands at 25 MHz. Because the LO sits at half the RF, its self-mixing stays out of the baseband. The IP contains its LO splitter, a shunt-feedback IF amplifier into 2 pF || 5 kohm, and a gate-bias calibrator that holds the switches at the same point of their conduction curve at start-up: a replica switch is servoed against a kit resistor by a 6-bit PMOS DAC, a StrongARM comparator and a SystemVerilog successive-approximation search.
 
-Every analog block is transistors, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core is drawn (a gdstk script placing Magic's kit devices), passes DRC in Magic and KLayout and LVS in netgen, and every whole-circuit bench simulates its capacitance-only extraction. The LO splitter's drivers were changed for the larger gate swing and it is simulated from its schematic with estimated wire loads until it is redrawn; its old layout script is still in layout/. The IF amplifier, the calibrator and the comparator are simulated from their schematics.
+Every analog block is transistors, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core is drawn (a gdstk script placing Magic's kit devices), passes DRC in Magic and KLayout and LVS in netgen, and every whole-circuit bench simulates its capacitance-only extraction. The LO splitter was changed for the larger gate swing (push-pull drivers, low-threshold input stages, a swing loop that parks while the LO is idle) and is simulated from its schematic with wire loads estimated from its last extraction until it is redrawn; its old layout script is still in layout/ and no longer matches. The IF amplifier, the calibrator and the comparator are simulated from their schematics.
 
 ## Block diagram
 
@@ -11,11 +11,12 @@ Every analog block is transistors, the search is co-simulated through ngspice's 
                          |
                          +--[R_lp 1.2k]--+--[R]--+---------------- if_port
                                          = C_lp  = C
- lo --[50R]--||-- lo_splitter: self-biased inverter, squarer, inverter path + pass-gate path,
+ lo --[50R]--||-- lo_splitter: self-biased low-threshold inverter and squarer, inverter path + pass-gate path,
                   cross-coupled pair, drivers --> 3-section RC ladders --> split-gate push-pull drivers --> lo_p, lo_n
                   (output common mode held at vdd/2 by an OTA on the NMOS gates' self-bias)
                   swing loop: peak followers on lo_p, lo_n against a reference, OTA integrator
-                  --> trim: the push-pull drivers' PMOS mirror, gate swing 0.35 to 0.55 V
+                  --> trim: the push-pull drivers' PMOS mirror, gate swing 0.35 to 0.55 V; parked while the LO is idle,
+                  current ceiling from a constant-gm reference
  lo_p --[R_sh 110R]--+--||C_lo 400f-- gate M1 --[R_b]-- vbias       (mirror image for lo_n, M2)
                      = C_sh
  if_port --||C_c 48p-- if_amplifier: complementary stages (split-gate first stage), shunt feedback R_f --> if_out --> 2 pF || 5 kohm
@@ -26,32 +27,32 @@ Every analog block is transistors, the search is co-simulated through ngspice's 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the run CI makes, at the five corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 85 C, ff_cold 1.98 V -40 C, ff_hot 1.98 V 85 C). mixer_core is drawn and every bench simulates its extraction ("extracted core"). lo_splitter was changed to push-pull drivers for the larger gate swing and runs as its schematic with estimated wire loads until it is redrawn; the other blocks run from their schematics. The LO leakage rows also run eight fixed-seed mismatch samples at tt. The mixer and gate_shape benches print no figure unless their window has settled.
+Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the run CI makes, at the five corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 85 C, ff_cold 1.98 V -40 C, ff_hot 1.98 V 85 C). mixer_core is drawn and every bench simulates its extraction ("extracted core"). lo_splitter runs as its schematic, with wire loads estimated from its last extraction, until it is redrawn for its push-pull drivers, low-threshold input stages and parked swing loop; the other blocks run from their schematics. The LO leakage rows also run eight fixed-seed mismatch samples at tt. The mixer, model and gate_shape benches print no figure unless their window has settled.
 
 | Row | Limit | Worst | Where | Range over the corners | View | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at typical (function_tt) | at least -3 dB | 8.43 dB | tt | | extracted core | met |
-| Conversion gain after calibration (conv_gain) | at least -3 dB | 6.83 dB | ss_hot | 6.83 to 8.54 dB | extracted core | met |
-| Gain spread over the corners (cg_spread_db, goal) | at most 3 dB | 1.71 dB | | | extracted core | met |
-| Highest gain (conv_gain_high, stretch) | at most 0 dB | 8.54 dB | ss_cold | | extracted core | printed only |
-| LO at the RF pin under mismatch (lo_leak) | at most -45 dBm | no figure from 3 of 8 samples | tt samples | | extracted core | pending: those windows have not settled |
-| 2 LO at the RF pin (lo2_leak, project row) | at most -55 dBm | -54.8 dBm | tt | -59.6 to -54.8 dBm | extracted core | pending |
-| Supply current with the LO running (supply_current) | at most 2.8 mA | 2.46 mA | tt | | extracted core | met |
+| Conversion gain at typical (function_tt) | at least -3 dB | 8.34 dB | tt | | extracted core | met |
+| Conversion gain after calibration (conv_gain) | at least -3 dB | 6.54 dB | ss_hot | 6.54 to 8.56 dB | extracted core | met |
+| Gain spread over the corners (cg_spread_db, goal) | at most 3 dB | 2.02 dB | | | extracted core | met |
+| Highest gain (conv_gain_high, stretch) | at most 0 dB | 8.56 dB | ss_cold | | extracted core | printed only |
+| LO at the RF pin under mismatch (lo_leak) | at most -45 dBm | -60.8 dBm | tt sample 7 | -72.0 to -60.8 dBm over the samples | extracted core | met |
+| 2 LO at the RF pin, RF idle (lo2_leak, project row) | at most -55 dBm | -54.87 dBm | tt sample 7 | -61.5 to -55.96 dBm over the corners | extracted core | pending |
+| Supply current with the LO running (supply_current) | at most 2.8 mA | 2.60 mA | tt | | extracted core | met |
 | Calibration time (cal_time) | at most 64 cycles | 50 cycles | every corner | | with logic | met |
-| IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.86 nV/rtHz | ss_hot | 1.91 to 2.86 | schematic, .noise | met |
-| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.4 deg | ss_cold | 68.4 to 78.9 | schematic | met |
-| LO splitter input phase margin (losplit_phase_margin) | at least 55 deg | 77.2 deg | ss_hot | 77.2 to 92.0 | schematic | met |
-| IF amplifier start-up (ifamp_startup) | at most 1000 ns | 645 ns | tt | 355 to 645 | schematic | met |
+| IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.86 nV/rtHz | ss_hot | | schematic, .noise | met |
+| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.4 deg | ss_cold | | schematic | met |
+| LO splitter input phase margin (losplit_phase_margin) | at least 55 deg | 65.7 deg | ss_cold | 65.7 to 83.4 | schematic | met |
+| IF amplifier start-up (ifamp_startup) | at most 1000 ns | 648 ns | tt | 352 to 648 | schematic | met |
 | LO splitter start-up (losplit_startup) | at most 1000 ns | 0 ns | every corner | | schematic | met |
-| Model against transistors (model_agree) | at most 1 dB | 1.20 dB | ff_hot | 0.20 to 1.20 dB | model against extracted core | pending |
-| Gate swing window (gate_swing_min, gate_swing_max, project rows) | 0.35 to 0.55 V at -6, 0 and +6 dBm | 0.0005 V (min), 0.51 V (max) | ss_cold at -6 dBm; ss_hot 0.32 V at every level | | extracted core | min pending, max met |
-| Gate third harmonic (gate_h3, project row) | at most 4 % | 2.13 % | ff_cold | 1.45 to 2.13 | extracted core | met |
-| Gate second harmonic (gate_h2, project row) | at most 1.5 % | 8.87 % | ff_cold | 4.17 to 8.87 | extracted core | pending |
-| Swing loop start-up (swing_startup, project row) | at most 1000 ns | 1110 ns | ss_hot | 493 to 1110 | schematic splitter | pending |
-| Swing loop phase margin (swing_phase_margin, project row) | at least 55 deg | no figure at three corners | | | schematic splitter | pending |
+| Model against transistors (model_agree) | at most 1 dB | 1.09 dB | ff_cold | 0.15 to 1.09 dB | model against extracted core | pending |
+| Gate swing window (gate_swing_min, gate_swing_max, project rows) | 0.35 to 0.55 V at -6, 0 and +6 dBm | 0.284 V (min), 0.490 V (max) | ss_hot at -6 dBm; ss_cold 0.347 V at -6 dBm | | extracted core | min pending, max met |
+| Gate third harmonic (gate_h3, project row) | at most 4 % | 1.97 % | ff_cold | | extracted core | met |
+| Gate second harmonic (gate_h2, project row) | at most 1.5 % | 8.42 % | ff_cold | 4.24 to 8.42 | extracted core | pending |
+| Swing loop start-up (swing_startup, project row) | at most 1000 ns | no figure at ss_cold and ss_hot | | 375 to 640 ns elsewhere | schematic splitter | pending |
+| Swing loop phase margin (swing_phase_margin, project row) | at least 55 deg | no crossover in 1 to 10 MHz at tt, ss_cold, ss_hot | | 65.0 and 78.7 deg at ff_cold and ff_hot | schematic splitter | pending |
 | Comparator decisions (cmp_decisions, project row) | 16 of 16 | 16 | every corner | | schematic | met |
-| Double-sideband noise figure (nf_dsb, stretch) | at most 14 dB | 27.1 dB | | | model | printed only |
-| IIP3 (iip3, stretch) | at least 0 dBm | -3.1 dBm | | | model | printed only |
+| Double-sideband noise figure (nf_dsb, stretch) | at most 14 dB | 26.9 dB | ff_cold | | model | printed only |
+| IIP3 (iip3, stretch) | at least 0 dBm | -3.4 dBm | ss_hot | | model | printed only |
 | Search logic through the OpenROAD flow (flow rows) | no violation, slack at least 0 ns | 0 violations, setup 9.47 ns (slow), hold 0.163 ns (fast) | | | routed sky130hd, 5 % derate | met |
 | Logic bench and reset test | 0 failures, 64 codes, 0 unknowns | 0, 64, 0 | no corner | | RTL in Icarus | met |
 
@@ -70,7 +71,7 @@ make mixer     # the main job: the whole circuit at typical, printing its figure
 make check     # the tests: pytest, the layouts, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=calib CORNER=ss_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the four crossings of the supply, temperature and passives ranges (crossings/crossings.toml, not run by CI), and `make offset` the comparator's offset under 30 mismatch samples (records/strongarm_offset.toml). `make flow` takes the search logic through the stock OpenROAD flow on sky130hd and prints its violations and slack (build/flow, about 1.5 minutes). `make model-records` runs the model's curves at tt (doc/model_records.md). `make sheet-plots` runs the mixer and noise benches behind the datasheet's curves and regenerates the doc/sheet_*.png plots (doc/sheet_runs.md lists the runs). `make tables` rebuilds the gm/ID and inverter delay tables (`build/tables`, generated by `python/prasubharmonic/tables.py`, not committed).
+`make sim BENCH=calib CORNER=ss_cold` runs one bench at one corner. `make crossings` runs each block's shortest bench at the five crossings of the supply, temperature and passives ranges (crossings/crossings.toml, not run by CI), and `make offset` the comparator's offset under 30 mismatch samples (records/strongarm_offset.toml). `make flow` takes the search logic through the stock OpenROAD flow on sky130hd and prints its violations and slack (build/flow, about 1.5 minutes). `make model-records` runs the model's curves at tt (doc/model_records.md). `make lo2-floor` runs 2 LO at the rf pin from an ideal drive with the RF idle at four swings (doc/failures.md, 2 LO at the rf pin). `make sheet-plots` runs the mixer and noise benches behind the datasheet's curves and regenerates the doc/sheet_*.png plots (doc/sheet_runs.md lists the runs). `make tables` rebuilds the gm/ID and inverter delay tables (`build/tables`, generated by `python/prasubharmonic/tables.py`, not committed).
 
 The project needs the `signoff` command, which judges the benches against the specification's limits and prints a verdict on its last line. Only SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN. It also needs ngspice with d_cosim, Verilator, the sky130A PDK under `$PDK_ROOT`, and the kit's standard cells, all of which are on the project's machines.
 

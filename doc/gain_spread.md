@@ -28,6 +28,22 @@ A headroom table at 1.62 V, each driver into the 12-finger core with an ideal in
 
 The pair cannot reach the upper half of the window at the slow corners, so the splitter now has push-pull drivers, trimmed by the swing loop.
 
+## After the fourth review (sign-off run)
+
+`signoff run signoff/prasubharmonic.toml` with the 12-finger core extracted and the splitter's schematic, now with low-threshold input stages, the parked swing loop under a constant-gm ceiling, and wire loads from the last extraction. The mixer reads its window 850 ns after the LO starts, checks the IF, the supply current and the loop's actuator (vbp) between the halves, then stops the RF and reads 2 LO with the RF idle.
+
+| Corner | Whole circuit, mixer (dB) | Supply (mA) | 2 LO at the rf pin, RF idle (dBm) | Gate swing at -6 / 0 dBm (V) | Worst change between halves: IF (dB), supply (%), vbp (mV) |
+|---|---|---|---|---|---|
+| tt | 8.34 | 2.60 | -55.96 | 0.432 / 0.432 | -0.041, -0.04, +0.31 |
+| ss_cold | 8.56 | 2.19 | -57.30 | 0.347 / 0.372 | +0.006, +0.17, -0.67 |
+| ss_hot | 6.54 | 2.71 | -61.46 | 0.284 / 0.306 | -0.001, +0.30, -1.77 |
+| ff_cold | 7.75 | 2.94 | -59.96 | 0.482 / 0.482 | +0.012, -0.00, +0.02 |
+| ff_hot | 7.79 | 3.36 | -56.25 | 0.490 / 0.490 | +0.012, -0.02, +0.24 |
+
+The spread is 2.02 dB against 3 dB (1.71 dB before this change). It grew at ss_hot, where the drivers reach at most 0.324 V even with an ideal trim current and the extracted wire loads cost about 0.02 V more. The eight samples at tt give 8.29 to 8.62 dB, 2.56 to 2.88 mA, the LO at the rf pin -60.8 dBm at worst and 2 LO -54.87 dBm at worst (sample 7), and every window settled (worst IF change -0.043 dB, vbp +0.74 mV).
+
+No common-mode load went in (Design failures, V1), so none of the supply goes to one. The 2.60 mA at tt carries the extraction's wire loads (about 0.09 mA over the old estimate) and the low-threshold input stages (about 0.06 mA), and leaves 0.2 mA of the 2.8 mA. A common-mode load of the kind tried would cost 0.3 to 0.85 mA at tt, more than is left.
+
 ## As changed (sign-off run)
 
 `signoff run signoff/prasubharmonic.toml` with the 12-finger core extracted and the splitter's schematic (estimated wire loads). The mixer bench reads its window 600 ns after the LO starts and refuses it unless the IF and the supply current agree between its halves within 0.05 dB and 1 %; gate_shape steps the LO through -6, 0 and +6 dBm and checks each window.
