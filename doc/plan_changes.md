@@ -75,7 +75,7 @@ The fourth design review (V1 to V6) asked for a parked loop, a ceiling that foll
 | Part | Before | Now | Why |
 |---|---|---|---|
 | Input inverter and squarer | standard-threshold 2/6 um, 60 uA a stage at tt | low-threshold 1.2/0.15 um NMOS and 5.4/0.35 um PMOS, one unit in the inverter and two in the squarer | a stage gain of at least 2 at 1.2 GHz at ss_cold, where the old stages had 0.45 and did not flip the cross-coupled pair at -6 dBm (V4) |
-| Ceiling on the trim current | mirror of (vdd - V_GS)/18 kohm | five times a constant-gm reference (beta multiplier with start-up), trim device 8/0.5 um | a ceiling that is not lowest at ss_hot (V5) |
+| Ceiling on the trim current | mirror of (vdd - V_GS)/18 kohm | 3.5 times a constant-gm reference (beta multiplier with start-up), trim device 8/0.5 um | a ceiling that is not lowest at ss_hot (V5), set near the drivers' best swing there |
 | Loop with the LO idle | integrator rails, drivers at the ceiling | a comparator on pk against a follower three quarters of V_ofs under rs parks trim on a quarter copy of the actuator fed 1.5 times the reference, and cuts the OTA's tail | every LO start settles small-signal, and the LO-idle current falls from the ceiling (V3) |
 | C_int, target | 0.3 pF, R_ofs 2.2 kohm | 0.55 pF, R_ofs about 2.75 kohm in three pieces (tapped for the comparator), the target about 9 mV lower at the taps | margin at ff_cold, ss_cold inside regulation |
 
