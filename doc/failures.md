@@ -45,7 +45,7 @@ Each entry is a failure met in simulation while the first cut was built, with it
 | 3.5 times (87 uA) | 0.284 / 0.306 | 6.51 | 4.49 | 0.347 / 0.372 | no at 600 ns, yes at 850 ns |
 | 3 times (74 uA) | 0.279 / 0.302 | 6.65 | 3.52 | 0.331 / 0.355 | no at 600 ns, yes at 850 ns |
 
-At 5 times the loop pushed ss_hot past the drivers' peak and the gain there fell 1.5 dB. The ceiling is 3.5 times, which keeps ss_cold nearest the window at -6 dBm. No ceiling brings ss_hot into the window: the drivers need more gain at slow and hot (open, signoff/pending).
+At 5 times the loop pushed ss_hot past the drivers' peak and the gain there fell 1.2 dB. The ceiling is 3.5 times, the least that keeps ss_cold near the window at -6 dBm. It costs ss_cold its regulation: the loop sits at the ceiling there, and splitter_startup, which met its row at ss_cold before this work (668 ns), gives no figure there now (open in signoff/pending). No ceiling brings ss_hot into the window: the drivers need more gain at slow and hot (open, signoff/pending).
 
 **At the slow corners the loop creeps toward its ceiling.** There the swing stays a little under the target, so the integrator moves trim at about 0.3 V/us and the drivers' current approaches the ceiling with a time constant near 0.5 us. The mixer refused ss_hot and ss_cold at 600 ns (IF 0.057 to 0.11 dB between the halves) and settles at 850 ns, which the mixer and the model bench now wait. Once the current is at the ceiling trim itself keeps rising through the cap device's output conductance while the drivers' bias vbp holds within a few mV, so the window check reads the actuator at vbp rather than at trim. A mixer run at 850 ns took 310 to 340 s with eight runs sharing the eight cores.
 
