@@ -16,10 +16,9 @@ LEVELS = ["m6dbm", "0dbm", "p6dbm"]
 NOMINAL = "0dbm"
 COLUMNS = ["v(xmixer.g1)", "v(xmixer.g2)", "v(rf)", "v(if_port)", "v(if_out)", "i(vsplit)", "drivers", "trim_current"]
 
-# halves of each window that must agree before any figure is printed
+# halves of each window that must agree before any figure is printed; the IF and supply limits
+# are the tone extractor's, shared with the mixer and model benches
 SETTLED_GATE_DB = 0.05
-SETTLED_SPLIT_PCT = 1.0
-SETTLED_IF_DB = 0.05
 
 
 def read_numbers(path, count):
@@ -81,11 +80,11 @@ def figures(folder):
         gate = swing_change_db(time, wave, start, stop)
         split = 100 * tones.mean_change(time, wave["i(vsplit)"], start, stop)
         changes += [(f"gate swing at {level} (dB)", gate, SETTLED_GATE_DB),
-                    (f"splitter current at {level} (%)", split, SETTLED_SPLIT_PCT)]
+                    (f"splitter current at {level} (%)", split, tones.SETTLED_SUPPLY_PCT)]
         notes.append(f"{level}: gate swing {gate:+.4f} dB, splitter current {split:+.3f} %")
         if level == NOMINAL:
             if_change = tones.tone_change_db(time, wave["v(if_out)"], IF_HZ, start, stop)
-            changes.append((f"IF at if_out at {level} (dB)", if_change, SETTLED_IF_DB))
+            changes.append((f"IF at if_out at {level} (dB)", if_change, tones.SETTLED_IF_DB))
             notes[-1] += f", IF at if_out {if_change:+.4f} dB"
     print("note: second half of each window against the first: " + "; ".join(notes))
     tones.check_settled(changes)
