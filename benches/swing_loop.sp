@@ -4,7 +4,7 @@ swing_loop: LO splitter swing loop, loop gain by voltage injection at the integr
 * In that copy the OTA's input on the detector output pk moves to a port pk_in, and the
 * probe below sits in series between them. That gate draws no current, so the voltage
 * ratio alone is the loop gain. The loop only exists with the LO running, so the probe
-* is a transient one: six tones on one 1 us window, read only once the loop has settled.
+* is a transient one: six tones on one 4 us window, read only once the loop has settled.
 
 vdd vdd 0 {vdd}
 vlo lo_src 0 sin(0 0.632 1.2g)
@@ -30,14 +30,16 @@ rc4 c4_s c4 50
 vc5 c5_s 0 dc 0
 rc5 c5_s c5 50
 
-* Probe tones at 1, 2, 3, 4, 6 and 10 MHz, 1 mV each, from 800 ns. Each is a whole number of
-* cycles in the 1 us window from 1000 ns, which also leaves their start-up 200 ns.
-vprobe pk_in pk_mid sin(0 1m 1meg 800n)
-vprobe2 pk_mid pk_mid2 sin(0 1m 2meg 800n)
-vprobe3 pk_mid2 pk_mid3 sin(0 1m 3meg 800n)
-vprobe4 pk_mid3 pk_mid4 sin(0 1m 4meg 800n)
-vprobe5 pk_mid4 pk_mid5 sin(0 1m 6meg 800n)
-vprobe6 pk_mid5 pk sin(0 1m 10meg 800n)
+* Probe tones at 0.25, 0.5, 1, 2, 4 and 8 MHz, 1 mV each, from 1400 ns. Each is a whole number of
+* cycles in the 4 us window from 1800 ns, which leaves the loop's response to their start 400 ns.
+* The crossover moves from about 0.3 MHz at ss_hot, where the drivers near their peak, to 3 MHz at
+* ff_cold.
+vprobe pk_in pk_mid sin(0 1m 0.25meg 1400n)
+vprobe2 pk_mid pk_mid2 sin(0 1m 0.5meg 1400n)
+vprobe3 pk_mid2 pk_mid3 sin(0 1m 1meg 1400n)
+vprobe4 pk_mid3 pk_mid4 sin(0 1m 2meg 1400n)
+vprobe5 pk_mid4 pk_mid5 sin(0 1m 4meg 1400n)
+vprobe6 pk_mid5 pk sin(0 1m 8meg 1400n)
 
 .control
 set noaskquit
@@ -54,17 +56,18 @@ end
 destroy all
 
 * The LO runs from the operating point, where the loop is parked, so the loop starts small-signal.
-* 800 ns for it to settle, then 200 ns for the tones to start and 1 us of window.
+* 1400 ns for it to settle (the slow corners start from a park point far from their working
+* current), then 400 ns for the tones to start and 4 us of window.
 save v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
-tran 5p 2000n 300n
+tran 5p 5800n 900n
 linearize v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
 let tstep = time[1] - time[0]
 
 * The loop must be running and settled before the tones start, and hold across the window;
 * swing_loop.py judges these figures and prints no margin without them.
-let early = (time ge 500n) * (time lt 650n)
-let late = (time ge 650n) * (time lt 800n)
-let window = (time ge 1000n) * (time lt 2000n)
+let early = (time ge 1000n) * (time lt 1200n)
+let late = (time ge 1200n) * (time lt 1400n)
+let window = (time ge 1800n) * (time lt 5800n)
 let trim_early = mean(early * v(xdut.trim))/mean(early)
 let trim_late = mean(late * v(xdut.trim))/mean(late)
 let trim_window = mean(window * v(xdut.trim))/mean(window)
@@ -72,7 +75,7 @@ let error_late = mean(late * (v(pk) - v(xdut.rs)))/mean(late)
 let drift_mv = 1e3*abs(trim_late - trim_early)
 let hold_mv = 1e3*abs(trim_window - trim_late)
 let error_mv = 1e3*error_late
-let park_v = vecmax((time ge 500n) * v(xdut.park))
+let park_v = vecmax((time ge 1000n) * v(xdut.park))
 let supply_v = mean(v(vdd))
 echo "trim_v = $&trim_late"
 echo "trim_drift_mv = $&drift_mv"
@@ -82,21 +85,21 @@ echo "park_v = $&park_v"
 echo "supply_v = $&supply_v"
 
 let n = length(time)
-let first = floor((1000n - time[0])/tstep + 0.5)
-let count = floor(1u/tstep + 0.5)
+let first = floor((1800n - time[0])/tstep + 0.5)
+let count = floor(4u/tstep + 0.5)
 let last = first + count - 1
-let phase = 2*pi*(time[first,last] - time[first])/1u
+let phase = 2*pi*(time[first,last] - time[first])/4u
 let ret = v(pk)[first,last]
 let inj = v(pk_in)[first,last]
 
-* loop gain -v(pk)/v(pk_in) at each tone
+* loop gain -v(pk)/v(pk_in) at each tone, bins in cycles of the window (0.25 MHz each)
 let bins = vector(6)
 let bins[0] = 1
 let bins[1] = 2
-let bins[2] = 3
-let bins[3] = 4
-let bins[4] = 6
-let bins[5] = 10
+let bins[2] = 4
+let bins[3] = 8
+let bins[4] = 16
+let bins[5] = 32
 let loop_mag = vector(6)
 let loop_deg = vector(6)
 let k = 0
@@ -119,7 +122,7 @@ while k < 5
     if loop_mag[k] >= 1
       if loop_mag[k+1] < 1
         let x = ln(loop_mag[k])/(ln(loop_mag[k]) - ln(loop_mag[k+1]))
-        let f_cross = 1e6*exp(ln(bins[k]) + x*(ln(bins[k+1]) - ln(bins[k])))
+        let f_cross = 0.25e6*exp(ln(bins[k]) + x*(ln(bins[k+1]) - ln(bins[k])))
         let deg_cross = loop_deg[k] + x*(loop_deg[k+1] - loop_deg[k])
         let found = 1
       end
@@ -128,7 +131,7 @@ while k < 5
   let k = k + 1
 end
 if found = 0
-  echo "no figure: no crossover between 1 and 10 MHz"
+  echo "no figure: no crossover between 0.25 and 8 MHz"
 end
 if found = 1
   let pm = 180 + deg_cross

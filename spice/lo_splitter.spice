@@ -34,32 +34,33 @@ xmsa_p sqa a vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.5
 xmsb_n sqb b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsb_p sqb b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* Shaping ladders, three RC sections near 1.6 GHz at half the first cut's impedance, so the
-* drivers' input loads the ladder less. The third section's capacitor is the
-* drivers' own input (both gates through their coupling MIMs, Miller included) and la3's wire.
-xr1a sqa la1 vss sky130_fd_pr__res_high_po w=0.35 l=0.55 $ 1 kohm
+* Shaping ladders, three RC sections. The third section's capacitor is the drivers' own input
+* (both gates through their coupling MIMs, Miller included) and la3's wire. The resistors are
+* 0.69 um wide because 0.35 um poly has about 1 kohm in its two ends alone, and the drivers
+* need the ladder's output at ss_hot (0.15 of the square's fundamental there).
+xr1a sqa la1 vss sky130_fd_pr__res_high_po w=0.69 l=1.51 $ 1.24 kohm
 xc1a la1 vss sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86 $ 100 fF
-xr2a la1 la2 vss sky130_fd_pr__res_high_po w=0.35 l=1.04 $ 2 kohm
+xr2a la1 la2 vss sky130_fd_pr__res_high_po w=0.69 l=2.03 $ 1.48 kohm
 xc2a la2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
-xr3a la2 la3 vss sky130_fd_pr__res_high_po w=0.35 l=0.55 $ 1 kohm into about 80 fF of driver input
-xr1b sqb lb1 vss sky130_fd_pr__res_high_po w=0.35 l=0.55
+xr3a la2 la3 vss sky130_fd_pr__res_high_po w=0.69 l=1.51 $ 1.24 kohm into about 90 fF of driver input and wire
+xr1b sqb lb1 vss sky130_fd_pr__res_high_po w=0.69 l=1.51
 xc1b lb1 vss sky130_fd_pr__cap_mim_m3_1 w=6.86 l=6.86
-xr2b lb1 lb2 vss sky130_fd_pr__res_high_po w=0.35 l=1.04
+xr2b lb1 lb2 vss sky130_fd_pr__res_high_po w=0.69 l=2.03
 xc2b lb2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.35 l=0.55
+xr3b lb2 lb3 vss sky130_fd_pr__res_high_po w=0.69 l=1.51
 
 * Push-pull linear drivers with split gates, one a phase. Each gate takes the ladder through
 * its own MIM, so Vthn + |Vthp| never has to fit under 1.62 V. The NMOS gates are self-biased
 * from the outputs through R_f and cmo, and the PMOS gates sit on vbp, so the PMOS sets the
 * current and the swing loop trims it.
-xccna gna la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, bottom plate on la3
-xccpa gpa la3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF
+xccna gna la3 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, bottom plate on la3
+xccpa gpa la3 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xrgna gna cmo vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm from the common-mode bias
 xrpa gpa vbp vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm
 xmna_drv lo_p gna vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ L 0.3 um: at 0.15 um the gate h2 doubled (8.0 against 4.1 % at ss_hot)
 xmpa_drv lo_p gpa vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about the NMOS gm at the same current
-xccnb gnb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xccpb gpb lb3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xccnb gnb lb3 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xccpb gpb lb3 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xrgnb gnb cmo vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xrpb gpb vbp vss sky130_fd_pr__res_high_po w=0.35 l=49.21
 xmnb_drv lo_n gnb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -79,9 +80,9 @@ xrh2 vhalf vss vss sky130_fd_pr__res_high_po w=0.35 l=99.37
 xchalf vhalf vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xmca cd cms sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, so the tail keeps its headroom at 0.81 V
 xmcb cmo vhalf sb_cm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrca sa tcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10 $ 20 kohm degeneration holds the loop gain near 2 with a 15 uA tail
-xrcb sb_cm tcm vss sky130_fd_pr__res_high_po w=0.35 l=19.10
-xmct tcm bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the loop bias, up to 0.75 V of shift
+xrca sa tcm vss sky130_fd_pr__res_high_po w=0.35 l=4.78 $ 5.7 kohm with a 30 uA tail: loop gain 1.9 to 2.8 over the corners, 83 to 111 degrees of margin
+xrcb sb_cm tcm vss sky130_fd_pr__res_high_po w=0.35 l=4.78
+xmct tcm bt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmcla cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmclb cmo cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -91,9 +92,9 @@ xcbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xmtrim vbp trim tx vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so it stays saturated under vbp at 1.62 V
 
 * Cap on the trim current, a mirror of the constant-gm reference. At ss_hot the drivers' swing
-* peaks near 90 uA of trim current and falls beyond it, so the cap sits there (87 uA) rather than
+* peaks near 100 uA of trim current and falls beyond it, so the cap sits there rather than
 * higher, where the loop would push past the peak and take the gain down with it.
-xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 times the reference
+xmlim tx bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 times the reference
 
 * Constant-gm reference, a beta multiplier whose current goes as 1/R, with its start-up
 xmbn1 bn bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -109,7 +110,7 @@ xmsu3 su bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 * quarter copy of xmlim, fed near the working current, so every LO start settles small-signal.
 xmbp3 vpark bpg vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ 1.5 times the reference at full scale
 xmtpk vpark vpark tpk vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlpk tpk bn vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xmlpk tpk bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpkn trim park vpark vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so the switch still conducts near 0.9 V at 1.62 V and -40 C
 xmpkp trim run vpark vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -129,10 +130,10 @@ xmi2p run park vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * vdd R_ofs / 42 kohm, so the target moves with R_ofs (the two lower resistors keep 30 kohm).
 * R_ofs is tapped for the park comparator's reference.
 xrcm1 vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=11.08 $ 12 kohm
-xrofs1 vcm vcmh vss sky130_fd_pr__res_high_po w=0.35 l=1.1 $ R_ofs, about 2.75 kohm, tapped near a quarter up from vcmd
+xrofs1 vcm vcmh vss sky130_fd_pr__res_high_po w=0.35 l=0.93 $ R_ofs, about 2.64 kohm, tapped near a quarter up from vcmd
 xrofs2 vcmh vcmd vss sky130_fd_pr__res_high_po w=0.35 l=0.54
 xrofs3 vcmh vcmd vss sky130_fd_pr__res_high_po w=0.35 l=0.54
-xrcm2 vcmd vss vss sky130_fd_pr__res_high_po w=0.35 l=26.39 $ 30 kohm less R_ofs
+xrcm2 vcmd vss vss sky130_fd_pr__res_high_po w=0.35 l=26.56 $ 30 kohm less R_ofs
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xccmd vcmd vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF
 xccmh vcmh vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -161,7 +162,7 @@ xmdh vdd vcmh rh vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8
 xmsrh rh bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrator: PMOS-input OTA into C_int on trim
-xmsp pb bt vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsp pb bn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a twentieth of the constant-gm reference, so the loop gain at ss_hot keeps up with ff_cold
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpt ott pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff ot park ott vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the tail while parked, so the switches need not overpower the OTA
@@ -169,7 +170,7 @@ xmp1 oa rs ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp2 trim pk ot vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2 trim oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ C_int 0.55 pF, crossover 4 MHz at ff_cold and 1 MHz at tt
+xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03 $ C_int 0.65 pF, crossover 3 MHz at ff_cold, 2 MHz at tt and 0.3 MHz at ss_hot
 
 * Estimated wire loads until the redraw, from the last drawing's extraction: 103 fF on the six
 * rail-to-rail nodes together, the ladder MIMs' plate fringe on la1 and la2, and trim's track.
