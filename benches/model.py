@@ -178,8 +178,7 @@ def calibrate(circuit, temp_c):
 def gain_db(bias, gates, switch, network, f_if=F_IF):
     """The model's conversion gain at one gate bias, with the gate harmonics of a transient."""
     _, waves = model.gate_waveforms(bias, gates)
-    g0, g2 = model.conductance_harmonics(waves, switch)
-    return model.conversion_gain_db(g0, g2, network, 2 * F_LO + f_if, f_if)
+    return model.sideband_gain_db(model.conductance_spectrum(waves, switch), network, F_LO, f_if)
 
 
 def gate_amplitude(gates):
@@ -207,19 +206,20 @@ def main():
     bias = circuit["dac"][code_model]
 
     _, waves = model.gate_waveforms(bias, circuit["gates"])
-    g0, g2 = model.conductance_harmonics(waves, switch)
+    spectrum = model.conductance_spectrum(waves, switch)
+    g0, g2 = float(spectrum[0].real), complex(2 * spectrum[2])
     v_eq = model.equivalent_bias(g0, switch)
     network, noise_total, noise_source = network_run(folder, netlist, v_eq)
 
-    cg_model = model.conversion_gain_db(g0, g2, network, F_RF, F_IF)
+    response = model.sideband_response(spectrum, network, F_LO, F_IF)
+    cg_model = model.sideband_gain_db(spectrum, network, F_LO, F_IF)
     cg_transistor = tones.amplitude_db(circuit["out"], circuit["pin"])
 
     # gain step per code, for the quantisation
     gains = [gain_db(level, circuit["gates"], switch, network) for level in circuit["dac"]]
 
     ratio, pin_per_emf = model.drain_over_pin(network, g0, F_RF)
-    gain_from_emf = 10 ** (cg_model / 20) * abs(pin_per_emf)
-    nf_dsb = model.noise_figure_dsb_db(noise_total, noise_source, gain_from_emf, temp_c)
+    nf_dsb = model.noise_figure_dsb_db(noise_total, noise_source, abs(response["out"]), temp_c)
 
     drain_per_emf = ratio * pin_per_emf
     fundamental, products = two_tone(circuit["gates"], bias, switch, network, g0, drain_per_emf, -30.0)
@@ -232,6 +232,7 @@ def main():
         "k_ma_v2": switch.k * 1e3,
         "vt_v": switch.vt,
         "n_slope": switch.n,
+        "knee_v": switch.width,
         "alpha_per_v": switch.alpha,
         "fit_rms": fit_rms,
         "code": circuit["code"],

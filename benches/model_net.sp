@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 
 * from the source EMF
-ac dec 20 1meg 4g
+ac dec 20 1meg 20g
 let ed_re = real(v(d_a))
 let ed_im = imag(v(d_a))
 let er_re = real(v(rf_a))
@@ -38,7 +38,7 @@ wrdata model_net_e ed_re ed_im er_re er_im eo_re eo_im
 * from a current into the drain
 alter ve acmag = 0
 alter iinj acmag = 1
-ac dec 20 1meg 4g
+ac dec 20 1meg 20g
 let dd_re = real(v(d_a))
 let dd_im = imag(v(d_a))
 let rd_re = real(v(rf_a))

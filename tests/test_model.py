@@ -10,7 +10,7 @@ from prasubharmonic import model
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
-TT = model.Switch(k=3.5e-3, vt=0.72, n=1.5, alpha=0.4, temp_c=27.0)
+TT = model.Switch(k=3.5e-3, vt=0.72, n=1.5, width=0.09, alpha=0.4, temp_c=27.0)
 
 
 def load_bench():
@@ -92,6 +92,25 @@ def test_conductance_is_the_slope_at_zero_drain_voltage():
         assert model.finger_conductance(v_gate, TT) == pytest.approx(slope, rel=1e-5)
 
 
+def test_knee_of_2_n_phi_t_is_the_ekv_form():
+    phi = model.thermal_voltage(TT.temp_c)
+    ekv = model.Switch(k=TT.k, vt=TT.vt, n=TT.n, width=2 * TT.n * phi, alpha=TT.alpha, temp_c=TT.temp_c)
+    knee = 2 * TT.n * phi
+    for v_gate, v_drain in ((0.5, 0.02), (0.72, 0.005), (1.1, 0.05)):
+        forward = knee * np.log1p(np.exp((v_gate - TT.vt) / knee))
+        reverse = knee * np.log1p(np.exp((v_gate - v_drain - TT.vt) / knee))
+        expected = 0.5 * TT.k * (forward**2 - reverse**2) / (1 + TT.alpha * (forward + reverse) / 2)
+        assert model.finger_current(v_gate, v_drain, ekv) == pytest.approx(expected, rel=1e-9)
+
+
+def test_knee_width_leaves_the_subthreshold_slope_alone():
+    phi = model.thermal_voltage(TT.temp_c)
+    for width in (0.05, 0.09, 0.12):
+        switch = model.Switch(k=TT.k, vt=TT.vt, n=TT.n, width=width, alpha=TT.alpha, temp_c=TT.temp_c)
+        ratio = model.finger_conductance(0.1, switch) / model.finger_conductance(0.1 - TT.n * phi, switch)
+        assert ratio == pytest.approx(math.e, rel=0.01)
+
+
 def test_subthreshold_current_falls_by_e_per_n_phi_t():
     phi = model.thermal_voltage(TT.temp_c)
     low = model.finger_current(0.30, 0.05, TT)
@@ -113,6 +132,7 @@ def test_fit_recovers_known_parameters():
     assert fitted.k == pytest.approx(TT.k, rel=1e-3)
     assert fitted.vt == pytest.approx(TT.vt, abs=1e-4)
     assert fitted.n == pytest.approx(TT.n, rel=1e-3)
+    assert fitted.width == pytest.approx(TT.width, rel=1e-3)
     assert fitted.alpha == pytest.approx(TT.alpha, rel=1e-2)
 
 
@@ -191,6 +211,39 @@ def test_voltage_mode_division_into_a_matched_load_loses_6_db():
     load = 1 / g0
     gain = model.conversion_gain_db(g0, g2, driven_network(load), 2.425e9, 25e6)
     assert gain == pytest.approx(-9.542 - 6.021, abs=1e-3)
+
+
+def test_image_termination_lowers_the_if_source_conductance():
+    # RF and image see R at the drain, the IF sees R_if, and the higher sidebands are shorted
+    resistance, if_load = 40.0, 500.0
+    frequency = np.array([1e6, 1e8, 1e9, 3e9, 4e9, 2e10])
+    drain = np.array([if_load, if_load, resistance, resistance, 0, 0], dtype=complex)
+    ones = np.ones(6, dtype=complex)
+    network = model.Network(frequency, ones, ones, drain, np.zeros(6, dtype=complex), drain)
+    theta = 2 * math.pi * np.arange(1024) / 1024
+    g0, g2 = model.harmonics(0.01 * np.abs(np.cos(theta)))
+
+    # one sideband either side of the IF, each taking |g2|^2 / 4 / (g0 + 1 / R) off g0
+    shunt = 1 + resistance * g0
+    effective = g0 - abs(g2) ** 2 / 2 * resistance / shunt
+    expected = abs(g2) / 2 / shunt * if_load / (1 + if_load * effective)
+    gain = model.conversion_gain_db(g0, g2, network, 2.425e9, 25e6)
+    assert gain == pytest.approx(20 * math.log10(expected), abs=1e-6)
+    assert gain > 20 * math.log10(abs(g2) / 2 / shunt * if_load / (1 + if_load * g0)) + 0.2
+
+
+def test_sidebands_of_the_full_spectrum_agree_with_g0_and_g2_alone_on_a_shorted_drain():
+    _, waves = model.gate_waveforms(0.72, [[0.3, 0.02j], [-0.3, 0.02j]])
+    spectrum = model.conductance_spectrum(waves, TT)
+    network = driven_network(400.0)
+    whole = model.sideband_gain_db(spectrum, network, 1.2e9, 25e6)
+    alone = model.conversion_gain_db(spectrum[0].real, 2 * spectrum[2], network, 2.425e9, 25e6)
+    assert whole == pytest.approx(alone, abs=1e-9)
+
+
+def test_sidebands_refuse_a_short_spectrum():
+    with pytest.raises(model.ModelError, match="too short"):
+        model.sideband_gain_db(np.ones(16, dtype=complex), driven_network(400.0), 1.2e9, 25e6)
 
 
 def test_network_refuses_a_frequency_outside_its_run():

@@ -17,6 +17,9 @@ TARGET_OHM = 2000.0
 I_REF = 10e-6
 SOURCE_OHM = 50.0
 
+# sidebands f_IF + m f_LO kept at the drain, |m| up to this
+SIDEBANDS = 8
+
 
 class ModelError(ValueError):
     """Data the model cannot be fitted to or evaluated on."""
@@ -29,6 +32,7 @@ class Switch:
     k       transconductance factor K (A/V^2)
     vt      threshold V_t (V)
     n       subthreshold slope factor
+    width   width w of the knee between weak and strong inversion (V)
     alpha   mobility degradation (1/V)
     temp_c  temperature of the fit (C)
     """
@@ -36,13 +40,14 @@ class Switch:
     k: float
     vt: float
     n: float
+    width: float
     alpha: float
     temp_c: float
 
     @property
-    def knee(self):
-        """2 n phi_t, the width of the subthreshold knee (V)."""
-        return 2 * self.n * thermal_voltage(self.temp_c)
+    def exponent(self):
+        """p = w / (n phi_t) - 2, which keeps the subthreshold slope at n phi_t for any knee width."""
+        return self.width / (self.n * thermal_voltage(self.temp_c)) - 2
 
 
 def thermal_voltage(temp_c):
@@ -51,19 +56,27 @@ def thermal_voltage(temp_c):
 
 
 def overdrive(v_gate, switch):
-    """Effective overdrive with a smooth knee: v_eff = 2 n phi_t ln(1 + exp((v - V_t) / (2 n phi_t))).
+    """Effective overdrive with a smooth knee: v_eff = w ln(1 + exp((v - V_t) / w)).
 
-    v_eff is v - V_t well above threshold and falls off as exp((v - V_t) / (2 n phi_t))
-    below it, so v_eff^2, and the current, falls by e for each n phi_t (the EKV form).
+    v_eff is v - V_t well above threshold and falls off as exp((v - V_t) / w) below it.
     """
-    knee = switch.knee
-    return knee * np.logaddexp(0.0, (np.asarray(v_gate, dtype=float) - switch.vt) / knee)
+    return switch.width * np.logaddexp(0.0, (np.asarray(v_gate, dtype=float) - switch.vt) / switch.width)
+
+
+def _knee_slope(v_gate, switch):
+    """s = 1 / (1 + exp(-(v - V_t) / w)), the slope d v_eff / d v."""
+    return 0.5 * (1 + np.tanh((np.asarray(v_gate, dtype=float) - switch.vt) / (2 * switch.width)))
+
+
+def _charge_term(v_gate, switch):
+    """F(v) = v_eff^2 s^p: (v - V_t)^2 above threshold, w^2 exp((v - V_t) / (n phi_t)) below it."""
+    return overdrive(v_gate, switch) ** 2 * _knee_slope(v_gate, switch) ** switch.exponent
 
 
 def finger_current(v_gate, v_drain, switch, v_source=0.0):
     """Drain current of one finger.
 
-    i_d = (K / 2) (v_eff(v_gs)^2 - v_eff(v_gd)^2) / (1 + alpha (v_eff(v_gs) + v_eff(v_gd)) / 2)
+    i_d = (K / 2) (F(v_gs) - F(v_gd)) / (1 + alpha (v_eff(v_gs) + v_eff(v_gd)) / 2)
 
     Well above threshold this is the triode expansion with mobility degradation,
     K (v_gs - V_t - v_ds / 2) v_ds / (1 + alpha (v_gs - V_t - v_ds / 2)). The smooth knee
@@ -71,24 +84,35 @@ def finger_current(v_gate, v_drain, switch, v_source=0.0):
     triode form has no current at all for half the LO period. Written in v_gs and v_gd,
     it stays the same device with drain and source swapped, as the switches see the RF
     swing both ways about 0 V.
+
+    With w = 2 n phi_t (p = 0) this is the EKV form. We fit w on its own because the
+    kit's device keeps a knee about 85 to 105 mV wide at every temperature while its
+    subthreshold slope follows n phi_t. EKV's knee is 2 n phi_t, about 60 mV at -40 C,
+    and fitted there it put the pumped conductance's 2 LO harmonic 0.4 to 0.5 dB low at
+    ss_cold.
     """
-    forward = overdrive(np.asarray(v_gate) - v_source, switch)
-    reverse = overdrive(np.asarray(v_gate) - v_drain, switch)
-    return 0.5 * switch.k * (forward**2 - reverse**2) / (1 + switch.alpha * (forward + reverse) / 2)
+    forward = np.asarray(v_gate) - v_source
+    reverse = np.asarray(v_gate) - v_drain
+    mobility = 1 + switch.alpha * (overdrive(forward, switch) + overdrive(reverse, switch)) / 2
+    return 0.5 * switch.k * (_charge_term(forward, switch) - _charge_term(reverse, switch)) / mobility
 
 
 def finger_conductance(v_gate, switch):
-    """Channel conductance at v_ds = 0: g = K v_eff s / (1 + alpha v_eff), s = d v_eff / d v_gs."""
-    knee = switch.knee
+    """Channel conductance at v_ds = 0: g = (K / 2) F'(v) / (1 + alpha v_eff).
+
+    F' = s^p v_eff (2 s + p v_eff (1 - s) / w)
+    """
     effective = overdrive(v_gate, switch)
-    slope = 0.5 * (1 + np.tanh((np.asarray(v_gate, dtype=float) - switch.vt) / (2 * knee)))
-    return switch.k * effective * slope / (1 + switch.alpha * effective)
+    slope = _knee_slope(v_gate, switch)
+    exponent = switch.exponent
+    derivative = slope**exponent * effective * (2 * slope + exponent * effective * (1 - slope) / switch.width)
+    return 0.5 * switch.k * derivative / (1 + switch.alpha * effective)
 
 
 # ---------------------------------------------------------------- fit
 
 def fit_switch(v_gate, v_drain, current, temp_c, floor=1e-9):
-    """K, V_t, n and alpha from a DC sweep of one finger (source and bulk at 0 V).
+    """K, V_t, n, w and alpha from a DC sweep of one finger (source and bulk at 0 V).
 
     Minimises the error in ln(i_d) over every point above the floor, so the knee and the
     strong-inversion end weigh alike.
@@ -107,12 +131,14 @@ def fit_switch(v_gate, v_drain, current, temp_c, floor=1e-9):
         raise ModelError("finger sweep: too narrow a range of gate or drain voltage to fit")
 
     def residual(x):
-        switch = Switch(x[0], x[1], x[2], x[3], temp_c)
+        switch = Switch(*x, temp_c)
         model = finger_current(v_gate[use], v_drain[use], switch)
         return np.log(np.maximum(model, 1e-30)) - np.log(current[use])
 
-    start = [3e-4, 0.6, 1.4, 0.5]
-    result = optimize.least_squares(residual, start, bounds=([1e-6, 0.0, 1.0, 0.0], [1e-2, 1.5, 3.0, 5.0]))
+    # starts from the EKV knee, w = 2 n phi_t
+    ekv = 2 * 1.4 * thermal_voltage(temp_c)
+    start = [3e-4, 0.6, 1.4, ekv, 0.5]
+    result = optimize.least_squares(residual, start, bounds=([1e-6, 0.0, 1.0, 0.01, 0.0], [1e-2, 1.5, 3.0, 0.3, 5.0]))
     if not result.success:
         raise ModelError(f"finger sweep: fit did not converge ({result.message})")
     switch = Switch(*result.x, temp_c)
@@ -204,6 +230,15 @@ def conductance_harmonics(waves, switch, fingers=SWITCH_FINGERS):
     return harmonics(sum(fingers * finger_conductance(wave, switch) for wave in waves))
 
 
+def conductance_spectrum(waves, switch, fingers=SWITCH_FINGERS):
+    """Fourier coefficients c_k of the pair's conductance, g(t) = sum_k c_k exp(j k theta).
+
+    c_0 is g0 and c_2 is g2 / 2; the odd k are left by any imbalance between the gates.
+    """
+    profile = sum(fingers * finger_conductance(wave, switch) for wave in waves)
+    return np.fft.fft(profile) / len(profile)
+
+
 def gain_step_db(gains, code):
     """Largest gain change for one code either side of the held code."""
     steps = [abs(gains[neighbour] - gains[code]) for neighbour in (code - 1, code + 1) if 0 <= neighbour < len(gains)]
@@ -287,10 +322,59 @@ def if_transimpedance(network, g0, frequency):
 
 
 def conversion_gain_db(g0, g2, network, f_rf, f_if):
-    """IF output over RF pin amplitude: (|g2| / 2) |v_d / v_rf| |z_od / (1 + g0 z_dd)|."""
-    ratio, _ = drain_over_pin(network, g0, f_rf)
-    gain = abs(g2) / 2 * abs(ratio) * abs(if_transimpedance(network, g0, f_if))
-    return 20 * math.log10(gain)
+    """IF output over RF pin amplitude for a conductance of g0 and a 2 LO harmonic g2 alone.
+
+    The sideband solution with c_0 = g0 and c_(+-2) = g2 / 2, g2* / 2. With the RF and its
+    image shorted at the drain it is (|g2| / 2) |v_d / v_rf| |z_od / (1 + g0 z_dd)|.
+    """
+    spectrum = np.zeros(8 * SIDEBANDS, dtype=complex)
+    spectrum[0], spectrum[2], spectrum[-2] = g0, g2 / 2, np.conj(g2) / 2
+    return sideband_gain_db(spectrum, network, (f_rf - f_if) / 2, f_if)
+
+
+def sideband_response(spectrum, network, f_lo, f_if, sidebands=SIDEBANDS):
+    """Drain, pin and IF output per unit RF EMF, with every sideband at the drain terminated.
+
+    The pumped switches couple the drain voltages V_m at f_IF + m f_LO (m = -M .. M) through
+    their conductance, I_m = sum_n c_(m-n) V_n, while the network holds
+    V_m = h_ed E - z_dd I_m, with E only at the RF (m = 2) and the network's values at a
+    negative frequency the conjugates of those at the positive one. The image at
+    2 f_LO - f_IF is m = -2. It sees the same low drain impedance as the RF, and its
+    current, mixed back by g2, adds to the IF. Leaving it out (and the back-conversion
+    to the RF) takes about |g2|^2 / 4 / (g0 + 1 / z_dd) off the IF source conductance
+    for each of the two, so the first-order gain read 0.15 to 0.5 dB low.
+    """
+    spectrum = np.asarray(spectrum, dtype=complex)
+    if len(spectrum) <= 4 * sidebands:
+        raise ModelError(f"conductance spectrum of {len(spectrum)} points is too short for {sidebands} sidebands")
+    orders = list(range(-sidebands, sidebands + 1))
+    rf, base = orders.index(2), orders.index(0)
+
+    def at(order):
+        frequency = f_if + order * f_lo
+        values = network.at(abs(frequency))
+        return values if frequency > 0 else {name: np.conj(value) for name, value in values.items()}
+
+    terms = [at(order) for order in orders]
+    coupling = np.array([[spectrum[(row - column) % len(spectrum)] for column in orders] for row in orders])
+    impedance = np.diag([term["z_dd"] for term in terms])
+    source = np.zeros(len(orders), dtype=complex)
+    source[rf] = terms[rf]["h_ed"]
+    drain = np.linalg.solve(np.eye(len(orders)) + impedance @ coupling, source)
+    current = coupling @ drain
+    return {
+        "drain": dict(zip(orders, drain)),
+        "pin": terms[rf]["h_er"] - terms[rf]["z_rd"] * current[rf],
+        "out": -terms[base]["z_od"] * current[base],
+    }
+
+
+def sideband_gain_db(spectrum, network, f_lo, f_if, sidebands=SIDEBANDS):
+    """IF output over RF pin amplitude from the sideband solution."""
+    response = sideband_response(spectrum, network, f_lo, f_if, sidebands)
+    if abs(response["pin"]) == 0 or abs(response["out"]) == 0:
+        raise ModelError("sideband solution: no RF at the pin or no IF at the output")
+    return 20 * math.log10(abs(response["out"]) / abs(response["pin"]))
 
 
 # ---------------------------------------------------------------- LO leakage
