@@ -255,6 +255,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print("note: nf_dsb_db is an estimate from .noise with the switches held at their mean conductance g0, "
           "because ngspice has no periodic noise analysis")
+    print("note: iip3_dbm is the switches' own, with the network linear; the IF amplifier's distortion is left out")
     return 0
 
 

@@ -213,13 +213,17 @@ def test_voltage_mode_division_into_a_matched_load_loses_6_db():
     assert gain == pytest.approx(-9.542 - 6.021, abs=1e-3)
 
 
-def test_image_termination_lowers_the_if_source_conductance():
-    # RF and image see R at the drain, the IF sees R_if, and the higher sidebands are shorted
-    resistance, if_load = 40.0, 500.0
+def sourced_network(resistance, if_load):
+    """RF and image see R at the drain, the IF sees R_if, and the higher sidebands are shorted."""
     frequency = np.array([1e6, 1e8, 1e9, 3e9, 4e9, 2e10])
     drain = np.array([if_load, if_load, resistance, resistance, 0, 0], dtype=complex)
     ones = np.ones(6, dtype=complex)
-    network = model.Network(frequency, ones, ones, drain, np.zeros(6, dtype=complex), drain)
+    return model.Network(frequency, ones, ones, drain, np.zeros(6, dtype=complex), drain)
+
+
+def test_image_termination_lowers_the_if_source_conductance():
+    resistance, if_load = 40.0, 500.0
+    network = sourced_network(resistance, if_load)
     theta = 2 * math.pi * np.arange(1024) / 1024
     g0, g2 = model.harmonics(0.01 * np.abs(np.cos(theta)))
 
@@ -298,6 +302,27 @@ def test_small_signal_tone_agrees_with_the_conversion_gain():
     out = two_tone(emf, network)
     gain = model.conversion_gain_db(g0, g2, network, 2.425e9, 25e6)
     assert 20 * math.log10(abs(out[25e6]) / emf) == pytest.approx(gain, abs=0.01)
+
+
+def test_small_signal_tone_agrees_with_the_sideband_gain_behind_a_source():
+    network = sourced_network(40.0, 500.0)
+    phasors = [[0.3, 0.02j], [-0.3, 0.02j]]
+    _, waves = model.gate_waveforms(0.72, phasors)
+    spectrum = model.conductance_spectrum(waves, TT)
+    emf = 1e-5
+    out = model.if_tones(phasors, 0.72, TT, network, spectrum[0].real, 1.0, emf, [25e6], 1.2e9, [25e6])
+    gain = model.sideband_gain_db(spectrum, network, 1.2e9, 25e6)
+    assert 20 * math.log10(abs(out[25e6]) / emf) == pytest.approx(gain, abs=0.001)
+
+
+def test_large_rf_still_settles_and_compresses():
+    network = sourced_network(40.0, 500.0)
+    phasors = [[0.3], [-0.3]]
+    _, waves = model.gate_waveforms(0.72, phasors)
+    g0, _ = model.conductance_harmonics(waves, TT)
+    small = model.if_tones(phasors, 0.72, TT, network, g0, 1.0, 1e-4, [25e6], 1.2e9, [25e6])[25e6]
+    large = model.if_tones(phasors, 0.72, TT, network, g0, 1.0, 1.0, [25e6], 1.2e9, [25e6])[25e6]
+    assert abs(large) / 1.0 < 0.8 * abs(small) / 1e-4
 
 
 def test_third_order_products_grow_with_the_cube_of_the_input():

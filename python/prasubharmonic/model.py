@@ -86,10 +86,10 @@ def finger_current(v_gate, v_drain, switch, v_source=0.0):
     swing both ways about 0 V.
 
     With w = 2 n phi_t (p = 0) this is the EKV form. We fit w on its own because the
-    kit's device keeps a knee about 85 to 105 mV wide at every temperature while its
-    subthreshold slope follows n phi_t. EKV's knee is 2 n phi_t, about 60 mV at -40 C,
-    and fitted there it put the pumped conductance's 2 LO harmonic 0.4 to 0.5 dB low at
-    ss_cold.
+    kit's device keeps a knee 80 to 105 mV wide at every corner while its subthreshold
+    slope follows n phi_t. EKV's knee is 2 n phi_t, about 60 mV at -40 C, and fitted
+    there it put the pumped conductance's 2 LO harmonic 0.5 dB under that of the
+    finger's own conductance at ss_cold.
     """
     forward = np.asarray(v_gate) - v_source
     reverse = np.asarray(v_gate) - v_drain
@@ -339,10 +339,14 @@ def sideband_response(spectrum, network, f_lo, f_if, sidebands=SIDEBANDS):
     their conductance, I_m = sum_n c_(m-n) V_n, while the network holds
     V_m = h_ed E - z_dd I_m, with E only at the RF (m = 2) and the network's values at a
     negative frequency the conjugates of those at the positive one. The image at
-    2 f_LO - f_IF is m = -2. It sees the same low drain impedance as the RF, and its
-    current, mixed back by g2, adds to the IF. Leaving it out (and the back-conversion
-    to the RF) takes about |g2|^2 / 4 / (g0 + 1 / z_dd) off the IF source conductance
-    for each of the two, so the first-order gain read 0.15 to 0.5 dB low.
+    2 f_LO - f_IF is m = -2.
+
+    The drain sees about the RF source's 50 ohm at the image and at 4 f_LO as well as at
+    the RF, not a short, so those sidebands carry voltage that g2 mixes back into the IF.
+    With the RF and image alone this takes about |g2|^2 / 4 / (g0 + 1 / z_dd) off the IF
+    source conductance for each. The first-order gain, which kept only the RF and the IF,
+    read 0.25 to 1.0 dB low over the corners (about two thirds of it from the image, the
+    rest from 4 f_LO), and |m| beyond 8 moves it by under 0.01 dB.
     """
     spectrum = np.asarray(spectrum, dtype=complex)
     if len(spectrum) <= 4 * sidebands:
@@ -419,14 +423,16 @@ def noise_figure_dsb_db(total_out, source_if_out, conversion_from_emf, temp_c, r
 # ---------------------------------------------------------------- linearity
 
 def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_offsets, f_lo, f_if_set,
-             fingers=SWITCH_FINGERS, samples_per_lo=64):
+             fingers=SWITCH_FINGERS, samples_per_lo=64, sidebands=SIDEBANDS, tolerance=1e-9, rounds=400):
     """IF output tones for RF tones of equal EMF at 2 f_LO + each offset.
 
-    The drain carries the RF tones (v_d = drain_over_emf E) plus the IF voltage that the
-    first-order IF current develops across the drain node, z_dd / (1 + g0 z_dd) times it,
-    so the switches also see their own IF swing. The switch current
-    N (i_d(v_1, v_d) + i_d(v_2, v_d)) is then taken over the common period, and each IF
-    tone in f_if_set goes to the output through z_od / (1 + g0 z_dd).
+    The drain voltage is solved over the common period of all tones, with the switches'
+    whole current N (i_d(v_1, v_d) + i_d(v_2, v_d)) in place of sideband_response's
+    conductance. At every frequency f of that period up to (M + 1/2) f_LO the network holds
+    V(f) = (h_ed E(f) - z_dd I_rest(f)) / (1 + G z_dd), with I_rest the switch current less
+    G v_d for a conductance G of at least g0, and the drain is held at 0 V at DC and above that band, as in sideband_response.
+    The iteration starts from the RF at drain_over_emf E on the drain. Each IF tone in
+    f_if_set leaves through -z_od I(f).
     Returns {f_if: complex amplitude at if_out}.
     """
     offsets = np.asarray(rf_offsets, dtype=float)
@@ -437,38 +443,61 @@ def if_tones(gate_phasors, bias, switch, network, g0, drain_over_emf, emf, rf_of
     count = int(round(sample_rate / base))
     time = np.arange(count) / sample_rate
     theta = 2 * math.pi * f_lo * time
-
     gates = [gate_voltage(bias, phasors, theta) for phasors in gate_phasors]
-
-    rf = np.zeros(count)
-    for offset in offsets:
-        rf += np.real(drain_over_emf * emf * np.exp(1j * 2 * math.pi * (2 * f_lo + offset) * time))
 
     def switch_current(drain):
         return sum(fingers * finger_current(gate, drain, switch) for gate in gates)
 
-    def tone(wave, frequency):
-        return 2 * np.mean(wave * np.exp(-1j * 2 * math.pi * frequency * time))
+    # phasors (peak) on the period's frequency grid
+    def phasors(wave):
+        return 2 * np.fft.rfft(wave) / count
 
-    # first pass: IF current with the RF alone on the drain
-    current = switch_current(rf)
-    drain = rf.copy()
-    returned = {}
+    def waveform(amplitudes):
+        return np.fft.irfft(amplitudes * count / 2, n=count)
+
+    grid = np.arange(count // 2 + 1) * base
+    band = (grid >= network.frequency[0]) & (grid <= min((sidebands + 0.5) * f_lo, network.frequency[-1]))
+    where = np.log(np.where(band, grid, network.frequency[0]))
+    axis = np.log(network.frequency)
+
+    def along(name):
+        data = getattr(network, name)
+        return np.where(band, np.interp(where, axis, data.real) + 1j * np.interp(where, axis, data.imag), 0)
+
+    z_dd, h_ed, z_od = along("z_dd"), along("h_ed"), along("z_od")
+    source = np.zeros(len(grid), dtype=complex)
+    start = np.zeros(len(grid), dtype=complex)
     for offset in offsets:
-        at = network.at(abs(offset))
-        shunt = at["z_dd"] / (1 + g0 * at["z_dd"])
-        # current leaves d through the switches, so the IF voltage it leaves is negative
-        v_if = -shunt * tone(current, abs(offset))
-        drain += np.real(v_if * np.exp(1j * 2 * math.pi * abs(offset) * time))
-        returned[abs(offset)] = g0 * v_if
-    current = switch_current(drain)
+        index = int(round((2 * f_lo + offset) / base))
+        if not band[index]:
+            raise ModelError(f"linearity: RF tone at {grid[index]:g} Hz outside the network's band")
+        source[index] = h_ed[index] * emf
+        start[index] = drain_over_emf * emf
 
-    # The mean conductance's own return, g0 v_IF, is put back, so each tone is a Norton
-    # current that the network and the switches' g0 then share.
+    # The conductance split off each round sits midway in the range the switches sweep over
+    # the period. With g0 alone a large RF drives them past twice g0 and the rounds diverge.
+    drain = start
+    for _ in range(rounds):
+        wave = waveform(drain)
+        step = 1e-4
+        slope = (switch_current(wave + step) - switch_current(wave - step)) / (2 * step)
+        split = max(g0, (np.max(slope) + np.min(slope)) / 2)
+        rest = phasors(switch_current(wave)) - split * drain
+        update = np.where(band, (source - z_dd * rest) / (1 + split * z_dd), 0)
+        change = np.max(np.abs(update - drain))
+        drain = update
+        if change <= tolerance * np.max(np.abs(drain)):
+            break
+    else:
+        raise ModelError(f"linearity: the drain voltage did not settle in {rounds} rounds")
+
+    current = phasors(switch_current(waveform(drain)))
     out = {}
     for frequency in f_if_set:
-        norton = tone(current, frequency) - returned.get(frequency, 0.0)
-        out[frequency] = complex(-norton * if_transimpedance(network, g0, frequency))
+        index = int(round(frequency / base))
+        if not band[index]:
+            raise ModelError(f"linearity: IF tone at {frequency:g} Hz outside the network's band")
+        out[frequency] = complex(-z_od[index] * current[index])
     return out
 
 
