@@ -87,7 +87,7 @@ def finger_current(v_gate, v_drain, switch, v_source=0.0):
 
     With w = 2 n phi_t (p = 0) this is the EKV form. We fit w on its own because the
     kit's device keeps a knee 80 to 105 mV wide at every corner while its subthreshold
-    slope follows n phi_t. EKV's knee is 2 n phi_t, about 60 mV at -40 C, and fitted
+    slope follows n phi_t. EKV's knee is 2 n phi_t, about 65 mV at -40 C, and fitted
     there it put the pumped conductance's 2 LO harmonic 0.5 dB under that of the
     finger's own conductance at ss_cold.
     """
@@ -345,8 +345,8 @@ def sideband_response(spectrum, network, f_lo, f_if, sidebands=SIDEBANDS):
     the RF, not a short, so those sidebands carry voltage that g2 mixes back into the IF.
     With the RF and image alone this takes about |g2|^2 / 4 / (g0 + 1 / z_dd) off the IF
     source conductance for each. The first-order gain, which kept only the RF and the IF,
-    read 0.25 to 1.0 dB low over the corners (about two thirds of it from the image, the
-    rest from 4 f_LO), and |m| beyond 8 moves it by under 0.01 dB.
+    read 0.25 to 1.0 dB low over the corners (about two thirds of it from the image, most
+    of the rest from 4 f_LO), and |m| beyond 8 moves it by under 0.01 dB.
     """
     spectrum = np.asarray(spectrum, dtype=complex)
     if len(spectrum) <= 4 * sidebands:
