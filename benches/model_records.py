@@ -42,7 +42,7 @@ def sine_gain(bias, amplitude, switch, network, fingers, **harmonic):
     """Whole-path gain, open-circuit conversion and 1/g0 with an antiphase sine at the gates."""
     _, waves = model.gate_waveforms(bias, model.sine_drive(amplitude, **harmonic))
     g0, g2 = model.conductance_harmonics(waves, switch, fingers)
-    whole = model.conversion_gain_db(g0, g2, network, bench.F_RF, bench.F_IF)
+    whole = model.sideband_gain_db(model.conductance_spectrum(waves, switch, fingers), network, bench.F_LO, bench.F_IF)
     return whole, 20 * math.log10(model.open_circuit_conversion(g0, g2)), 1 / g0
 
 

@@ -49,6 +49,22 @@ At 5 times the loop pushed ss_hot past the drivers' peak and the gain there fell
 
 **At the slow corners the loop creeps toward its ceiling.** There the swing stays a little under the target, so the integrator moves trim at about 0.3 V/us and the drivers' current approaches the ceiling with a time constant near 0.5 us. The mixer refused ss_hot and ss_cold at 600 ns (IF 0.057 to 0.11 dB between the halves) and settles at 850 ns, which the mixer and the model bench now wait. Once the current is at the ceiling trim itself keeps rising through the cap device's output conductance while the drivers' bias vbp holds within a few mV, so the window check reads the actuator at vbp rather than at trim. A mixer run at 850 ns took 310 to 340 s with eight runs sharing the eight cores.
 
+**The drivers ran out at ss_hot because the ladder gave them too little.** With a fixed ideal current in place of the trim device (scratch copies of gate_shape's netlist at 0 dBm, extracted core, fixed code), the square at sqa carried a 0.87 V fundamental at ss_hot and la3 only 0.115 V, a loss of 17.6 dB in the ladder, against 0.29 V at la3 at ff_cold. The loop absorbs that 7.6 dB spread with the drivers' current, so ss_hot sat at the drivers' peak and ff_cold ran them nearly off. lo_p also rested 0.1 to 0.2 V over vdd/2 at ss_hot, because the common-mode OTA's loop gain (about 1) left much of the NMOS's V_GS error, and the PMOS then ran out of headroom at the top of the swing. The ladder's 0.35 um poly resistors turned out to be 1.51, 2.0 and 1.51 kohm (about 0.96 kohm sits in the two ends of a 0.35 um resistor), not the 1, 2 and 1 kohm their comments gave. Runs at ss_hot, 90 uA of trim current unless named:
+
+| Change (scratch) | Gate swing at ss_hot (V) | h3 at ff_cold near its working current (%) |
+|---|---|---|
+| As before | 0.306 | 2.08 |
+| Driver NMOS 9 um | 0.329 | 2.95 |
+| Driver NMOS 12 um | 0.338 | 3.35 to 3.47 (ladder also lower) |
+| Ladder about 15 % lower, NMOS 12 um | 0.398 | 3.5 to 4.0 |
+| Common-mode OTA 5.7 kohm and 30 uA, ladder about 20 % lower | 0.387 | 2.4 to 2.9 |
+| Ideal supply of 1.0 to 1.5 V on the square drivers, drivers at 25 to 40 uA | 0.34 to 0.38 (tt, ff_cold) | h2 at ff_cold 8 to 8.8 % |
+| A third low-threshold stage before the split (-6 dBm) | 0.369 against 0.357 | |
+
+A wider NMOS driver helps ss_hot but pushes ff_cold, where the loop holds the drivers at a few uA, toward class B, and its h3 follows. A supply trim on the square drivers (the loop's actuator moved ahead of the ladder) did not lower h2 at ff_cold and the squares collapse under about 1.3 V, so it was not pursued. A third input stage did not help the -6 dBm level. What went in: ladder resistors of 0.69 um poly at 1.24, 1.48 and 1.24 kohm, coupling MIMs of 200 fF, the common-mode OTA at 5.7 kohm of degeneration with a 30 uA tail (loop gain 1.9 to 2.8, 83 to 111 degrees in an ac run with the LO idle), the ceiling at four times the reference and the target 6 % lower (R_ofs 2.64 kohm). In gate_shape on the schematic splitter ss_hot then holds 0.364, 0.394 and 0.392 V at -6, 0 and +6 dBm with 33 % of the actuator's range left, ss_cold 0.365 V at -6 dBm, and gate_h3 is 3.40 % at ff_cold, where the drivers run at 2 uA of trim current. The supply at tt fell from 2.60 to 2.42 mA, because tt now needs 14 uA of trim current against 36 uA.
+
+**The stronger drive made the loop's gain spread wider over the corners.** With C_int at 0.55 pF and the integrator biased from the 60 kohm loop reference, swing_loop gave 74.9 degrees at 1.85 MHz at tt and 48.0 degrees at 4.0 MHz at ff_cold, and at ss_hot the loop gain was 0.62 at 0.5 MHz, under the bench's tones. At ss_hot the drivers sit near their peak, where more current adds little swing, and at ff_cold near class B, where it adds much. The integrator's tail now mirrors the constant-gm reference (a twentieth), whose current is nearly flat over the corners while the old bias was twice as large at ff_cold as at ss_hot, and C_int is 0.65 pF. The swing_loop bench probes 0.25 to 8 MHz on a 4 us window and waits 1.4 us for the loop, because the slow corners start from a park point far from their working current (the bench refused ss_cold and ss_hot on trim's drift at 800 ns).
+
 **A common-mode load on lo_p and lo_n lowered gate_h2 but broke the supply (V1).** The in-phase 2.4 GHz current at lo_p comes mostly from the push-pull drivers, not from the switch gates. Each driver runs class AB, so it rectifies the LO: at tt the NMOS and PMOS drivers put out 21 and 32 uA at 2.4 GHz against 6.2 uA into mixer_core's lo_p, and at ff_cold 78 and 67 uA against 18.6 uA, where the drivers' DC current (0.177 mA) is under their fundamental (0.244 mA). So the ideal common-mode load of the design review still left about 3 %, and the attempts below are listed under gate_h2 in the design review table. Figures are h2_pct over h2_common_pct (%) from gate_shape, unless a scratch copy of its deck at 0 dBm is named.
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | Splitter at tt (mA) |
