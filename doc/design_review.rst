@@ -174,34 +174,34 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - serious
      - An active common-mode load, then drivers whose output currents sum to a constant. Three attempts (Design failures, LO splitter): the load took gate_h2 at tt from 4.85 to 3.64 % but drew 0.85 mA more, tailed pairs had no headroom at 1.62 V, and phase-balanced drivers gave 3.4 to 9.5 %. None went in, because the drivers' own class-AB rectification (21 and 32 uA at 2.4 GHz at tt) is the larger source.
      - ``gate_shape`` at the five corners (h2_pct, h2_common_pct), each attempt numbered.
-     - Open. gate_h2 4.24 to 8.42 % in ``signoff run`` (ff_cold worst).
+     - Open. gate_h2 4.24 to 8.42 % in ``signoff run`` (ff_cold worst) before the drive at the slow corners was strengthened, 3.85 to 9.06 % after it (ff_cold, where the drivers now run at 2 uA of trim current).
    * - V2
      - lo2_leak is a phasor sum of the drivers' common mode and the switches' own 2.4 GHz charge, whose floor lies above the limit.
      - serious
      - 2 LO read with the RF idle (the mixer stops the RF after its IF window). ``make lo2-floor`` records the floor against swing; fewer fingers and a lower swing are the levers, not taken in this work.
      - lo2_rf_dbm at the five corners and the eight samples; ``make lo2-floor``.
-     - Floor with an ideal drive -55.4, -54.3 and -56.9 dBm at tt, ss_cold and ff_hot at 0.35 V, -52.6, -51.8 and -53.7 dBm at 0.45 V. ``signoff run``: -55.96 dBm at worst over the corners (tt), met there, and -54.87 dBm at worst over the samples (sample 7), open.
+     - Floor with an ideal drive -55.4, -54.3 and -56.9 dBm at tt, ss_cold and ff_hot at 0.35 V, -52.6, -51.8 and -53.7 dBm at 0.45 V. ``signoff run``: -55.96 dBm at worst over the corners (tt), met there, and -54.87 dBm at worst over the samples (sample 7). With the target 6 % lower and the slow corners in regulation, -57.02 dBm at worst over the corners (ss_hot) and -55.66 dBm over the samples (sample 7), met. With the splitter drawn (scratch run, tt) -54.77 dBm, because the drawn taps raise the swing (Design failures, Layout).
    * - V3
      - With the LO idle the swing loop rails, so every LO start slews, and the model bench reads that slew with no settling check.
      - blocking (lo_leak, model_agree)
      - A comparator parks trim on a quarter copy of the actuator while the LO is idle. The mixer and model benches check the IF, the supply and the loop's actuator (vbp) across their window's halves, and wait 850 ns.
      - ``splitter_startup``, ``swing_loop``, mixer and model at the five corners and the eight samples.
-     - Every mixer window of ``signoff run`` settled (five corners and eight samples); lo_leak met at -60.8 dBm worst. LO-idle splitter current 1.39 mA at tt against 1.80 mA railed. model_agree reads 0.15 to 1.09 dB on settled windows, open at ff_cold (cause not found). swing_startup has no figure at ss_cold and ss_hot, where the loop creeps toward its ceiling.
+     - Every mixer window of ``signoff run`` settled (five corners and eight samples); lo_leak met at -60.8 dBm worst. LO-idle splitter current 1.39 mA at tt against 1.80 mA railed. model_agree read 0.15 to 1.09 dB on settled windows, and 0.04 to 0.08 dB once the model solved the drain's sidebands (the image and 4 LO terms, which are near 50 ohm rather than shorted) and fitted the knee's width (Design failures, Model), met; the replica fault gives 1.9 to 2.4 dB (scratch copy, three corners). swing_startup 514, 552, 303, 411 and 466 ns and swing_phase_margin 76.1, 83.2, 97.5, 57.4 and 64.9 degrees at tt, ss_cold, ss_hot, ff_cold and ff_hot, met, after the drive change. LO-idle splitter current 1.41, 0.68, 0.99, 1.82 and 2.47 mA; at the fast corners the park point lies above the working current.
    * - V4
      - The splitter's standard-threshold input stages starve at slow and cold and stop squaring a weak LO.
      - serious
      - Low-threshold input inverter and squarer (1.2/0.15 and 5.4/0.35 um units), gains 2.15 and 4.47 at 1.2 GHz at ss_cold.
      - ``gate_shape`` at ss_cold and at ss_lv_cold_plow; losplit_loop and startup at the five corners.
-     - ss_cold squares at -6 dBm (0.347 V in ``signoff run``, 0.0005 V before); ss_lv_cold_plow 0.423 V (helper run on the input change alone). losplit_phase_margin 65.7 to 83.4 degrees and losplit_startup 0 ns, met. ss_cold at -6 dBm still sits 3 mV under the window, because the loop is at its ceiling there.
+     - ss_cold squares at -6 dBm (0.347 V in ``signoff run``, 0.0005 V before); ss_lv_cold_plow 0.423 V (helper run on the input change alone). losplit_phase_margin 65.7 to 83.4 degrees and losplit_startup 0 ns, met. After the drive change ss_cold holds 0.364 V at -6 dBm inside regulation, and ss_lv_cold_plow 0.390 V (gate_shape), met.
    * - V5
      - The drivers' ceiling follows (vdd - V_GS)/R and is lowest at ss_hot.
      - serious
      - The ceiling mirrors a constant-gm reference, at 3.5 times it (87 uA at ss_hot), near the drivers' best swing there; trim device 8/0.5 um.
      - ``gate_shape`` at ss_hot with drivers_ma, trim_ua, ceiling_ua and headroom_pct.
-     - Open. The drivers themselves top out at 0.324 V at ss_hot with an ideal trim current, so no ceiling reaches the window. ``signoff run``: 0.284 to 0.307 V at ss_hot, headroom 1.4 %, rf to if_out 6.51 dB.
+     - Before the drive change the drivers topped out at 0.324 V at ss_hot with an ideal trim current (0.284 to 0.307 V, headroom 1.4 %). The ladder passed only 0.15 of the square's fundamental there, and with the ladder, coupling MIMs and common-mode OTA changed and the ceiling at four times, ``signoff run`` gives 0.364, 0.394 and 0.393 V at -6, 0 and +6 dBm with 33 % of the range left, met, and 7.58 dB on the mixer.
    * - V6
      - splitter_startup loads the splitter with a C_lo the core no longer has, and the estimated wire loads are under the last extraction.
      - serious
      - splitter_startup draws mixer_core's gate network as the core has it (12 fingers, C_lo 14 by 14 um, R_d and C_blk); the wire loads follow the last extraction (103 fF on the six rail-to-rail nodes, la1, la2 and trim added).
      - splitter_startup; supply_current at tt settled.
-     - supply_current 2.60 mA at tt in ``signoff run``, met. No common-mode load went in, so none is budgeted.
+     - supply_current 2.60 mA at tt in ``signoff run``, 2.42 mA after the drive change, met. No common-mode load went in, so none is budgeted. The drawn splitter (scratch run) costs 0.2 mA more than the estimates, 2.63 mA at tt.

@@ -2,7 +2,7 @@
 
 prasubharmonic is a 2.4 GHz sub-harmonically pumped resistive downconversion mixer for low-IF ISM receivers on SKY130. Two nfet_01v8 switches share a drain node at the RF input and are pumped in antiphase from a 1.2 GHz LO, so their conductance toggles at 2.4 GHz and a 2.425 GHz RF tone lands at 25 MHz. Because the LO sits at half the RF, its self-mixing stays out of the baseband. The IP contains its LO splitter, a shunt-feedback IF amplifier into 2 pF || 5 kohm, and a gate-bias calibrator that holds the switches at the same point of their conduction curve at start-up: a replica switch is servoed against a kit resistor by a 6-bit PMOS DAC, a StrongARM comparator and a SystemVerilog successive-approximation search.
 
-Every analog block is transistors, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core is drawn (a gdstk script placing Magic's kit devices), passes DRC in Magic and KLayout and LVS in netgen, and every whole-circuit bench simulates its capacitance-only extraction. The LO splitter was changed for the larger gate swing (push-pull drivers, low-threshold input stages, a swing loop that parks while the LO is idle) and is simulated from its schematic with wire loads estimated from its last extraction until it is redrawn; its old layout script is still in layout/ and no longer matches. The IF amplifier, the calibrator and the comparator are simulated from their schematics.
+Every analog block is transistors, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core is drawn (a gdstk script placing Magic's kit devices), passes DRC in Magic and KLayout and LVS in netgen, and every whole-circuit bench simulates its capacitance-only extraction. The LO splitter was changed for the larger gate swing (push-pull drivers, low-threshold input stages, a swing loop that parks while the LO is idle) and has been redrawn for it (layout/lo_splitter.py, 19,709 um2), but the sign-off still simulates its schematic with wire loads estimated from its last extraction, because the drawing's detector taps must be resized first and two benches do not yet read the extraction (signoff/pending). The IF amplifier, the calibrator and the comparator are simulated from their schematics.
 
 ## Block diagram
 
@@ -27,32 +27,32 @@ Every analog block is transistors, the search is co-simulated through ngspice's 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the run CI makes, at the five corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 85 C, ff_cold 1.98 V -40 C, ff_hot 1.98 V 85 C). mixer_core is drawn and every bench simulates its extraction ("extracted core"). lo_splitter runs as its schematic, with wire loads estimated from its last extraction, until it is redrawn for its push-pull drivers, low-threshold input stages and parked swing loop; the other blocks run from their schematics. The LO leakage rows also run eight fixed-seed mismatch samples at tt. The mixer, model and gate_shape benches print no figure unless their window has settled.
+Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the run CI makes, at the five corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ss_hot 1.62 V 85 C, ff_cold 1.98 V -40 C, ff_hot 1.98 V 85 C). mixer_core is drawn and every bench simulates its extraction ("extracted core"). lo_splitter runs as its schematic, with wire loads estimated from its last extraction, until its drawing is taken into the sign-off; the other blocks run from their schematics. The LO leakage rows also run eight fixed-seed mismatch samples at tt. The mixer, model and gate_shape benches print no figure unless their window has settled.
 
 | Row | Limit | Worst | Where | Range over the corners | View | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain at typical (function_tt) | at least -3 dB | 8.34 dB | tt | | extracted core | met |
-| Conversion gain after calibration (conv_gain) | at least -3 dB | 6.54 dB | ss_hot | 6.54 to 8.56 dB | extracted core | met |
-| Gain spread over the corners (cg_spread_db, goal) | at most 3 dB | 2.02 dB | | | extracted core | met |
-| Highest gain (conv_gain_high, stretch) | at most 0 dB | 8.56 dB | ss_cold | | extracted core | printed only |
-| LO at the RF pin under mismatch (lo_leak) | at most -45 dBm | -60.8 dBm | tt sample 7 | -72.0 to -60.8 dBm over the samples | extracted core | met |
-| 2 LO at the RF pin, RF idle (lo2_leak, project row) | at most -55 dBm | -54.87 dBm | tt sample 7 | -61.5 to -55.96 dBm over the corners | extracted core | pending |
-| Supply current with the LO running (supply_current) | at most 2.8 mA | 2.60 mA | tt | | extracted core | met |
+| Conversion gain at typical (function_tt) | at least -3 dB | 8.10 dB | tt | | extracted core | met |
+| Conversion gain after calibration (conv_gain) | at least -3 dB | 7.22 dB | ff_cold | 7.22 to 8.57 dB | extracted core | met |
+| Gain spread over the corners (cg_spread_db, goal) | at most 3 dB | 1.35 dB | | | extracted core | met |
+| Highest gain (conv_gain_high, stretch) | at most 0 dB | 8.57 dB | ss_cold | | extracted core | printed only |
+| LO at the RF pin under mismatch (lo_leak) | at most -45 dBm | -63.6 dBm | tt sample 7 | -70.7 to -63.6 dBm over the samples | extracted core | met |
+| 2 LO at the RF pin, RF idle (lo2_leak, project row) | at most -55 dBm | -55.66 dBm | tt sample 7 | -62.1 to -57.0 dBm over the corners | extracted core | met |
+| Supply current with the LO running (supply_current) | at most 2.8 mA | 2.42 mA | tt | | extracted core | met |
 | Calibration time (cal_time) | at most 64 cycles | 50 cycles | every corner | | with logic | met |
-| IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.86 nV/rtHz | ss_hot | | schematic, .noise | met |
-| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.4 deg | ss_cold | | schematic | met |
+| IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.85 nV/rtHz | ss_hot | | schematic, .noise | met |
+| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.5 deg | ss_cold | 68.5 to 79.2 | schematic | met |
 | LO splitter input phase margin (losplit_phase_margin) | at least 55 deg | 65.7 deg | ss_cold | 65.7 to 83.4 | schematic | met |
-| IF amplifier start-up (ifamp_startup) | at most 1000 ns | 648 ns | tt | 352 to 648 | schematic | met |
+| IF amplifier start-up (ifamp_startup) | at most 1000 ns | 638 ns | tt | 353 to 638 | schematic | met |
 | LO splitter start-up (losplit_startup) | at most 1000 ns | 0 ns | every corner | | schematic | met |
-| Model against transistors (model_agree) | at most 1 dB | 1.09 dB | ff_cold | 0.15 to 1.09 dB | model against extracted core | pending |
-| Gate swing window (gate_swing_min, gate_swing_max, project rows) | 0.35 to 0.55 V at -6, 0 and +6 dBm | 0.284 V (min), 0.490 V (max) | ss_hot at -6 dBm; ss_cold 0.347 V at -6 dBm | | extracted core | min pending, max met |
-| Gate third harmonic (gate_h3, project row) | at most 4 % | 1.97 % | ff_cold | | extracted core | met |
-| Gate second harmonic (gate_h2, project row) | at most 1.5 % | 8.42 % | ff_cold | 4.24 to 8.42 | extracted core | pending |
-| Swing loop start-up (swing_startup, project row) | at most 1000 ns | no figure at ss_cold and ss_hot | | 375 to 640 ns elsewhere | schematic splitter | pending |
-| Swing loop phase margin (swing_phase_margin, project row) | at least 55 deg | no crossover in 1 to 10 MHz at tt, ss_cold, ss_hot | | 65.0 and 78.7 deg at ff_cold and ff_hot | schematic splitter | pending |
+| Model against transistors (model_agree) | at most 1 dB | 0.081 dB | ss_hot | 0.040 to 0.081 dB | model against extracted core | met |
+| Gate swing window (gate_swing_min, gate_swing_max, project rows) | 0.35 to 0.55 V at -6, 0 and +6 dBm | 0.364 V (min), 0.478 V (max) | ss_cold and ss_hot at -6 dBm; ff_hot | | extracted core | met |
+| Gate third harmonic (gate_h3, project row) | at most 4 % | 3.40 % | ff_cold | | extracted core | met |
+| Gate second harmonic (gate_h2, project row) | at most 1.5 % | 9.06 % | ff_cold | 3.85 to 9.06 | extracted core | pending |
+| Swing loop start-up (swing_startup, project row) | at most 1000 ns | 552 ns | ss_cold | 303 to 552 ns | schematic splitter | met |
+| Swing loop phase margin (swing_phase_margin, project row) | at least 55 deg | 57.4 deg | ff_cold | 57.4 to 97.5 deg | schematic splitter | met |
 | Comparator decisions (cmp_decisions, project row) | 16 of 16 | 16 | every corner | | schematic | met |
-| Double-sideband noise figure (nf_dsb, stretch) | at most 14 dB | 26.9 dB | ff_cold | | model | printed only |
-| IIP3 (iip3, stretch) | at least 0 dBm | -3.4 dBm | ss_hot | | model | printed only |
+| Double-sideband noise figure (nf_dsb, stretch) | at most 14 dB | 26.0 dB | ff_cold | | model | printed only |
+| IIP3 (iip3, stretch) | at least 0 dBm | 1.05 dBm | ff_cold | 1.05 to 4.99 dBm | model, switches only (the IF amplifier's distortion left out) | met on the model |
 | Search logic through the OpenROAD flow (flow rows) | no violation, slack at least 0 ns | 0 violations, setup 9.47 ns (slow), hold 0.163 ns (fast) | | | routed sky130hd, 5 % derate | met |
 | Logic bench and reset test | 0 failures, 64 codes, 0 unknowns | 0, 64, 0 | no corner | | RTL in Icarus | met |
 
@@ -60,7 +60,7 @@ The operating point (gate swing 0.35 to 0.55 V, 12 fingers a switch, N_rep = 13,
 
 ![Conversion gain by corner](doc/gain_by_corner.png) ![IF output at tt](doc/if_output_tt.png)
 
-These two plots and the layout plot of lo_splitter are of the design before this change. doc/mixer_core_layout.png shows the redrawn core (`make layout-png`).
+These two plots are of the design before this change. doc/mixer_core_layout.png and doc/lo_splitter_layout.png show the drawn cells (`make layout-png`).
 
 ## Getting started
 

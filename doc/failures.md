@@ -247,6 +247,14 @@ Of ga's 13.35 fF, 7.12 fF lies to la3 beside the coupling MIM and adds to its 15
 
 At ss_hot the loop already sits at the top of its tail current on the schematic, so the wiring on lo_p and the ladder comes straight off the swing. At ss_cold the loop has not slewed to its target within the bench's 200 ns (start-up note above), and the slower trim node makes that worse. Across the five corners rf to if_out spreads 6.2 dB with the extracted splitter against 1.8 dB with the schematic one. This is not closed.
 
+The notes below come from the redraw of lo_splitter for the push-pull schematic (layout/lo_splitter.py, which now reads every size from spice/lo_splitter.spice). The runs were `signoff run signoff/lo_splitter.toml` on a copy of the schematic with the wire-load estimates taken out, because LVS refuses ideal capacitors, and the mixer bench on a scratch copy of the whole-circuit configuration with both cells drawn (tt).
+
+**A folded R_fb grew into the side groups (LVS).** Folding R_fb into eight bars widened the input stage until it overlapped the phases' groups, and the extraction merged x0 with a and b with vdd. The script now checks every row for overlap and clearance and raises rather than moves anything.
+
+**Wiring on the fast nodes (extraction).** The six rail-to-rail nodes carried 135 fF in the first drawing, with 7.4 fF from a to b, and trim 82 fF. Turning each MIM so its bottom-plate pin faces the axis, keeping antiphase nodes off neighbouring tracks and moving the cross-coupled pair to the axis of the ladder row took the six nodes to 112 fF (42 fF of it to vss). pk and trim had 7.5 fF between their spines, a Miller capacitor across the integrator, and about none once kept apart. Moving R_dp and R_dn into the drivers' row took dp only from 11.6 to 9.6 fF and the cell over 20,000 um2, so it was reverted. The cell is 19,709 um2.
+
+**The drawn wiring costs more than the estimates (splitter_startup and mixer, tt).** On the extraction the splitter draws 1.74 mA at tt against 1.54 mA on the schematic with its estimates and 1.20 mA bare. The six rail-to-rail nodes cost 0.25 mA, as budgeted, and the ladder, gate and output nodes another 0.25 mA, about twice their estimate. The whole circuit draws 2.63 mA and gives 8.43 dB. The detector taps dp and dn carry 11.6 fF each, much of it their MIMs' own fringe, so the taps divide less and the loop regulates a larger swing, and 2 LO at the rf pin reads -54.77 dBm at tt against -57.12 dBm with the schematic (-56.89 dBm with the dp and dn wiring taken out of the extraction). The taps must be resized for the drawing before the whole circuit takes it. gate_shape probes the drivers and the trim device by their schematic names and losplit_loop expects R_fb as one resistor, and neither holds for the extraction. For these reasons the sign-off still runs the splitter's schematic with its estimates (signoff/pending).
+
 ## Search logic flow
 
 **rst_n counted as unconstrained (first flow run, slow corner).** The first SDC bounded rst_n with `set_max_delay -ignore_clock_latency` and no input delay, and check_setup at the slow corner reported one input port without set_input_delay. The timing script now refuses a report whose check_setup is not clean, so rst_n got a zero input delay against the clock. The bound and the removed hold check still decide its timing, and the worst setup slack moved from 10.05 to 9.47 ns because the delay now counts from the clock's arrival at the registers.
@@ -260,3 +268,5 @@ At ss_hot the loop already sits at the top of its tail current on the schematic,
 **The first IIP3 divided the distortion twice (model, tt).** The second pass of the two-tone model took the switches' whole IF current, which already carries the return of g0 through the drain's IF voltage, and then divided it again by 1 + g0 z_dd. IIP3 read -11.4 dBm. The test that the third-order products grow with the cube of the input failed on it, because the fundamental grew eightfold as well. Each tone is now a Norton current (the g0 return put back) shared once by the network and g0, and the same point gives -4.5 dBm.
 
 **The DAC loop inside the whole-path deck cost a minute a corner.** The 64 operating points of the replica were solved with the splitter, core and amplifier in the same deck, so the bench took 2 min 35 s at tt. The DC sweeps now have a deck of their own and the bench takes 1 min 33 s.
+
+**The model read 0.15 to 1.09 dB under the transistors (model bench, five corners).** Two terms were missing. The drain sees about 50 ohm through C_blk at the image (2.375 GHz) and near 4.8 GHz, not a short, and the 2 LO and 4 LO harmonics of the conductance mix those voltages back into the IF. Solving the drain at f_IF + m f_LO for |m| up to 8 gives back 0.64, 0.63, 0.25, 0.98 and 0.66 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. The fit also tied the knee's width to the subthreshold slope (2 n phi_t, about 65 mV at -40 C), while the kit's device keeps a knee 83 to 102 mV wide at every corner, which put the 2 LO conductance 0.52 dB low at ss_cold and 0.36 dB at ff_cold (a transient of 24 fingers driven with the measured gate harmonics against a held drain). The knee's width is now fitted, and the model's network runs to 20 GHz. Candidates that did not explain it: the gates' mean against the bias (within 0.75 mV), the fit's drain range (0.02 dB), the switches' capacitive paths at 2.4 GHz (0.03 dB), non-quasi-static effects (0.02 dB) and the body and source. In `signoff run` the error is now 0.04 to 0.08 dB, and the replica fault gives 1.9 to 2.4 dB at tt, ss_cold and ff_hot (scratch copy with the patch applied). The model's IIP3 rose to 1.1 to 5.0 dBm, because its two-tone now solves the drain the same way; it leaves the IF amplifier's own distortion out, and one transistor two-tone at tt (-20 dBm a tone) gave 0.84 dBm at if_out against 4.66 dBm on the model.

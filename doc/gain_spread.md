@@ -28,6 +28,20 @@ A headroom table at 1.62 V, each driver into the 12-finger core with an ideal in
 
 The pair cannot reach the upper half of the window at the slow corners, so the splitter now has push-pull drivers, trimmed by the swing loop.
 
+## Drive at the slow corners (sign-off run)
+
+`signoff run signoff/prasubharmonic.toml` in the work tree with the 12-finger core extracted and the splitter's schematic with its estimated wire loads, after the ladder, coupling MIMs, common-mode OTA, ceiling, target and integrator bias changed (Changes from the plan, Drive at the slow corners). The benches are the same as below, and swing_loop now probes 0.25 to 8 MHz.
+
+| Corner | Whole circuit, mixer (dB) | Supply (mA) | 2 LO at the rf pin, RF idle (dBm) | Gate swing at -6 / 0 / +6 dBm (V) | Trim current (uA), range left (%) | Worst change between halves: IF (dB), supply (%), vbp (mV) |
+|---|---|---|---|---|---|---|
+| tt | 8.10 | 2.42 | -57.12 | 0.419 / 0.419 / 0.420 | 14.4, 88 | -0.034, -0.01, +0.11 |
+| ss_cold | 8.57 | 1.88 | -57.04 | 0.364 / 0.377 / 0.370 | 29.1, 58 | +0.029, -0.03, +0.22 |
+| ss_hot | 7.58 | 2.44 | -57.02 | 0.364 / 0.394 / 0.393 | 65.2, 33 | +0.011, +0.03, -0.10 |
+| ff_cold | 7.22 | 2.96 | -62.13 | 0.466 / 0.466 / 0.466 | 1.9, 98 | +0.015, +0.01, -0.23 |
+| ff_hot | 7.36 | 3.27 | -59.08 | 0.478 / 0.478 / 0.478 | 5.6, 97 | +0.019, -0.01, +0.20 |
+
+The spread is 1.35 dB against 3 dB (2.02 dB before this change), with ss_hot up by 1.0 dB and the fast corners down by about 0.5 dB. Every corner now regulates, ss_hot with a third of the actuator's range left at 0 dBm, and the gates stay inside 0.35 to 0.55 V at the three LO levels. The eight samples at tt give 8.04 to 8.40 dB, 2.37 to 2.49 mA, the LO at the rf pin -63.6 dBm at worst and 2 LO -55.66 dBm at worst (sample 7), and every window settled (worst IF change -0.033 dB, vbp +0.13 mV). The supply at tt fell by 0.18 mA, because tt now regulates at 14 uA of trim current against 36 uA.
+
 ## After the fourth review (sign-off run)
 
 `signoff run signoff/prasubharmonic.toml` with the 12-finger core extracted and the splitter's schematic, now with low-threshold input stages, the parked swing loop under a constant-gm ceiling, and wire loads from the last extraction. The mixer reads its window 850 ns after the LO starts, checks the IF, the supply current and the loop's actuator (vbp) between the halves, then stops the RF and reads 2 LO with the RF idle.

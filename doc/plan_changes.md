@@ -80,3 +80,19 @@ The fourth design review (V1 to V6) asked for a parked loop, a ceiling that foll
 | C_int, target | 0.3 pF, R_ofs 2.2 kohm | 0.55 pF, R_ofs about 2.75 kohm in three pieces (tapped for the comparator), the target about 9 mV lower at the taps | margin at ff_cold, ss_cold inside regulation |
 
 The comparator's threshold sits at three quarters of V_ofs rather than half, because at half the loop chattered between park and run at ss_hot, where it sits at the ceiling. The common-mode load was tried and not kept (Design failures, V1), so the drivers are unchanged.
+
+## Drive at the slow corners
+
+The changes above left ss_hot under the swing window and the loop at its ceiling at both slow corners. The drivers themselves were not the limit. The ladder passed only 0.15 of the square's fundamental at ss_hot against 0.25 at ff_cold, and the outputs sat 0.1 to 0.2 V over mid-rail there. The plan's blocks are unchanged, and these sizes moved:
+
+| Part | Before | Now | Why |
+|---|---|---|---|
+| Ladder resistors | 0.35 um poly, 1.51, 2.0 and 1.51 kohm | 0.69 um poly, 1.24, 1.48 and 1.24 kohm | about 20 % more fundamental at la3, gate_h3 still at most 3.4 % |
+| Drivers' coupling MIMs | 150 fF | 200 fF | less divider loss against the drivers' gates |
+| Common-mode OTA | 20 kohm of degeneration, 15 uA tail | 5.7 kohm, 30 uA | loop gain about 2 instead of 1, outputs nearer mid-rail at ss_hot |
+| Ceiling | 3.5 times the reference | 4 times | ss_hot regulates at 0 dBm with a third of its range left |
+| Target | R_ofs about 2.75 kohm | 2.64 kohm, 6 % lower | slow corners inside regulation, and 2 LO at the rf pin about 1 dB lower |
+| Integrator's tail | a sixteenth of the 60 kohm loop reference | a twentieth of the constant-gm reference | the loop's gain no longer twice as high at ff_cold as at ss_hot |
+| C_int | 0.55 pF | 0.65 pF | 57 degrees at ff_cold |
+
+The swing_loop bench now probes 0.25 to 8 MHz, because the loop crosses over near 0.3 MHz at ss_hot, and it waits 1.4 us for the loop to settle. The gates' second harmonic rose with the drive (Design failures, LO splitter), and gate_h2 stays open.
