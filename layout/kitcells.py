@@ -44,6 +44,14 @@ def pfet(w, l, nf, **keys):
     return "sky130_fd_pr__pfet_01v8", {"w": w, "l": l, "nf": nf, **keys}
 
 
+def nfet_lvt(w, l, nf, **keys):
+    return "sky130_fd_pr__nfet_01v8_lvt", {"w": w, "l": l, "nf": nf, **keys}
+
+
+def pfet_lvt(w, l, nf, **keys):
+    return "sky130_fd_pr__pfet_01v8_lvt", {"w": w, "l": l, "nf": nf, **keys}
+
+
 def res_high_po(w, l):
     if w not in RESISTOR_WIDTHS:
         raise ValueError(f"res_high_po has no generator for w = {w}")
