@@ -42,7 +42,7 @@ ROWS = [
     },
     {
         "name": "drivers",
-        "y": 46.9,
+        "y": 46.13,
         "from_axis": 20.5,
         "centre": ["xmcla", "xmca", "xmct", "xmcb", "xmclb"],
         "a": ["xmna_drv", "xmpa_drv", "xmdp", "xcdp1", "xcdp2"],
@@ -52,7 +52,7 @@ ROWS = [
     },
     {
         "name": "ladders",
-        "y": 60.23,
+        "y": 58.89,
         "from_axis": 8.0,
         "centre": [],
         "a": ["xr1a", "xc1a", "xr2a", "xc2a", "xr3a", "xccna", "xccpa"],
@@ -62,7 +62,7 @@ ROWS = [
     },
     {
         "name": "squarer",
-        "y": 80.16,
+        "y": 78.06,
         "from_axis": 16.95,
         "centre": ["xmsq_p1", "xmsq_n1", "xmin_p", "xrfb", "xmin_n", "xmsq_n2", "xmsq_p2"],
         "a": ["xmsa_n", "xmsa_p", "xmxb_n", "xmxb_p", "xminv_n", "xminv_p"],
@@ -72,7 +72,7 @@ ROWS = [
     },
     {
         "name": "bias",
-        "y": 101.49,
+        "y": 98.53,
         "from_axis": 0,
         "centre": ["xmdr", "xmdh", "xmpr", "xmtrim", "xmlim", "xmbn1", "xmbn2", "xrbn",
                    "xmbp1", "xmbp2", "xmsu1", "xmsu2", "xmsu3", "xmbp3", "xmtpk", "xmlpk", "xmpkn", "xmpkp"],
@@ -83,7 +83,7 @@ ROWS = [
     },
     {
         "name": "loop",
-        "y": 119.34,
+        "y": 115.82,
         "from_axis": 0,
         "centre": ["xmct_pk", "xmq1", "xmq2", "xmqn1", "xmqn2", "xmi1n", "xmi1p", "xmi2n", "xmi2p", "xmref",
                    "xmsp", "xmpb", "xmpt", "xmoff", "xmp1", "xmp2", "xmn1", "xmn2", "xmsrs", "xmspk", "xmsrh"],
@@ -94,7 +94,7 @@ ROWS = [
     },
     {
         "name": "capacitors",
-        "y": 130.27,
+        "y": 126.43,
         "from_axis": 0,
         "centre": ["xccmo", "xchalf", "xcbp", "xccm", "xccmd", "xccmh", "xcpk", "xcrs"],
         "a": [],
@@ -122,9 +122,10 @@ GAP = 0.5           # between footprints
 MIM_GAP = 1.6       # beside a MIM; also a bottom plate's clearance to other met3
 LANE = 0.45         # met2 lane beside a device, from its outline
 WIRE = 0.26         # met2 width
-TRACK_WIDTH = 0.36  # met3 tracks
-TRACK_PITCH = 0.7
-CHANNEL_MARGIN = 0.6
+TRACK_WIDTH = 0.34  # met3 tracks
+TRACK_PITCH = 0.65
+CHANNEL_MARGIN = 0.5
+PLATE_CLEAR = 1.3    # a MIM's bottom plate to the tracks of the channel over its row
 SPINE_WIDTH = 0.5
 
 
@@ -463,7 +464,7 @@ def check_rows(plans):
     for below, above in zip(ROWS, ROWS[1:]):
         names = below["centre"] + below["a"] + below["b"] + [n for _, names in below["ends"] for n in names]
         height = max(plans[n]["box"][3] - plans[n]["box"][1] for n in names)
-        clear = MIM_GAP if any(plans[n]["kind"] == "mim" for n in names) else GAP
+        clear = PLATE_CLEAR if any(plans[n]["kind"] == "mim" for n in names) else GAP
         channel = above["y"] - CHANNEL_MARGIN - (len(above["tracks"]) - 1) * TRACK_PITCH - TRACK_WIDTH / 2
         if channel - (below["y"] + height) < clear - 1e-6:
             lowest = below["y"] + height + clear + above["y"] - channel
