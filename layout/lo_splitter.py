@@ -48,7 +48,7 @@ ROWS = [
         "a": ["xmna_drv", "xmpa_drv", "xmdp", "xcdp1", "xcdp2"],
         "b": ["xmnb_drv", "xmpb_drv", "xmdn", "xcdn1", "xcdn2"],
         "ends": [],
-        "tracks": ["gna gnb dp cd dn", "gpa gpb cms cmo", "lo_p lo_n sa vhalf sb_cm", "vss", "vdd", "pk", "bt", "tcm"],
+        "tracks": ["gna gnb dp cd dn", "gpa gpb cms cmo", "vss", "lo_p lo_n sa vhalf sb_cm", "vdd", "pk", "bt", "tcm"],
     },
     {
         "name": "ladders",
@@ -62,17 +62,17 @@ ROWS = [
     },
     {
         "name": "squarer",
-        "y": 78.06,
+        "y": 78.72,
         "from_axis": 16.95,
         "centre": ["xmsq_p1", "xmsq_n1", "xmin_p", "xrfb", "xmin_n", "xmsq_n2", "xmsq_p2"],
-        "a": ["xmsa_n", "xmsa_p", "xmxb_n", "xmxb_p", "xminv_n", "xminv_p"],
-        "b": ["xmsb_n", "xmsb_p", "xmxa_n", "xmxa_p", "xmtg_n", "xmtg_p"],
+        "a": ["xminv_n", "xminv_p", "xmxb_n", "xmxb_p", "xmsa_n", "xmsa_p"],
+        "b": ["xmtg_n", "xmtg_p", "xmxa_n", "xmxa_p", "xmsb_n", "xmsb_p"],
         "ends": [(-60.3, ["xcin"])],
-        "tracks": ["x0 lo", "x1", "a", "b", "sqa sqb", "vss", "vdd", "sb"],
+        "tracks": ["x0 lo", "a", "sqb", "vss", "x1", "b", "sqa", "vdd", "sb"],
     },
     {
         "name": "bias",
-        "y": 98.53,
+        "y": 99.19,
         "from_axis": 0,
         "centre": ["xmdr", "xmdh", "xmpr", "xmtrim", "xmlim", "xmbn1", "xmbn2", "xrbn",
                    "xmbp1", "xmbp2", "xmsu1", "xmsu2", "xmsu3", "xmbp3", "xmtpk", "xmlpk", "xmpkn", "xmpkp"],
@@ -83,7 +83,7 @@ ROWS = [
     },
     {
         "name": "loop",
-        "y": 115.82,
+        "y": 116.48,
         "from_axis": 0,
         "centre": ["xmct_pk", "xmq1", "xmq2", "xmqn1", "xmqn2", "xmi1n", "xmi1p", "xmi2n", "xmi2p", "xmref",
                    "xmsp", "xmpb", "xmpt", "xmoff", "xmp1", "xmp2", "xmn1", "xmn2", "xmsrs", "xmspk", "xmsrh"],
@@ -94,7 +94,7 @@ ROWS = [
     },
     {
         "name": "capacitors",
-        "y": 126.43,
+        "y": 127.09,
         "from_axis": 0,
         "centre": ["xccmo", "xchalf", "xcbp", "xccm", "xccmd", "xccmh", "xcpk", "xcrs"],
         "a": [],
@@ -221,9 +221,9 @@ class Frame:
     def stack(self, lower, upper, x0, y0, x1, y1):
         self.top.stack(lower, upper, self.box(x0, y0, x1, y1))
 
-    def place(self, cell):
+    def place(self, cell, flip=False):
         x, y = kit.snap(self.dx), kit.snap(self.dy)
-        if self.fx > 0:
+        if (self.fx > 0) != flip:
             self.top.cell.add(gdstk.Reference(cell, (x, y)))
         else:
             self.top.cell.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
@@ -306,7 +306,8 @@ def res_footprint(cell):
 
 
 def mim_footprint(cell):
-    plate, top_plate, strip = kit.mim_parts(cell)
+    # drawn mirrored, so the bottom plate's strip and pin face the axis
+    plate, top_plate, strip = ((-b[2], b[1], -b[0], b[3]) for b in kit.mim_parts(cell))
     stack_y = plate[1] - MIM_GAP - 0.4
     top_x = (top_plate[0] + top_plate[2]) / 2
     strip_x = (strip[0] + strip[2]) / 2
@@ -382,7 +383,7 @@ def place_row(top, row, plans, cells):
         # x is the footprint's edge nearest the axis for a mirrored phase a
         dx = x - box[0] if fx > 0 else -(x - box[0])
         frame = Frame(top, dx, row["y"] - box[1], fx)
-        frame.place(cells[plan["key"]])
+        frame.place(cells[plan["key"]], flip=plan["kind"] == "mim")
         for pin, (px, py) in plan["draw"](frame).items():
             pins.append((plan["nets"][pin], *frame.point(px, py)))
         if plan["kind"] == "mim":
