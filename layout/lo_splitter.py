@@ -32,7 +32,7 @@ LO_PIN_X = 29.0
 ROWS = [
     {
         "name": "resistors",
-        "y": 8.5,
+        "y": 8.3,
         "from_axis": 21.5,
         "centre": ["xrh1", "xrh2", "xrref", "xrca", "xrcb", "xrcm1", "xrofs1", "xrofs2", "xrofs3", "xrcm2"],
         "a": ["xrsa", "xrfa_drv", "xrgna", "xrpa", "xrdp"],
@@ -42,7 +42,7 @@ ROWS = [
     },
     {
         "name": "drivers",
-        "y": 46.13,
+        "y": 45.93,
         "from_axis": 20.5,
         "centre": ["xmcla", "xmca", "xmct", "xmcb", "xmclb"],
         "a": ["xmna_drv", "xmpa_drv", "xmdp", "xcdp1", "xcdp2"],
@@ -52,7 +52,7 @@ ROWS = [
     },
     {
         "name": "ladders",
-        "y": 58.89,
+        "y": 58.69,
         "from_axis": 8.0,
         "centre": [],
         "a": ["xr1a", "xc1a", "xr2a", "xc2a", "xr3a", "xccna", "xccpa"],
@@ -62,7 +62,7 @@ ROWS = [
     },
     {
         "name": "squarer",
-        "y": 78.72,
+        "y": 78.52,
         "from_axis": 16.95,
         "centre": ["xmsq_p1", "xmsq_n1", "xmin_p", "xrfb", "xmin_n", "xmsq_n2", "xmsq_p2"],
         "a": ["xminv_n", "xminv_p", "xmxb_n", "xmxb_p", "xmsa_n", "xmsa_p"],
@@ -72,7 +72,7 @@ ROWS = [
     },
     {
         "name": "bias",
-        "y": 97.89,
+        "y": 97.69,
         "from_axis": 0,
         "centre": ["xmdh", "xmsu3", "xmsu2", "xmsu1", "xmbp2", "xmbp1", "xrbn", "xmbn2", "xmbn1", "xmbp3",
                    "xmlpk", "xmtpk", "xmpkp", "xmpkn", "xmtrim", "xmlim", "xmpr", "xmdr"],
@@ -83,7 +83,7 @@ ROWS = [
     },
     {
         "name": "loop",
-        "y": 114.53,
+        "y": 114.33,
         "from_axis": 0,
         "centre": ["xmref", "xmi2p", "xmi2n", "xmi1p", "xmi1n", "xmsrh", "xmq2", "xmqn2", "xmqn1", "xmq1",
                    "xmct_pk", "xmsp", "xmpb", "xmpt", "xmoff", "xmspk", "xmp2", "xmn2", "xmn1", "xmp1", "xmsrs"],
@@ -94,7 +94,7 @@ ROWS = [
     },
     {
         "name": "capacitors",
-        "y": 124.5,
+        "y": 124.3,
         "from_axis": 0,
         "centre": ["xccmo", "xchalf", "xcbp", "xccm", "xccmd", "xccmh", "xcpk", "xcrs"],
         "a": [],
@@ -328,7 +328,8 @@ FOOTPRINT = {"mos": mos_footprint, "res": res_footprint, "mim": mim_footprint}
 # rows and channels
 
 def row_items(row, plans):
-    """(name, side, fx, x of the footprint's outer or left edge) for every footprint in a row."""
+    """(name, fx, x) for every footprint of a row; x is its left edge, or for phase a its edge
+    nearest the axis, counted outward."""
     def width(names):
         total = 0.0
         for i, name in enumerate(names):
@@ -452,7 +453,8 @@ def draw_spines(top, channels, mims_by_row):
                 if net in spans:
                     spans[net][0] = min(spans[net][0], x)
                     spans[net][1] = max(spans[net][1], x)
-                    top.stack("met3", "met4", (x - 0.2, track_y[net] - 0.18, x + 0.2, track_y[net] + 0.18), margin=0.05)
+                    via = (x - 0.2, track_y[net] - 0.18, x + 0.2, track_y[net] + 0.18)
+                    top.stack("met3", "met4", via, margin=0.05)
             for mims in mims_by_row:
                 for box in mims:
                     if box[0] - 0.5 < x < box[2] + 0.5 and box[1] < high and low < box[3]:
@@ -490,17 +492,14 @@ def main():
     placed += [name for row in ROWS for _, names in row["ends"] for name in names]
     missing = sorted(set(plans) - set(placed))
     twice = sorted({name for name in placed if placed.count(name) > 1})
-    if twice:
-        raise ValueError(f"placed twice: {twice}")
-    for name in missing:
-        print(f"not placed: {name}")
+    unknown = sorted(set(placed) - set(plans))
+    if missing or twice or unknown:
+        raise ValueError(f"floorplan: not placed {missing}, placed twice {twice}, not in the schematic {unknown}")
 
     generators = {plan["key"]: plan["generator"] for plan in plans.values()}
     cells = kit.generate(generators, os.path.join(ROOT, "build", "layout", "lo_splitter"))
-    prints = {key: FOOTPRINT[plans_kind](cells[key]) for key, plans_kind in
-              {plan["key"]: plan["kind"] for plan in plans.values()}.items()}
     for plan in plans.values():
-        plan["draw"], plan["box"] = prints[plan["key"]]
+        plan["draw"], plan["box"] = FOOTPRINT[plan["kind"]](cells[plan["key"]])
 
     check_rows(plans)
     top = kit.Drawing("lo_splitter")
@@ -516,21 +515,21 @@ def main():
         mims_by_row.append(mims)
         nets_by_row.append(set(spans))
 
-    for net in set().union(*nets_by_row):
+    for net in sorted(set().union(*nets_by_row)):
         rows = [row["name"] for row, nets in zip(ROWS, nets_by_row) if net in nets]
         if len(rows) > 1 and net not in SPINES:
-            print(f"net {net} in rows {rows} has no spine")
+            raise ValueError(f"net {net} in rows {rows} has no spine")
     check_spines(channels)
     draw_spines(top, channels, mims_by_row)
     draw_tracks(top, channels)
 
     top.label("met2", "lo_p", -LO_PIN_X, bottom + 0.1)
     top.label("met2", "lo_n", LO_PIN_X, bottom + 0.1)
+    # the rails are labelled at their outer spines, apart from each other
     for net in ("lo", "vdd", "vss"):
-        for track_y, spans in channels:
-            if net in spans:
-                top.label("met3", net, sum(spans[net]) / 2, track_y[net])
-                break
+        track_y, spans = next(channel for channel in channels if net in channel[1])
+        x = SPINES[net][0] if net in SPINES else sum(spans[net]) / 2
+        top.label("met3", net, x, track_y[net])
 
     (x0, y0), (x1, y1) = top.cell.bounding_box()
     print(f"lo_splitter: {x1 - x0:.1f} by {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
