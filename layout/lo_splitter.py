@@ -14,7 +14,8 @@ import kitcells as kit  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "spice", "lo_splitter.spice")
 
-# A MOS wider than FINGER_MAX is drawn as equal single-finger copies, which netgen merges.
+# A MOS is drawn as one single-finger copy a schematic finger, or as equal copies of at most
+# FINGER_MAX where the schematic gives none; netgen merges the copies.
 # A resistor longer than SEGMENT_MAX is folded into equal bars of one generated array,
 # joined in series by met1 straps at alternate ends.
 FINGER_MAX = 6.0
@@ -166,7 +167,7 @@ def plan_device(name, nodes, model, values):
     """Kit generator, copies and pin nets of one schematic instance."""
     if model in MOS:
         total = values["w"]
-        copies = math.ceil(total / FINGER_MAX - 1e-9)
+        copies = int(values.get("nf", math.ceil(total / FINGER_MAX - 1e-9)))
         width = kit.snap(total / copies)
         if abs(width * copies - total) > 0.005 * total:
             raise ValueError(f"{name}: w = {total} does not split into {copies} equal fingers")
