@@ -53,27 +53,27 @@ ROWS = [
     },
     {
         "name": "ladders",
-        "y": 58.69,
-        "from_axis": 8.0,
-        "centre": [],
+        "y": 60.64,
+        "from_axis": 8.2,
+        "centre": ["xmxb_p", "xmxb_n", "xmxa_n", "xmxa_p"],
         "a": ["xr1a", "xc1a", "xr2a", "xc2a", "xr3a", "xccna", "xccpa"],
         "b": ["xr1b", "xc1b", "xr2b", "xc2b", "xr3b", "xccnb", "xccpb"],
         "ends": [],
-        "tracks": ["sqa sqb la1 lb1 la2 lb2 la3 lb3", "gna gnb", "gpa gpb", "vss"],
+        "tracks": ["sqa sqb la1 lb1 la2 lb2 la3 lb3", "a", "vss", "b", "gna gnb", "gpa gpb", "vdd"],
     },
     {
         "name": "squarer",
-        "y": 78.52,
+        "y": 80.47,
         "from_axis": 16.95,
         "centre": ["xmsq_p1", "xmsq_n1", "xmin_p", "xrfb", "xmin_n", "xmsq_n2", "xmsq_p2"],
-        "a": ["xminv_n", "xminv_p", "xmxb_n", "xmxb_p", "xmsa_n", "xmsa_p"],
-        "b": ["xmtg_n", "xmtg_p", "xmxa_n", "xmxa_p", "xmsb_n", "xmsb_p"],
-        "ends": [(-60.3, ["xcin"])],
-        "tracks": ["x0 lo", "a", "sqb", "vss", "x1", "b", "sqa", "vdd", "sb"],
+        "a": ["xminv_n", "xminv_p", "xmsa_n", "xmsa_p"],
+        "b": ["xmtg_n", "xmtg_p", "xmsb_n", "xmsb_p"],
+        "ends": [(-50.3, ["xcin"])],
+        "tracks": ["x0 lo", "a sqb", "", "x1", "b sqa", "", "vss", "vdd", "sb"],
     },
     {
         "name": "bias",
-        "y": 97.69,
+        "y": 99.64,
         "from_axis": 0,
         "centre": ["xmdh", "xmsu3", "xmsu2", "xmsu1", "xmbp2", "xmbp1", "xrbn", "xmbn2", "xmbn1", "xmbp3",
                    "xmlpk", "xmtpk", "xmpkp", "xmpkn", "xmtrim", "xmlim", "xmpr", "xmdr"],
@@ -84,7 +84,7 @@ ROWS = [
     },
     {
         "name": "loop",
-        "y": 114.33,
+        "y": 116.28,
         "from_axis": 0,
         "centre": ["xmref", "xmi2p", "xmi2n", "xmi1p", "xmi1n", "xmsrh", "xmq2", "xmqn2", "xmqn1", "xmq1",
                    "xmct_pk", "xmsp", "xmpb", "xmpt", "xmoff", "xmspk", "xmp2", "xmn2", "xmn1", "xmp1", "xmsrs"],
@@ -95,7 +95,7 @@ ROWS = [
     },
     {
         "name": "capacitors",
-        "y": 124.3,
+        "y": 126.25,
         "from_axis": 0,
         "centre": ["xccmo", "xchalf", "xcbp", "xccm", "xccmd", "xccmh", "xcpk", "xcrs"],
         "a": [],
@@ -114,7 +114,8 @@ SPINES = {
     "bn": [-9.65], "park": [20.62], "run": [16.39], "rh": [-48.7], "rs": [50.0],
     "vdd": [-71.0, 67.0], "vss": [-72.2, 68.2],
 }
-PHASE_SPINES = {"lo_p lo_n": -29.0, "gna gnb": -33.65, "gpa gpb": -37.6, "dp dn": -42.36, "sqa sqb": -9.12}
+PHASE_SPINES = {"lo_p lo_n": -29.0, "gna gnb": -33.65, "gpa gpb": -37.6, "dp dn": -42.36, "sqa sqb": -9.32,
+                "a b": -7.6}
 for twins, x in PHASE_SPINES.items():
     first, second = twins.split()
     SPINES[first], SPINES[second] = [x], [-x]
