@@ -115,7 +115,7 @@ SPINES = {
     "vdd": [-71.0, 67.0], "vss": [-72.2, 68.2],
 }
 PHASE_SPINES = {"lo_p lo_n": -29.0, "gna gnb": -33.65, "gpa gpb": -37.6, "dp dn": -42.36, "sqa sqb": -9.32,
-                "a b": -7.6}
+                "a b": -7.9}
 for twins, x in PHASE_SPINES.items():
     first, second = twins.split()
     SPINES[first], SPINES[second] = [x], [-x]
