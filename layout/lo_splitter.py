@@ -14,10 +14,11 @@ import kitcells as kit  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "spice", "lo_splitter.spice")
 
-# A MOS is drawn as one single-finger copy a schematic finger, or as equal copies of at most
-# FINGER_MAX where the schematic gives none; netgen merges the copies.
-# A resistor longer than SEGMENT_MAX is folded into equal bars of one generated array,
-# joined in series by met1 straps at alternate ends.
+# A MOS is drawn as single-finger copies, one a schematic finger, or equal copies of at most
+# FINGER_MAX where the schematic gives no nf; netgen merges them. A resistor longer than
+# SEGMENT_MAX is folded into equal bars of one generated array, joined in series by met1
+# straps at alternate ends. Every extra bar adds its two contact heads (about 1 kohm at
+# 0.35 um), which the extracted netlist keeps.
 FINGER_MAX = 6.0
 SEGMENT_MAX = 25.0
 BARS = {"xrfb": 8}      # R_fb folded further to fit the squarer row
@@ -25,11 +26,13 @@ BARS = {"xrfb": 8}      # R_fb folded further to fit the squarer row
 # lo_p and lo_n leave through the bottom edge at mixer_core's gate pin pitch
 LO_PIN_X = 29.0
 
-# Floorplan, um. x = 0 is the mirror axis, phase a (lo_p) on the left. Each row lists its
-# devices from the axis outward for phase a (phase b is the mirror image), a centre group
-# on the axis and groups that start at a given x. Every row has its own wiring channel
-# under it: pins drop on met2 to met3 tracks, listed top down, and twin nets of the two
-# phases share a track. Nets in more than one channel join on met4 spines.
+# Floorplan, um, bottom row first. x = 0 is the mirror axis with phase a (lo_p) on the left.
+# A row lists its devices from the axis outward for phase a (phase b is the mirror image),
+# a centre group on the axis and groups that start at a given x. Every row has its own
+# wiring channel under it, so no two rows' pins meet: pins drop on met2 to met3 tracks,
+# listed top down. Nets on one track must not overlap, and an empty entry keeps a track
+# free between nodes that swing in antiphase. Nets in more than one channel join on met4
+# spines, which cross rows only where those hold no MIM.
 ROWS = [
     {
         "name": "resistors",
