@@ -530,11 +530,10 @@ def main():
 
     top.label("met2", "lo_p", -LO_PIN_X, bottom + 0.1)
     top.label("met2", "lo_n", LO_PIN_X, bottom + 0.1)
-    # the rails are labelled at their outer spines, apart from each other
-    for net in ("lo", "vdd", "vss"):
+    # vdd is labelled at its left spine and vss at its right one
+    for net, x in (("lo", None), ("vdd", SPINES["vdd"][0]), ("vss", SPINES["vss"][-1])):
         track_y, spans = next(channel for channel in channels if net in channel[1])
-        x = SPINES[net][0] if net in SPINES else sum(spans[net]) / 2
-        top.label("met3", net, x, track_y[net])
+        top.label("met3", net, sum(spans[net]) / 2 if x is None else x, track_y[net])
 
     (x0, y0), (x1, y1) = top.cell.bounding_box()
     print(f"lo_splitter: {x1 - x0:.1f} by {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
