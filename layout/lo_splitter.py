@@ -21,7 +21,9 @@ SCHEMATIC = os.path.join(ROOT, "spice", "lo_splitter.spice")
 # 0.35 um), which the extracted netlist keeps.
 FINGER_MAX = 6.0
 SEGMENT_MAX = 25.0
-BARS = {"xrfb": 8}      # R_fb folded further to fit the squarer row
+# R_fb is folded further to fit the squarer row. The lower divider resistor stays one bar,
+# because its heads would move V_ofs and with it the swing target.
+BARS = {"xrfb": 8, "xrcm2": 1}
 
 # lo_p and lo_n leave through the bottom edge at mixer_core's gate pin pitch
 LO_PIN_X = 29.0
@@ -46,7 +48,7 @@ ROWS = [
     },
     {
         "name": "drivers",
-        "y": 45.93,
+        "y": 47.66,
         "from_axis": 20.5,
         "centre": ["xmcla", "xmca", "xmct", "xmcb", "xmclb"],
         "a": ["xmna_drv", "xmpa_drv", "xmdp", "xcdp1", "xcdp2"],
@@ -56,7 +58,7 @@ ROWS = [
     },
     {
         "name": "ladders",
-        "y": 60.64,
+        "y": 62.38,
         "from_axis": 8.2,
         "centre": ["xmxb_p", "xmxb_n", "xmxa_n", "xmxa_p"],
         "a": ["xr1a", "xc1a", "xr2a", "xc2a", "xr3a", "xccna", "xccpa"],
@@ -66,7 +68,7 @@ ROWS = [
     },
     {
         "name": "squarer",
-        "y": 80.47,
+        "y": 82.2,
         "from_axis": 16.95,
         "centre": ["xmsq_p1", "xmsq_n1", "xmin_p", "xrfb", "xmin_n", "xmsq_n2", "xmsq_p2"],
         "a": ["xminv_n", "xminv_p", "xmsa_n", "xmsa_p"],
@@ -76,7 +78,7 @@ ROWS = [
     },
     {
         "name": "bias",
-        "y": 99.64,
+        "y": 101.38,
         "from_axis": 0,
         "centre": ["xmdh", "xmsu3", "xmsu2", "xmsu1", "xmbp2", "xmbp1", "xrbn", "xmbn2", "xmbn1", "xmbp3",
                    "xmlpk", "xmtpk", "xmpkp", "xmpkn", "xmtrim", "xmlim", "xmpr", "xmdr"],
@@ -87,7 +89,7 @@ ROWS = [
     },
     {
         "name": "loop",
-        "y": 116.28,
+        "y": 118.02,
         "from_axis": 0,
         "centre": ["xmref", "xmi2p", "xmi2n", "xmi1p", "xmi1n", "xmsrh", "xmq2", "xmqn2", "xmqn1", "xmq1",
                    "xmct_pk", "xmsp", "xmpb", "xmpt", "xmoff", "xmspk", "xmp2", "xmn2", "xmn1", "xmp1", "xmsrs"],
@@ -98,7 +100,7 @@ ROWS = [
     },
     {
         "name": "capacitors",
-        "y": 126.25,
+        "y": 127.98,
         "from_axis": 0,
         "centre": ["xccmo", "xchalf", "xcbp", "xccm", "xccmd", "xccmh", "xcpk", "xcrs"],
         "a": [],
@@ -115,7 +117,7 @@ SPINES = {
     "vcmh": [3.2], "pk": [4.8], "trim": [6.4],
     "sa": [-7.8], "sb_cm": [7.6], "tcm": [8.6], "cms": [-9.03],
     "bn": [-9.65], "park": [20.62], "run": [16.39], "rh": [-48.7], "rs": [50.0],
-    "vdd": [-71.0, 67.0], "vss": [-72.2, 68.2],
+    "vdd": [-70.3, 66.3], "vss": [-71.5, 67.5],
 }
 PHASE_SPINES = {"lo_p lo_n": -29.0, "gna gnb": -33.65, "gpa gpb": -37.6, "dp dn": -42.36, "sqa sqb": -9.32,
                 "a b": -7.9}
