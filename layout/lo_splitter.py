@@ -44,7 +44,7 @@ ROWS = [
         "a": ["xrsa", "xrfa_drv", "xrgna", "xrpa", "xrdp"],
         "b": ["xrsb", "xrfb_drv", "xrgnb", "xrpb", "xrdn"],
         "ends": [(-69.5, ["xccms"]), (45.65, ["xcint"])],
-        "tracks": ["gna gnb gpa gpb dp vhalf tcm dn", "vss", "vdd", "cms", "vcmd", "vbp", "cmo", "sa vcm", "bt sb_cm", "vcmh", "trim", "lo_p lo_n"],
+        "tracks": ["gna gnb gpa gpb dp vhalf tcm dn", "vss", "vdd", "cms", "vcmd", "vbp", "cmo", "sa sb_cm", "bt vcm", "vcmh", "trim", "lo_p lo_n"],
     },
     {
         "name": "drivers",
@@ -54,7 +54,7 @@ ROWS = [
         "a": ["xmna_drv", "xmpa_drv", "xmdp", "xcdp1", "xcdp2"],
         "b": ["xmnb_drv", "xmpb_drv", "xmdn", "xcdn1", "xcdn2"],
         "ends": [],
-        "tracks": ["gna gnb dp cd dn", "gpa gpb cms cmo", "vss", "lo_p lo_n sa vhalf sb_cm", "vdd", "pk", "bt", "tcm"],
+        "tracks": ["gna gnb dp cd dn", "gpa gpb cms cmo", "vss", "lo_p lo_n sa bt sb_cm", "vdd", "pk", "vhalf", "tcm"],
     },
     {
         "name": "ladders",
@@ -85,7 +85,7 @@ ROWS = [
         "a": [],
         "b": [],
         "ends": [],
-        "tracks": ["vss", "vdd", "vcmh vpark tx rs", "rh bn", "su bpg trim", "bns vbp", "vcm", "tpk run park"],
+        "tracks": ["vss", "vdd", "vcmh trim rs", "rh bn", "su bpg vpark tx", "bns vbp", "vcm", "tpk run park"],
     },
     {
         "name": "loop",
@@ -96,26 +96,26 @@ ROWS = [
         "a": [],
         "b": [],
         "ends": [],
-        "tracks": ["vss", "vdd", "bt", "park oa", "run ot", "rh ct trim rs", "cmp pk", "qa pb ott", "bn"],
+        "tracks": ["vss", "vdd", "bt", "rh ct trim rs", "park ot", "run ott oa", "cmp bn", "qa pb", "pk"],
     },
     {
         "name": "capacitors",
-        "y": 127.98,
+        "y": 128.63,
         "from_axis": 0,
         "centre": ["xccmo", "xchalf", "xcbp", "xccm", "xccmd", "xccmh", "xcpk", "xcrs"],
         "a": [],
         "b": [],
         "ends": [],
-        "tracks": ["vss", "cmo vcm vcmd rs", "vhalf vcmh", "vbp pk"],
+        "tracks": ["vss", "cmo vcm vcmd rs", "vhalf vcmh", "vbp", "pk"],
     },
 ]
 
 # Met4 spines, x in um. Slow nets of the loop cross the ladder and squarer rows near the
 # axis, where those rows hold no MIM; phase nets are given for phase a and mirrored.
 SPINES = {
-    "cmo": [-6.4], "vhalf": [-4.8], "vbp": [-3.2], "bt": [-1.6], "vcm": [0.0], "vcmd": [1.6],
-    "vcmh": [3.2], "pk": [4.8], "trim": [6.4],
-    "sa": [-7.8], "sb_cm": [7.6], "tcm": [8.6], "cms": [-9.03],
+    "cmo": [-6.4], "vhalf": [-4.8], "pk": [-3.2], "vbp": [-1.6], "bt": [0.0], "vcm": [1.6],
+    "vcmd": [3.2], "vcmh": [4.8], "trim": [6.4],
+    "sa": [-7.8], "sb_cm": [8.0], "tcm": [9.2], "cms": [-9.03],
     "bn": [-9.65], "park": [20.62], "run": [16.39], "rh": [-48.7], "rs": [50.0],
     "vdd": [-70.3, 66.3], "vss": [-71.5, 67.5],
 }
