@@ -172,4 +172,26 @@ xmn1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmn2 trim oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcint trim vss sky130_fd_pr__cap_mim_m3_1 w=18.03 l=18.03 $ C_int 0.65 pF, crossover 3 MHz at ff_cold, 2 MHz at tt and 0.3 MHz at ss_hot
 
+* Estimated wire loads until the redraw, from the last drawing's extraction: 103 fF on the six
+* rail-to-rail nodes together, the ladder MIMs' plate fringe on la1 and la2, and trim's track.
+cw_x0 x0 vss 17f
+cw_x1 x1 vss 17f
+cw_a a vss 17f
+cw_b b vss 17f
+cw_sqa sqa vss 17f
+cw_sqb sqb vss 17f
+cw_la1 la1 vss 5f
+cw_lb1 lb1 vss 5f
+cw_la2 la2 vss 4f
+cw_lb2 lb2 vss 4f
+cw_la3 la3 vss 13f
+cw_lb3 lb3 vss 13f
+cw_gna gna vss 13f
+cw_gpa gpa vss 13f
+cw_gnb gnb vss 13f
+cw_gpb gpb vss 13f
+cw_lop lo_p vss 22f
+cw_lon lo_n vss 22f
+cw_trim trim vss 24f
+
 .ends lo_splitter
