@@ -50,7 +50,7 @@ def draw(axes, polygons, labels, window, title):
 # a close-up of each cell beside the whole: window in um and its title
 CLOSE_UP = {
     "mixer_core": ((-9, -6, 9, 6), "switch row at the axis (g1 and g2 tracks cross)"),
-    "lo_splitter": ((-92, -14, -38, 26), "phase a: driver, ladder, pair transistor xmda, gate bias"),
+    "lo_splitter": ((-62, 36, -8, 76), "phase a: drivers and ladder"),
 }
 
 # the legend sits over a plain MIM where the corner would hide a pin
