@@ -270,3 +270,5 @@ The notes below come from the redraw of lo_splitter for the push-pull schematic 
 **The DAC loop inside the whole-path deck cost a minute a corner.** The 64 operating points of the replica were solved with the splitter, core and amplifier in the same deck, so the bench took 2 min 35 s at tt. The DC sweeps now have a deck of their own and the bench takes 1 min 33 s.
 
 **The model read 0.15 to 1.09 dB under the transistors (model bench, five corners).** Two terms were missing. The drain sees about 50 ohm through C_blk at the image (2.375 GHz) and near 4.8 GHz, not a short, and the 2 LO and 4 LO harmonics of the conductance mix those voltages back into the IF. Solving the drain at f_IF + m f_LO for |m| up to 8 gives back 0.64, 0.63, 0.25, 0.98 and 0.66 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. The fit also tied the knee's width to the subthreshold slope (2 n phi_t, about 65 mV at -40 C), while the kit's device keeps a knee 83 to 102 mV wide at every corner, which put the 2 LO conductance 0.52 dB low at ss_cold and 0.36 dB at ff_cold (a transient of 24 fingers driven with the measured gate harmonics against a held drain). The knee's width is now fitted, and the model's network runs to 20 GHz. Candidates that did not explain it: the gates' mean against the bias (within 0.75 mV), the fit's drain range (0.02 dB), the switches' capacitive paths at 2.4 GHz (0.03 dB), non-quasi-static effects (0.02 dB) and the body and source. In `signoff run` the error is now 0.04 to 0.08 dB, and the replica fault gives 1.9 to 2.4 dB at tt, ss_cold and ff_hot (scratch copy with the patch applied). The model's IIP3 rose to 1.1 to 5.0 dBm, because its two-tone now solves the drain the same way; it leaves the IF amplifier's own distortion out, and one transistor two-tone at tt (-20 dBm a tone) gave 0.84 dBm at if_out against 4.66 dBm on the model.
+
+**The model records could not be regenerated after the sideband fix.** benches/model_records.py now builds its whole-path gain with the sideband solution, which reads 0.14 to 0.70 dB over the old first-order gain. `make model-records` on the present design ran while CI held the cores, and three corners passed the bench's 30-minute time-out. At ss_cold and ss_hot the transistor window of one LO level was refused as unsettled (IF moved -0.057 and -0.169 dB between the halves), because the LO sweep's windows are shorter than the present swing loop needs at the slow corners. doc/model_records.md and its plots therefore still come from the design and the model before this work.
