@@ -207,12 +207,12 @@ def main():
 
     _, waves = model.gate_waveforms(bias, circuit["gates"])
     spectrum = model.conductance_spectrum(waves, switch)
-    g0, g2 = float(spectrum[0].real), complex(2 * spectrum[2])
+    g0, g2 = model.spectrum_harmonics(spectrum)
     v_eq = model.equivalent_bias(g0, switch)
     network, noise_total, noise_source = network_run(folder, netlist, v_eq)
 
     response = model.sideband_response(spectrum, network, F_LO, F_IF)
-    cg_model = model.sideband_gain_db(spectrum, network, F_LO, F_IF)
+    cg_model = model.response_gain_db(response)
     cg_transistor = tones.amplitude_db(circuit["out"], circuit["pin"])
 
     # gain step per code, for the quantisation

@@ -41,8 +41,9 @@ TARGET_OHMS = [1000.0, 1500.0, 2000.0]
 def sine_gain(bias, amplitude, switch, network, fingers, **harmonic):
     """Whole-path gain, open-circuit conversion and 1/g0 with an antiphase sine at the gates."""
     _, waves = model.gate_waveforms(bias, model.sine_drive(amplitude, **harmonic))
-    g0, g2 = model.conductance_harmonics(waves, switch, fingers)
-    whole = model.sideband_gain_db(model.conductance_spectrum(waves, switch, fingers), network, bench.F_LO, bench.F_IF)
+    spectrum = model.conductance_spectrum(waves, switch, fingers)
+    g0, g2 = model.spectrum_harmonics(spectrum)
+    whole = model.sideband_gain_db(spectrum, network, bench.F_LO, bench.F_IF)
     return whole, 20 * math.log10(model.open_circuit_conversion(g0, g2)), 1 / g0
 
 

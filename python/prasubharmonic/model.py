@@ -221,13 +221,22 @@ def harmonics(profile):
     profile = np.asarray(profile, dtype=float)
     if profile.ndim != 1 or len(profile) < 8:
         raise ModelError("conductance profile needs at least 8 samples of one LO period")
-    spectrum = np.fft.fft(profile) / len(profile)
+    return spectrum_harmonics(np.fft.fft(profile) / len(profile))
+
+
+def spectrum_harmonics(spectrum):
+    """g0 and g2 from a conductance's Fourier coefficients c_k (g2 = 2 c_2)."""
     return float(spectrum[0].real), complex(2 * spectrum[2])
 
 
+def pair_conductance(waves, switch, fingers=SWITCH_FINGERS):
+    """The pair's conductance over the period, g(t) = N (g(v_1(t)) + g(v_2(t)))."""
+    return sum(fingers * finger_conductance(wave, switch) for wave in waves)
+
+
 def conductance_harmonics(waves, switch, fingers=SWITCH_FINGERS):
-    """g0 and g2 of the pair, g(t) = N (g(v_1(t)) + g(v_2(t)))."""
-    return harmonics(sum(fingers * finger_conductance(wave, switch) for wave in waves))
+    """g0 and g2 of the pair."""
+    return harmonics(pair_conductance(waves, switch, fingers))
 
 
 def conductance_spectrum(waves, switch, fingers=SWITCH_FINGERS):
@@ -235,7 +244,7 @@ def conductance_spectrum(waves, switch, fingers=SWITCH_FINGERS):
 
     c_0 is g0 and c_2 is g2 / 2; the odd k are left by any imbalance between the gates.
     """
-    profile = sum(fingers * finger_conductance(wave, switch) for wave in waves)
+    profile = pair_conductance(waves, switch, fingers)
     return np.fft.fft(profile) / len(profile)
 
 
@@ -375,7 +384,11 @@ def sideband_response(spectrum, network, f_lo, f_if, sidebands=SIDEBANDS):
 
 def sideband_gain_db(spectrum, network, f_lo, f_if, sidebands=SIDEBANDS):
     """IF output over RF pin amplitude from the sideband solution."""
-    response = sideband_response(spectrum, network, f_lo, f_if, sidebands)
+    return response_gain_db(sideband_response(spectrum, network, f_lo, f_if, sidebands))
+
+
+def response_gain_db(response):
+    """IF output over RF pin amplitude of a sideband_response."""
     if abs(response["pin"]) == 0 or abs(response["out"]) == 0:
         raise ModelError("sideband solution: no RF at the pin or no IF at the output")
     return 20 * math.log10(abs(response["out"]) / abs(response["pin"]))
