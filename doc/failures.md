@@ -272,3 +272,7 @@ The notes below come from the redraw of lo_splitter for the push-pull schematic 
 **The model read 0.15 to 1.09 dB under the transistors (model bench, five corners).** Two terms were missing. The drain sees about 50 ohm through C_blk at the image (2.375 GHz) and near 4.8 GHz, not a short, and the 2 LO and 4 LO harmonics of the conductance mix those voltages back into the IF. Solving the drain at f_IF + m f_LO for |m| up to 8 gives back 0.64, 0.63, 0.25, 0.98 and 0.66 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot. The fit also tied the knee's width to the subthreshold slope (2 n phi_t, about 65 mV at -40 C), while the kit's device keeps a knee 83 to 102 mV wide at every corner, which put the 2 LO conductance 0.52 dB low at ss_cold and 0.36 dB at ff_cold (a transient of 24 fingers driven with the measured gate harmonics against a held drain). The knee's width is now fitted, and the model's network runs to 20 GHz. Candidates that did not explain it: the gates' mean against the bias (within 0.75 mV), the fit's drain range (0.02 dB), the switches' capacitive paths at 2.4 GHz (0.03 dB), non-quasi-static effects (0.02 dB) and the body and source. In `signoff run` the error is now 0.04 to 0.08 dB, and the replica fault gives 1.9 to 2.4 dB at tt, ss_cold and ff_hot (scratch copy with the patch applied). The model's IIP3 rose to 1.1 to 5.0 dBm, because its two-tone now solves the drain the same way; it leaves the IF amplifier's own distortion out, and one transistor two-tone at tt (-20 dBm a tone) gave 0.84 dBm at if_out against 4.66 dBm on the model.
 
 **The model records could not be regenerated after the sideband fix.** benches/model_records.py now builds its whole-path gain with the sideband solution, which reads 0.14 to 0.70 dB over the old first-order gain. `make model-records` on the present design ran while CI held the cores, and three corners passed the bench's 30-minute time-out. At ss_cold and ss_hot the transistor window of one LO level was refused as unsettled (IF moved -0.057 and -0.169 dB between the halves), because the LO sweep's windows are shorter than the present swing loop needs at the slow corners. doc/model_records.md and its plots therefore still come from the design and the model before this work.
+
+## Bench run time
+
+**The project's CI failed on the swing loop bench's run time.** The sign-off allows one run 30 minutes. swing_loop simulates 5.8 us of the splitter, the extracted core and the calibrator's DAC at a 5 ps step; in the last local CI run each corner took 1,621 to 1,672 s with eight runs sharing the machine, and the project's CI machine, about 17 % slower there (its fault runs took 1,173 s against 1,006 s), failed the spec check on it. A copy of one run with the others still loading the machine gave, at tt, 76.08 degrees in 954 s at a 10 ps step and 76.15 degrees in 550 s at 20 ps, against 76.1 degrees at 5 ps, whose copy had not finished after 1,900 s; at 20 ps ss_hot read 98.0 against 97.5 degrees and ff_cold 57.6 against 57.4. The bench now steps at 10 ps.
