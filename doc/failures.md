@@ -275,4 +275,4 @@ The notes below come from the redraw of lo_splitter for the push-pull schematic 
 
 ## Bench run time
 
-**The project's CI failed on the swing loop bench's run time.** The sign-off allows one run 30 minutes. swing_loop simulates 5.8 us of the splitter, the extracted core and the calibrator's DAC at a 5 ps step; in the last local CI run each corner took 1,621 to 1,672 s with eight runs sharing the machine, and the project's CI machine, about 17 % slower there (its fault runs took 1,173 s against 1,006 s), failed the spec check. Only part of that CI output is on record and it names no row; every figure it shows matches the local run, so the time-out is the likely cause, not a shown one. A copy of one run with the others still loading the machine gave, at tt, 76.08 degrees in 954 s at a 10 ps step and 76.15 degrees in 550 s at 20 ps, against 76.10 degrees at 5 ps, whose copy took 1,884 s, over the 30 minutes; at 20 ps ss_hot read 98.0 against 97.5 degrees and ff_cold 57.6 against 57.4. The bench now steps at 10 ps.
+**The project's CI failed on the swing loop bench's run time.** The sign-off allows one run 30 minutes. swing_loop simulates 5.8 us of the splitter, the extracted core and the calibrator's DAC at a 5 ps step; in the last local CI run each corner took 1,621 to 1,672 s with eight runs sharing the machine, and the project's CI machine, about 17 % slower there (its fault runs took 1,173 s against 1,006 s), failed the spec check. Only part of that CI output is on record and it names no row; every figure it shows matches the local run, so the time-out is the likely cause, not a shown one. A copy of one run with the others still loading the machine gave, at tt, 76.08 degrees in 954 s at a 10 ps step and 76.15 degrees in 550 s at 20 ps, against 76.06 degrees at 5 ps, whose copy took 1,884 s, over the 30 minutes; at 20 ps ss_hot read 98.0 against 97.5 degrees and ff_cold 57.6 against 57.4. The bench now steps at 10 ps.
