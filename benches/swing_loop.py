@@ -32,12 +32,12 @@ def settled(values):
         return ["the deck printed no %s" % ", ".join(missing)]
     reasons = []
     if values["park_v"] > values["supply_v"] / 2:
-        reasons.append("the park comparator still held trim after 1000 ns (park at %.3g V)" % values["park_v"])
+        reasons.append("the park comparator still held trim after 2000 ns (park at %.3g V)" % values["park_v"])
     if abs(values["pk_error_mv"]) > ERROR_MV:
         reasons.append("the loop is out of regulation, pk sits %.3g mV from rs before the probe (limit %g mV)"
                        % (values["pk_error_mv"], ERROR_MV))
     if values["trim_drift_mv"] > DRIFT_MV:
-        reasons.append("trim moved %.3g mV between 1000 to 1200 ns and 1200 to 1400 ns (limit %g mV)"
+        reasons.append("trim moved %.3g mV between 2000 to 2200 ns and 2200 to 2400 ns (limit %g mV)"
                        % (values["trim_drift_mv"], DRIFT_MV))
     if values["trim_hold_mv"] > HOLD_MV:
         reasons.append("trim's mean over the window is %.3g mV from its mean before the probe (limit %g mV)"

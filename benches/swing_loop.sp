@@ -30,16 +30,16 @@ rc4 c4_s c4 50
 vc5 c5_s 0 dc 0
 rc5 c5_s c5 50
 
-* Probe tones at 0.25, 0.5, 1, 2, 4 and 8 MHz, 1 mV each, from 1400 ns. Each is a whole number of
-* cycles in the 4 us window from 1800 ns, which leaves the loop's response to their start 400 ns.
+* Probe tones at 0.25, 0.5, 1, 2, 4 and 8 MHz, 1 mV each, from 2400 ns. Each is a whole number of
+* cycles in the 4 us window from 2800 ns, which leaves the loop's response to their start 400 ns.
 * The crossover moves from about 0.3 MHz at ss_hot, where the drivers near their peak, to 3 MHz at
 * ff_cold.
-vprobe pk_in pk_mid sin(0 1m 0.25meg 1400n)
-vprobe2 pk_mid pk_mid2 sin(0 1m 0.5meg 1400n)
-vprobe3 pk_mid2 pk_mid3 sin(0 1m 1meg 1400n)
-vprobe4 pk_mid3 pk_mid4 sin(0 1m 2meg 1400n)
-vprobe5 pk_mid4 pk_mid5 sin(0 1m 4meg 1400n)
-vprobe6 pk_mid5 pk sin(0 1m 8meg 1400n)
+vprobe pk_in pk_mid sin(0 1m 0.25meg 2400n)
+vprobe2 pk_mid pk_mid2 sin(0 1m 0.5meg 2400n)
+vprobe3 pk_mid2 pk_mid3 sin(0 1m 1meg 2400n)
+vprobe4 pk_mid3 pk_mid4 sin(0 1m 2meg 2400n)
+vprobe5 pk_mid4 pk_mid5 sin(0 1m 4meg 2400n)
+vprobe6 pk_mid5 pk sin(0 1m 8meg 2400n)
 
 .control
 set noaskquit
@@ -56,20 +56,21 @@ end
 destroy all
 
 * The LO runs from the operating point, where the loop is parked, so the loop starts small-signal.
-* 1400 ns for it to settle (the slow corners start from a park point far from their working
-* current), then 400 ns for the tones to start and 4 us of window. A 10 ps step (83 points a LO
+* 2400 ns for it to settle (the slow corners start from a park point far from their working
+* current; at ss_hot 1400 ns left trim 2.1 mV from its mean over the window), then 400 ns for the
+* tones to start and 4 us of window. A 10 ps step (83 points a LO
 * cycle) reads the same margin as 5 ps within 0.1 degree at tt, in about half the time: at 5 ps one
 * run took over 30 minutes with eight runs sharing the machine.
 save v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
-tran 10p 5800n 900n
+tran 10p 6800n 1900n
 linearize v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
 let tstep = time[1] - time[0]
 
 * The loop must be running and settled before the tones start, and hold across the window;
 * swing_loop.py judges these figures and prints no margin without them.
-let early = (time ge 1000n) * (time lt 1200n)
-let late = (time ge 1200n) * (time lt 1400n)
-let window = (time ge 1800n) * (time lt 5800n)
+let early = (time ge 2000n) * (time lt 2200n)
+let late = (time ge 2200n) * (time lt 2400n)
+let window = (time ge 2800n) * (time lt 6800n)
 let trim_early = mean(early * v(xdut.trim))/mean(early)
 let trim_late = mean(late * v(xdut.trim))/mean(late)
 let trim_window = mean(window * v(xdut.trim))/mean(window)
@@ -77,7 +78,7 @@ let error_late = mean(late * (v(pk) - v(xdut.rs)))/mean(late)
 let drift_mv = 1e3*abs(trim_late - trim_early)
 let hold_mv = 1e3*abs(trim_window - trim_late)
 let error_mv = 1e3*error_late
-let park_v = vecmax((time ge 1000n) * v(xdut.park))
+let park_v = vecmax((time ge 2000n) * v(xdut.park))
 let supply_v = mean(v(vdd))
 echo "trim_v = $&trim_late"
 echo "trim_drift_mv = $&drift_mv"
@@ -87,7 +88,7 @@ echo "park_v = $&park_v"
 echo "supply_v = $&supply_v"
 
 let n = length(time)
-let first = floor((1800n - time[0])/tstep + 0.5)
+let first = floor((2800n - time[0])/tstep + 0.5)
 let count = floor(4u/tstep + 0.5)
 let last = first + count - 1
 let phase = 2*pi*(time[first,last] - time[first])/4u

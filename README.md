@@ -2,7 +2,7 @@
 
 prasubharmonic is a 2.4 GHz sub-harmonically pumped resistive downconversion mixer for low-IF ISM receivers on SKY130. Two nfet_01v8 switches share a drain node at the RF input and are pumped in antiphase from a 1.2 GHz LO, so their conductance toggles at 2.4 GHz and a 2.425 GHz RF tone lands at 25 MHz. Because the LO sits at half the RF, its self-mixing stays out of the baseband. The IP contains its LO splitter, a shunt-feedback IF amplifier into 2 pF || 5 kohm, and a gate-bias calibrator that holds the switches at the same point of their conduction curve at start-up: a replica switch is servoed against a kit resistor by a 6-bit PMOS DAC, a StrongARM comparator and a SystemVerilog successive-approximation search.
 
-Every analog block is transistors, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core is drawn (a gdstk script placing Magic's kit devices), passes DRC in Magic and KLayout and LVS in netgen, and every whole-circuit bench simulates its capacitance-only extraction. The LO splitter was changed for the larger gate swing (push-pull drivers, low-threshold input stages, a swing loop that parks while the LO is idle) and has been redrawn for it (layout/lo_splitter.py, 19,709 um2), but the sign-off still simulates its schematic with wire loads estimated from its last extraction, because the drawing's detector taps must be resized first and two benches do not yet read the extraction (signoff/pending). The IF amplifier, the calibrator and the comparator are simulated from their schematics.
+Every analog block is transistors, the search is co-simulated through ngspice's d_cosim with Verilator, and the whole circuit calibrates from reset and downconverts at every corner. The mixer core is drawn (a gdstk script placing Magic's kit devices), passes DRC in Magic and KLayout and LVS in netgen, and every whole-circuit bench simulates its capacitance-only extraction. The LO splitter was changed for the larger gate swing (push-pull drivers, low-threshold input stages, a swing loop that parks while the LO is idle) and has been redrawn for it (layout/lo_splitter.py, 19,709 um2), but the sign-off still simulates its schematic with wire loads estimated from its last extraction. In a scratch run with its detector taps resized for the drawing, the drawn splitter gives 0.296 V of gate swing at ss_hot and -6 dBm, under the 0.35 V of gate_swing_min, because the drawn wiring of its square path and ladder costs more drive than estimated and the drivers sit at their peak there (signoff/pending, doc/failures.md). The IF amplifier, the calibrator and the comparator are simulated from their schematics.
 
 ## Block diagram
 

@@ -255,6 +255,14 @@ The notes below come from the redraw of lo_splitter for the push-pull schematic 
 
 **The drawn wiring costs more than the estimates (splitter_startup and mixer, tt).** On the extraction the splitter draws 1.74 mA at tt against 1.54 mA on the schematic with its estimates and 1.20 mA bare. The six rail-to-rail nodes cost 0.25 mA, as budgeted, and the ladder, gate and output nodes another 0.25 mA, about twice their estimate. The whole circuit draws 2.63 mA and gives 8.43 dB. The detector taps dp and dn carry 11.6 fF each, much of it their MIMs' own fringe, so the taps divide less and the loop regulates a larger swing, and 2 LO at the rf pin reads -54.77 dBm at tt against -57.12 dBm with the schematic (-56.89 dBm with the dp and dn wiring taken out of the extraction). The taps must be resized for the drawing before the whole circuit takes it. gate_shape probes the drivers and the trim device by their schematic names and losplit_loop expects R_fb as one resistor, and neither holds for the extraction. For these reasons the sign-off still runs the splitter's schematic with its estimates (signoff/pending).
 
+The notes below come from taking the drawing into the whole-circuit configuration in a scratch work tree: the schematic's wire-load estimates removed, lo_splitter listed as drawn in signoff/prasubharmonic.toml, and gate_shape, losplit_loop and swing_loop changed to read an extraction (sense copies of the drivers and the trim device at the extracted node voltages; R_fb found as the one poly resistor with an end on x0; the integrator's input found with its drain and source either way round). `signoff run signoff/lo_splitter.toml` passed DRC, LVS, extraction and splitter_startup with the changes below (559 ns at worst with the taps resized, 557 ns with the third squarer copy as well). None of this is in the project's schematic yet, because the slow corners below are not met.
+
+**The drawn detector taps raised the regulated swing (gate_shape, tt).** dp and dn carry 11.1 fF each in the drawing: 7.3 fF to vss, 1.5 fF to lo_p, 0.8 fF to the PMOS driver's gate and about 2 fF to quiet nets. The tap then divides less, and the gate swing at tt came out at 0.479 V against 0.419 V on the schematic with its estimates, with 30 uA of trim current against 14. C_dp2 and C_dn2 of 12 fF (2.32 um MIMs, against 20 fF) give back the ratio the target was set for: 0.416 V at tt, 0.475 V at ff_cold, and 2 LO at the rf pin -56.91 dBm at tt with 8.18 dB and 2.49 mA (mixer, tt).
+
+**The drawn a and b lose the square at ss_hot and -6 dBm (gate_shape, ss_hot).** With the taps resized, ss_hot gave 0.164, 0.331 and 0.342 V of gate swing at -6, 0 and +6 dBm. At -6 dBm the swing stayed under the park comparator's threshold, so trim sat at the park point (45 uA) and the loop never ran. With the park forced off in a copy of the deck, trim went to its ceiling (94 uA) and the gates reached only 0.25 V (half of peak to peak), against 0.39 V for the schematic with its estimates under the same forcing. Peak-to-peak amplitudes along the chain in those two copies: x1 1.17 against 1.15 V, a 1.35 against 1.63 V, b 0.99 against 1.18 V, sqa 1.20 against 1.42 V, sqb 0.76 against 1.30 V. The cause is the wiring on a and b, 22.4 and 25.7 fF against the 17 fF estimated: scaling their extracted capacitance to 17 fF in a copy gave a 1.61 V and 0.70 V of gate peak to peak. Tried in copies of the extracted netlist, same forcing, gate peak to peak: the inverter and pass gate 1.5 and 2 times wider, 0.46 and 0.38 V (x1 is loaded more); square drivers of 3/9 and 2/6 um, 0.61 and 0.57 V; a third copy of the squarer, 0.73 V. Moving the cross-coupled pair into the squarer row, beside the inverter and pass gate, made a and b longer (24.9 and 29.5 fF) and was reverted. Its first version failed LVS with two unnamed nets inside the square drivers: a and sqb, and b and sqa, shared tracks there, and the script's check of nets on one track passed it, most likely because that check reads the pins' span and not the spine a net joins (not checked further).
+
+**With a third squarer copy the drivers run out at ss_hot (gate_shape, ss_hot).** The third copy went into the drawing (squarer row 8 um wider, the input MIM moved out). ss_hot then gave 0.296, 0.369 and 0.374 V at -6, 0 and +6 dBm with trim at 90 uA against its 95 uA ceiling (5 % headroom), tt 0.416 V and ff_cold 0.475 V with h2 8.76 % and h3 2.81 %, and ss_cold did not settle at +6 dBm within the bench's window (the gate swing moved 0.070 dB between its halves). Raising the ceiling in copies to 5 and 6 times the reference took the trim current to 109 and 128 uA and the swing at -6 dBm to 0.298 and 0.292 V, with h2 up to 6.1 and 8.4 %: the drivers sit at their peak at ss_hot, so more current does not buy swing. The drawn splitter needs more drive at the slow corners (the ladder and gate nodes carry about twice their estimate, above) before the whole circuit can take it. This is not closed.
+
 ## Search logic flow
 
 **rst_n counted as unconstrained (first flow run, slow corner).** The first SDC bounded rst_n with `set_max_delay -ignore_clock_latency` and no input delay, and check_setup at the slow corner reported one input port without set_input_delay. The timing script now refuses a report whose check_setup is not clean, so rst_n got a zero input delay against the clock. The bound and the removed hold check still decide its timing, and the worst setup slack moved from 10.05 to 9.47 ns because the delay now counts from the clock's arrival at the registers.
@@ -275,4 +283,4 @@ The notes below come from the redraw of lo_splitter for the push-pull schematic 
 
 ## Bench run time
 
-**The project's CI failed on the swing loop bench's run time.** The sign-off allows one run 30 minutes. swing_loop simulates 5.8 us of the splitter, the extracted core and the calibrator's DAC at a 5 ps step; in the last local CI run each corner took 1,621 to 1,672 s with eight runs sharing the machine, and the project's CI machine, about 17 % slower there (its fault runs took 1,173 s against 1,006 s), failed the spec check. Only part of that CI output is on record and it names no row; every figure it shows matches the local run, so the time-out is the likely cause, not a shown one. A copy of one run with the others still loading the machine gave, at tt, 76.08 degrees in 954 s at a 10 ps step and 76.15 degrees in 550 s at 20 ps, against 76.06 degrees at 5 ps, whose copy took 1,884 s, over the 30 minutes; at 20 ps ss_hot read 98.0 against 97.5 degrees and ff_cold 57.6 against 57.4. The bench now steps at 10 ps.
+**The project's CI failed on the swing loop bench's run time.** The sign-off allows one run 30 minutes. swing_loop simulates 5.8 us of the splitter, the extracted core and the calibrator's DAC at a 5 ps step; in the last local CI run each corner took 1,621 to 1,672 s with eight runs sharing the machine, and the project's CI machine, about 17 % slower there (its fault runs took 1,173 s against 1,006 s), failed the spec check. Only part of that CI output is on record and it names no row; every figure it shows matches the local run, so the time-out is the likely cause, not a shown one. A copy of one run with the others still loading the machine gave, at tt, 76.08 degrees in 954 s at a 10 ps step and 76.15 degrees in 550 s at 20 ps, against 76.06 degrees at 5 ps, whose copy took 1,884 s, over the 30 minutes; at 20 ps ss_hot read 98.0 against 97.5 degrees and ff_cold 57.6 against 57.4. The bench now steps at 10 ps. The next local CI run then refused ss_hot on the bench's own settling check: trim's mean over the window was 2.12 mV from its mean before the probe (limit 2 mV), the loop still creeping from its park point at 1.4 us. The loop now has 2.4 us before the tones, and copies of the five corners' runs (five at once, 940 to 985 s each) gave trim's hold within 0.19 mV at ss_hot and 0.007 mV elsewhere, and margins of 76.1, 83.2, 98.8, 57.4 and 65.0 degrees at tt, ss_cold, ss_hot, ff_cold and ff_hot. The run is 17 % longer, so the bench is given 45 minutes in its configuration.
