@@ -49,7 +49,7 @@ Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the
 | Gate third harmonic (gate_h3, project row) | at most 4 % | 3.40 % | ff_cold | | extracted core | met |
 | Gate second harmonic (gate_h2, project row) | at most 1.5 % | 9.06 % | ff_cold | 3.85 to 9.06 | extracted core | pending |
 | Swing loop start-up (swing_startup, project row) | at most 1000 ns | 552 ns | ss_cold | 303 to 552 ns | schematic splitter | met |
-| Swing loop phase margin (swing_phase_margin, project row) | at least 55 deg | 57.4 deg | ff_cold | 57.4 to 97.5 deg | schematic splitter | met |
+| Swing loop phase margin (swing_phase_margin, project row) | at least 55 deg | 57.4 deg | ff_cold | 57.4 to 98.8 deg | schematic splitter | met |
 | Comparator decisions (cmp_decisions, project row) | 16 of 16 | 16 | every corner | | schematic | met |
 | Double-sideband noise figure (nf_dsb, stretch) | at most 14 dB | 26.0 dB | ff_cold | | model | printed only |
 | IIP3 (iip3, stretch) | at least 0 dBm | 1.05 dBm | ff_cold | 1.05 to 4.99 dBm | model, switches only (the IF amplifier's distortion left out) | met on the model |

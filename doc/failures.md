@@ -284,3 +284,5 @@ The notes below come from taking the drawing into the whole-circuit configuratio
 ## Bench run time
 
 **The project's CI failed on the swing loop bench's run time.** The sign-off allows one run 30 minutes. swing_loop simulates 5.8 us of the splitter, the extracted core and the calibrator's DAC at a 5 ps step; in the last local CI run each corner took 1,621 to 1,672 s with eight runs sharing the machine, and the project's CI machine, about 17 % slower there (its fault runs took 1,173 s against 1,006 s), failed the spec check. Only part of that CI output is on record and it names no row; every figure it shows matches the local run, so the time-out is the likely cause, not a shown one. A copy of one run with the others still loading the machine gave, at tt, 76.08 degrees in 954 s at a 10 ps step and 76.15 degrees in 550 s at 20 ps, against 76.06 degrees at 5 ps, whose copy took 1,884 s, over the 30 minutes; at 20 ps ss_hot read 98.0 against 97.5 degrees and ff_cold 57.6 against 57.4. The bench now steps at 10 ps. The next local CI run then refused ss_hot on the bench's own settling check: trim's mean over the window was 2.12 mV from its mean before the probe (limit 2 mV), the loop still creeping from its park point at 1.4 us. The loop now has 2.4 us before the tones, and copies of the five corners' runs (five at once, 940 to 985 s each) gave trim's hold within 0.19 mV at ss_hot and 0.007 mV elsewhere, and margins of 76.1, 83.2, 98.8, 57.4 and 65.0 degrees at tt, ss_cold, ss_hot, ff_cold and ff_hot. The run is 17 % longer, so the bench is given 45 minutes in its configuration.
+
+**One mixer run takes over 5 minutes (mixer, tt).** ngspice prints "Reducing trtol to 1 for xspice 'A' devices": the search logic's d_cosim instance tightens the truncation tolerance of the whole transient from 7 to 1, LO and RF included. Its variable xtrtol overrides that. Copies of the tt run from a CI run, each run while CI held the machine, against 358 s for the same run inside the previous CI run and its cg_db of 8.098 dB at trtol 1: xtrtol 7 took 171 s and the bench refused its window (vbp moved 2.48 mV between the halves, limit 2 mV); xtrtol 3 took 235 s with 8.118 dB and the IF halves 0.043 dB apart; xtrtol 2 took 253 s with 8.114 dB, lo_rf_dbm -69.16 against -69.22, lo2_rf_dbm -57.11 against -57.12, and the IF halves 0.048 dB apart against 0.034 dB, with the bench's limit at 0.05 dB. The looser tolerance moves the IF halves toward the window check's limit, which the mismatch samples already approach, so it was not taken in. This is not closed.
