@@ -263,6 +263,8 @@ The notes below come from taking the drawing into the whole-circuit configuratio
 
 **With a third squarer copy the drivers run out at ss_hot (gate_shape, ss_hot).** The third copy went into the drawing (squarer row 8 um wider, the input MIM moved out). ss_hot then gave 0.296, 0.369 and 0.374 V at -6, 0 and +6 dBm with trim at 90 uA against its 95 uA ceiling (5 % headroom), tt 0.416 V and ff_cold 0.475 V with h2 8.76 % and h3 2.81 %, and ss_cold did not settle at +6 dBm within the bench's window (the gate swing moved 0.070 dB between its halves). Raising the ceiling in copies to 5 and 6 times the reference took the trim current to 109 and 128 uA and the swing at -6 dBm to 0.298 and 0.292 V, with h2 up to 6.1 and 8.4 %: the drivers sit at their peak at ss_hot, so more current does not buy swing. The drawn splitter needs more drive at the slow corners (the ladder and gate nodes carry about twice their estimate, above) before the whole circuit can take it. This is not closed.
 
+**More squarer copies and wider drivers on the drawing (gate_shape, copies of the extracted netlist).** Starting from the drawing with three squarer copies, each variant edited the extraction of a gate_shape run at ss_hot (swing at -6, 0 and +6 dBm): drivers' NMOS 9 um, 0.312, 0.392 and 0.395 V; drivers' PMOS 32 um, 0.306, 0.377 and 0.383 V; both, 0.324, 0.404 and 0.406 V with 17 % headroom; the last ladder resistor at l = 1.0 um, 0.308, 0.384 and 0.388 V. A fourth squarer copy: with both wider drivers 0.362, 0.384 and 0.384 V (42 % headroom, h2 3.0 %), and with the drivers as drawn 0.341, 0.364 and 0.369 V (21 % headroom). At ff_cold the wider drivers gave h2 10.4 % and h3 3.50 %, and the fourth copy with the drawn drivers h2 9.09 % and h3 2.80 %. At ss_cold both four-copy variants were refused by the bench: after the step from -6 to 0 dBm the loop pulled trim from 51 to 39 uA over 600 ns, so the swing was still falling in the window (0.070 and 0.096 dB between its halves). So the drawing needs a fourth squarer copy and about 3 % more swing at ss_hot, and a loop or a bench window that follows the LO step at ss_cold. None of this is drawn or in the schematic.
+
 ## Search logic flow
 
 **rst_n counted as unconstrained (first flow run, slow corner).** The first SDC bounded rst_n with `set_max_delay -ignore_clock_latency` and no input delay, and check_setup at the slow corner reported one input port without set_input_delay. The timing script now refuses a report whose check_setup is not clean, so rst_n got a zero input delay against the clock. The bound and the removed hold check still decide its timing, and the worst setup slack moved from 10.05 to 9.47 ns because the delay now counts from the clock's arrival at the registers.
