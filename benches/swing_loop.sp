@@ -58,9 +58,9 @@ destroy all
 * The LO runs from the operating point, where the loop is parked, so the loop starts small-signal.
 * 2400 ns for it to settle (the slow corners start from a park point far from their working
 * current; at ss_hot 1400 ns left trim 2.1 mV from its mean over the window), then 400 ns for the
-* tones to start and 4 us of window. A 10 ps step (83 points a LO
-* cycle) reads the same margin as 5 ps within 0.1 degree at tt, in about half the time: at 5 ps one
-* run took over 30 minutes with eight runs sharing the machine.
+* tones to start and 4 us of window. A 10 ps step (83 points a LO cycle) reads the same margin as
+* 5 ps within 0.1 degree at tt, in about half the time: at 5 ps one run took over 30 minutes with
+* eight runs sharing the machine.
 save v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
 tran 10p 6800n 1900n
 linearize v(pk) v(pk_in) v(xdut.trim) v(xdut.rs) v(xdut.park) v(vdd)
