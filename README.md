@@ -56,7 +56,7 @@ Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the
 | Search logic through the OpenROAD flow (flow rows) | no violation, slack at least 0 ns | 0 violations, setup 9.47 ns (slow), hold 0.163 ns (fast) | | | routed sky130hd, 5 % derate | met |
 | Logic bench and reset test | 0 failures, 64 codes, 0 unknowns | 0, 64, 0 | no corner | | RTL in Icarus | met |
 
-The operating point (gate swing 0.35 to 0.55 V, 12 fingers a switch, N_rep = 13, R_t = 2 kohm) was chosen with the model, whose records at the five corners are in doc/model_records.md; doc/gain_spread.md gives the choice and the figures behind it. The open rows are listed with their reasons in signoff/pending and the attempts in doc/failures.md. The datasheet (doc/datasheet.md) and its plots still describe the design before this change.
+The operating point (gate swing 0.35 to 0.55 V, 12 fingers a switch, N_rep = 13, R_t = 2 kohm) was chosen with the model, whose records at the five corners are in doc/model_records.md; doc/gain_spread.md gives the choice and the figures behind it. The open rows are listed with their reasons in signoff/pending and the attempts in doc/failures.md.
 
 ![Conversion gain by corner](doc/gain_by_corner.png) ![IF output at tt](doc/if_output_tt.png)
 
