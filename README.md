@@ -40,7 +40,7 @@ Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the
 | Supply current with the LO running (supply_current) | at most 2.8 mA | 2.42 mA | tt | | extracted core | met |
 | Calibration time (cal_time) | at most 64 cycles | 50 cycles | every corner | | with logic | met |
 | IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.85 nV/rtHz | ss_hot | | schematic, .noise | met |
-| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.5 deg | ss_cold | 68.5 to 79.2 | schematic | met |
+| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.4 deg | ss_cold | 68.4 to 79.2 | schematic | met |
 | LO splitter input phase margin (losplit_phase_margin) | at least 55 deg | 65.7 deg | ss_cold | 65.7 to 83.4 | schematic | met |
 | IF amplifier start-up (ifamp_startup) | at most 1000 ns | 638 ns | tt | 353 to 638 | schematic | met |
 | LO splitter start-up (losplit_startup) | at most 1000 ns | 0 ns | every corner | | schematic | met |

@@ -37,7 +37,7 @@ One supply, vdd, serves every block; vss is its return and the substrate.
 |---|---|---|---|
 | rf | in | vdd (AC-coupled) | RF input, 50 ohm source, DC-blocked inside by C_blk |
 | lo | in | vdd (AC-coupled) | LO input, 1.2 GHz, 0 dBm from 50 ohm, AC-coupled inside into a self-biased inverter |
-| if_out | out | vdd | IF output into 2 pF in parallel with 5 kohm. With the 5 kohm returned to vss its DC level sits below vdd/2 (0.62 V at tt) |
+| if_out | out | vdd | IF output into 2 pF in parallel with 5 kohm. With the 5 kohm returned to vss its DC level sits below vdd/2 (0.57 to 0.68 V over the corners) |
 | clk | in | vdd | Calibration clock, 20 MHz, CMOS levels |
 | rst_n | in | vdd | Active-low reset; its release starts a calibration |
 | iref | in | vdd | Reference current, 10 uA drawn out of the pin (into a PMOS diode to vdd) |
@@ -68,41 +68,41 @@ The IF load's pole is at 15.9 MHz, below the IF.
 
 ## Key parameters
 
-Minimum and maximum are over the five corners of the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with R and C high; ff 1.98 V -40 C and 85 C with R and C low), and typical is tt. mixer_core is simulated from its extraction and lo_splitter from its schematic with estimated wire loads, the other blocks from their schematics. "Sign-off" is the run recorded in the README, `signoff run signoff/prasubharmonic.toml`, whose per-corner figures are in Conversion gain over the corners (Drive at the slow corners). "tt run" is `make mixer` or `signoff sim signoff/prasubharmonic.toml model --corner tt` on the same design, which gives the typical figure where the sign-off record has none. A blank cell was not recorded for this design.
+Minimum and maximum are over the five corners of the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with R and C high; ff 1.98 V -40 C and 85 C with R and C low), and typical is tt. Every figure comes from the sign-off run `signoff run signoff/prasubharmonic.toml` (the run of `make check`, whose figures the README gives), with mixer_core simulated from its extraction, lo_splitter from its schematic with estimated wire loads and the other blocks from their schematics. The mismatch rows run at tt only.
 
-| Parameter | Minimum | Typical (tt) | Maximum | Unit | Worst corner | Bench | Run |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, IF output over RF pin, 25 MHz | 7.22 | 8.10 | 8.57 | dB | ff_cold | mixer | sign-off |
-| Gain spread over the five corners | | | 1.35 | dB | | mixer | sign-off |
-| Conversion gain, model | | 8.08 | | dB | | model | tt run |
-| Model against transistors | 0.040 | 0.040 | 0.081 | dB | ss_hot | model | sign-off, tt run |
-| Gain step per code at the held code | | 0.29 | | dB | | model | tt run |
-| Held code | | 23 | | | | mixer | tt run |
-| Gate swing at -6, 0 and +6 dBm of LO | 0.364 | 0.419 | 0.478 | V | ss_cold and ss_hot at -6 dBm | gate_shape | sign-off |
-| Pumped mean conductance g0 | | 8.41 | | mS | | model | tt run |
-| LO at the rf pin, eight mismatch samples at tt | -70.7 | | -63.6 | dBm | sample 7 | mixer | sign-off |
-| LO at the rf pin, no mismatch | | -69.2 | | dBm | | mixer | tt run |
-| 2 LO at the rf pin, RF idle | -62.1 | -57.1 | -57.0 | dBm | ss_hot | mixer | sign-off |
-| 2 LO at the rf pin, RF idle, eight mismatch samples at tt | | | -55.66 | dBm | sample 7 | mixer | sign-off |
-| Supply current, LO running | 1.88 | 2.42 | 3.27 | mA | tt (the only corner with a limit) | mixer | sign-off |
-| if_out DC level, 5 kohm to vss | | 0.62 | | V | | mixer | tt run |
-| Calibration time from reset | 50 | 50 | 50 | cycles | | calib | sign-off |
-| IF amplifier input noise at 25 MHz | | | 2.85 | nV/rtHz | ss_hot | ifamp_noise | sign-off |
-| IF amplifier phase margin | 68.5 | | 79.2 | deg | ss_cold | ifamp_loop | sign-off |
-| LO splitter input stage phase margin | 65.7 | | 83.4 | deg | ss_cold | losplit_loop | sign-off |
-| Swing loop phase margin | 57.4 | 76.1 | 98.8 | deg | ff_cold | swing_loop | sign-off |
-| IF amplifier start-up | 353 | 638 | 638 | ns | tt | startup | sign-off |
-| Swing loop start-up, LO running | 303 | | 552 | ns | ss_cold | splitter_startup | sign-off |
-| Gate third harmonic | | | 3.40 | % | ff_cold | gate_shape | sign-off |
-| Gate second harmonic | 3.85 | 5.47 | 9.06 | % | ff_cold | gate_shape | sign-off |
-| Double-sideband noise figure (estimate from .noise) | | 24.0 | 26.0 | dB | ff_cold | model | sign-off, tt run |
-| IIP3 (switches, amplifier taken as linear) | 1.05 | 4.01 | 4.99 | dBm | ff_cold | model | sign-off, tt run |
+| Parameter | Minimum | Typical (tt) | Maximum | Unit | Worst corner | Bench |
+|---|---|---|---|---|---|---|
+| Conversion gain, IF output over RF pin, 25 MHz | 7.22 | 8.10 | 8.57 | dB | ff_cold | mixer |
+| Gain spread over the five corners | | | 1.35 | dB | | mixer |
+| Conversion gain, model | 7.15 | 8.08 | 8.62 | dB | ff_cold | model |
+| Model against transistors | 0.040 | 0.040 | 0.081 | dB | ss_hot | model |
+| Gain step per code at the held code | 0.25 | 0.29 | 0.34 | dB | ss_cold | model |
+| Held code | 12 | 23 | 38 | | | mixer |
+| Gate swing at -6, 0 and +6 dBm of LO | 0.364 | 0.419 | 0.478 | V | ss_cold and ss_hot at -6 dBm | gate_shape |
+| Pumped mean conductance g0 | 5.35 | 8.41 | 14.0 | mS | ss_hot | model |
+| LO at the rf pin, eight mismatch samples | -70.7 | | -63.6 | dBm | sample 7 | mixer |
+| LO at the rf pin, no mismatch | -70.6 | -69.2 | -66.6 | dBm | ff_hot | mixer |
+| 2 LO at the rf pin, RF idle | -62.1 | -57.1 | -57.0 | dBm | ss_hot | mixer |
+| 2 LO at the rf pin, RF idle, eight mismatch samples | -57.3 | | -55.66 | dBm | sample 7 | mixer |
+| Supply current, LO running | 1.88 | 2.42 | 3.27 | mA | tt (the only corner with a limit) | mixer |
+| if_out DC level, 5 kohm to vss | 0.57 | 0.62 | 0.68 | V | | mixer |
+| Calibration time from reset | 50 | 50 | 50 | cycles | | calib |
+| IF amplifier input noise at 25 MHz | 1.91 | 2.36 | 2.85 | nV/rtHz | ss_hot | ifamp_noise |
+| IF amplifier phase margin | 68.4 | 73.4 | 79.2 | deg | ss_cold | ifamp_loop |
+| LO splitter input stage phase margin | 65.7 | 74.8 | 83.4 | deg | ss_cold | losplit_loop |
+| Swing loop phase margin | 57.4 | 76.1 | 98.8 | deg | ff_cold | swing_loop |
+| IF amplifier start-up | 353 | 638 | 638 | ns | tt | startup |
+| Swing loop start-up, LO running | 303 | 514 | 552 | ns | ss_cold | splitter_startup |
+| Gate third harmonic | 0.64 | 1.24 | 3.40 | % | ff_cold | gate_shape |
+| Gate second harmonic | 3.85 | 5.47 | 9.06 | % | ff_cold | gate_shape |
+| Double-sideband noise figure (estimate from .noise) | 22.9 | 24.0 | 26.0 | dB | ff_cold | model |
+| IIP3 (switches, amplifier taken as linear) | 1.05 | 4.01 | 4.99 | dBm | ff_cold | model |
 
-The supply current is bounded at tt only, and the fast corners draw more (2.96 mA at ff_cold, 3.27 mA at ff_hot). The if_out level is the mean over the mixer bench's IF window.
+The supply current is bounded at tt only, and the fast corners draw more (2.96 mA at ff_cold, 3.27 mA at ff_hot). The if_out level is the mean of if_out over the mixer bench's IF window, read from each corner's waveform.
 
 ## Every row
 
-Every row of the sign-off configuration from the sign-off run, with its worst figure over the five corners. "Extracted core" means mixer_core was simulated from its extraction and lo_splitter from its schematic with estimated wire loads.
+Every row of the three sign-off configurations from the same run of `make check`, with its worst figure over the corners. "Extracted core" means mixer_core was simulated from its extraction and lo_splitter from its schematic with estimated wire loads.
 
 | Row | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Every row of the sign-off configuration from the sign-off run, with its worst fi
 | supply_current | at most 2.8 mA | 2.42 mA | tt | extracted core | met |
 | cal_time | at most 64 cycles | 50 cycles | every corner | extracted core, with logic | met |
 | if_noise | at most 3 nV/rtHz | 2.85 nV/rtHz | ss_hot | schematic, .noise | met |
-| if_phase_margin | at least 55 deg | 68.5 deg | ss_cold | schematic amplifier, extracted core as source | met |
+| if_phase_margin | at least 55 deg | 68.4 deg | ss_cold | schematic amplifier, extracted core as source | met |
 | losplit_phase_margin | at least 55 deg | 65.7 deg | ss_cold | schematic | met |
 | ifamp_startup | at most 1000 ns | 638 ns | tt | schematic | met |
 | losplit_startup | at most 1000 ns | 0 ns | every corner | schematic | met |
@@ -138,7 +138,7 @@ Every row of the sign-off configuration from the sign-off run, with its worst fi
 | swing_startup (project) | at most 1000 ns | 552 ns | ss_cold | schematic splitter | met |
 | cmp_decisions (project) | 16 of 16 | 16 | every corner | schematic | met |
 | core_lo_leak (mixer_core) | at most -45 dBm | met | eight samples | extracted core alone | met |
-| splitter_startup (lo_splitter) | at most 1000 ns | not recorded | | schematic splitter | pending, until the drawing is taken in |
+| splitter_startup (lo_splitter) | at most 1000 ns | met on the schematic | tt, ss_cold, ff_cold | schematic splitter | pending, until the drawing is taken in |
 
 mixer_core's own configuration (signoff/mixer_core.toml) also passes DRC in Magic and KLayout, LVS in netgen and extraction. Four planted faults are caught: the comparator's inputs swapped (cal_time), the replica's fingers drawn 1 um wide (model_agree), the lo_p feed under C_blk (core_lo_leak) and the search deciding its LSB first (logic_bench).
 
@@ -165,7 +165,7 @@ Both cells as drawn (`make layout-png`). lo_splitter's drawing is of its present
 
 ### Curves of the earlier design
 
-The curves below were made on the design before the larger gate swing (24 fingers a switch, an NMOS pair driving the gates at about 0.23 V, both cells extracted) and have not been remade for the present design. doc/sheet_runs.md and doc/model_records.md list their runs.
+The curves below were made on the design before the larger gate swing (24 fingers a switch, an NMOS pair driving the gates at about 0.23 V, both cells extracted) and have not been remade for the present design. Their runs are listed in Datasheet curves from transistor runs and in Model records.
 
 ![Conversion gain by corner, schematic and extracted](sheet_gain_by_corner.png)
 
@@ -192,21 +192,21 @@ The nominal run and the eight fixed-seed mismatch samples of the lo_leak row at 
 ## Open rows and what was not run
 
 Open rows, each in signoff/pending with its reason:
-- gate_h2 is 3.85 to 9.06 % against 1.5 %. The class-AB push-pull drivers rectify the LO and put their own 2.4 GHz current on lo_p and lo_n. The attempts are in doc/failures.md.
+- gate_h2 is 3.85 to 9.06 % against 1.5 %. The class-AB push-pull drivers rectify the LO and put their own 2.4 GHz current on lo_p and lo_n. The attempts are in Design failures (LO splitter).
 - splitter_startup on lo_splitter alone stays open until the drawing is taken into the sign-off. The drawing needs more drive at ss_hot first (Operating conditions above).
 - The stretch rows conv_gain_high and nf_dsb are printed and gate nothing. The noise figure is high because the voltage-mode IF puts the 1.2 kohm R_lp's own noise at the amplifier's input, while the source's noise arrives there only through the conversion.
-- The changes from the plan made after the fourth design review (doc/plan_changes.md, LO drive after the fourth review and Drive at the slow corners) have not been reviewed.
+- The changes from the plan made after the fourth design review (Changes from the plan, LO drive after the fourth review and Drive at the slow corners) have not been reviewed.
 
 Not run on the present design:
-- The whole circuit with the drawn splitter in the sign-off. Its scratch runs are in doc/failures.md (Layout).
+- The whole circuit with the drawn splitter in the sign-off. Its scratch runs are in Design failures (Layout).
 - LO levels other than -6, 0 and +6 dBm, and any level on the drawn splitter apart from the scratch runs above.
-- Mismatch at corners other than tt, and the crossings (doc/crossings.md and doc/mismatch.md hold the earlier design's).
+- Mismatch at corners other than tt, and the crossings (Crossings and Mismatch samples hold the earlier design's).
 - The model records and the datasheet curves.
-- LVS of the routed search logic (the flow's own LVS target fails as installed), and timing of it by the sign-off tool, which judges this configuration as kind models. The slacks come from the flow script's own OpenROAD sessions (doc/flow.md).
+- LVS of the routed search logic (the flow's own LVS target fails as installed), and timing of it by the sign-off tool, which judges this configuration as kind models. The slacks come from the flow script's own OpenROAD sessions (Search logic through the OpenROAD flow).
 
 ## Departures from the specification's description
 
-- The gate drive. The specification has the splitter AC-coupled into the gates. The IP squares the LO as described, then shapes each phase through a three-section RC ladder and re-amplifies it with split-gate push-pull drivers whose current a swing loop trims. It is still AC-coupled into each gate through a cap_mim_m3_1 (C_lo). The squares alone would make the conversion follow the drivers' edges (doc/plan_changes.md, Gate drive).
+- The gate drive. The specification has the splitter AC-coupled into the gates. The IP squares the LO as described, then shapes each phase through a three-section RC ladder and re-amplifies it with split-gate push-pull drivers whose current a swing loop trims. It is still AC-coupled into each gate through a cap_mim_m3_1 (C_lo). The squares alone would make the conversion follow the drivers' edges (Changes from the plan, Gate drive).
 - The IF amplifier's gain is about 18.5 dB rather than the plan's 14 dB, because R_lp had to be 1.2 kohm to stay well above the pumped 1/g0 (about 120 ohm at tt).
 - The model's channel current is the triode expansion with mobility degradation written with a smooth subthreshold knee (the EKV form, v_eff = 2 n phi_t ln(1 + exp((v_gs - V_t)/(2 n phi_t)))), because the calibration holds the switches near threshold, where the plain triode form carries no current for half the LO period. The knee's width is fitted per corner. Well above threshold it is the specification's expansion.
 - The noise figure is estimated with the switches held at their mean conductance in a .noise run, because ngspice has no periodic noise analysis.
