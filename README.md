@@ -39,11 +39,11 @@ Every figure below comes from one `signoff run signoff/prasubharmonic.toml`, the
 | 2 LO at the RF pin, RF idle (lo2_leak, project row) | at most -55 dBm | -55.66 dBm | tt sample 7 | -62.1 to -57.0 dBm over the corners | extracted core | met |
 | Supply current with the LO running (supply_current) | at most 2.8 mA | 2.42 mA | tt | | extracted core | met |
 | Calibration time (cal_time) | at most 64 cycles | 50 cycles | every corner | | with logic | met |
-| IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.85 nV/rtHz | ss_hot | | schematic, .noise | met |
-| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.4 deg | ss_cold | 68.4 to 79.2 | schematic | met |
+| IF amplifier noise at 25 MHz (if_noise) | at most 3 nV/rtHz | 2.85 nV/rtHz | ss_hot | | schematic amplifier, .noise, extracted core as source | met |
+| IF amplifier phase margin (if_phase_margin) | at least 55 deg | 68.4 deg | ss_cold | 68.4 to 79.2 | schematic amplifier, extracted core as source | met |
 | LO splitter input phase margin (losplit_phase_margin) | at least 55 deg | 65.7 deg | ss_cold | 65.7 to 83.4 | schematic | met |
-| IF amplifier start-up (ifamp_startup) | at most 1000 ns | 638 ns | tt | 353 to 638 | schematic | met |
-| LO splitter start-up (losplit_startup) | at most 1000 ns | 0 ns | every corner | | schematic | met |
+| IF amplifier start-up (ifamp_startup) | at most 1000 ns | 638 ns | tt | 353 to 638 | extracted core | met |
+| LO splitter start-up (losplit_startup) | at most 1000 ns | 0 ns | every corner | | extracted core | met |
 | Model against transistors (model_agree) | at most 1 dB | 0.081 dB | ss_hot | 0.040 to 0.081 dB | model against extracted core | met |
 | Gate swing window (gate_swing_min, gate_swing_max, project rows) | 0.35 to 0.55 V at -6, 0 and +6 dBm | 0.364 V (min), 0.478 V (max) | ss_cold and ss_hot at -6 dBm; ff_hot | | extracted core | met |
 | Gate third harmonic (gate_h3, project row) | at most 4 % | 3.40 % | ff_cold | | extracted core | met |

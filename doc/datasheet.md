@@ -68,35 +68,35 @@ The IF load's pole is at 15.9 MHz, below the IF.
 
 ## Key parameters
 
-Minimum and maximum are over the five corners of the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with R and C high; ff 1.98 V -40 C and 85 C with R and C low), and typical is tt. Every figure comes from the sign-off run `signoff run signoff/prasubharmonic.toml` (the run of `make check`, whose figures the README gives), with mixer_core simulated from its extraction, lo_splitter from its schematic with estimated wire loads and the other blocks from their schematics. The mismatch rows run at tt only.
+Minimum and maximum are over the five corners of the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with R and C high; ff 1.98 V -40 C and 85 C with R and C low), and typical is tt. Every figure comes from the sign-off run `signoff run signoff/prasubharmonic.toml` (the run of `make check`, whose figures the README gives). "Extracted core" means mixer_core was simulated from its extraction and lo_splitter from its schematic with estimated wire loads, and "schematic" that every block in the bench ran from its schematic. The mismatch rows run at tt only.
 
-| Parameter | Minimum | Typical (tt) | Maximum | Unit | Worst corner | Bench |
-|---|---|---|---|---|---|---|
-| Conversion gain, IF output over RF pin, 25 MHz | 7.22 | 8.10 | 8.57 | dB | ff_cold | mixer |
-| Gain spread over the five corners | | | 1.35 | dB | | mixer |
-| Conversion gain, model | 7.15 | 8.08 | 8.62 | dB | ff_cold | model |
-| Model against transistors | 0.040 | 0.040 | 0.081 | dB | ss_hot | model |
-| Gain step per code at the held code | 0.25 | 0.29 | 0.34 | dB | ss_cold | model |
-| Held code | 12 | 23 | 38 | | | mixer |
-| Gate swing at -6, 0 and +6 dBm of LO | 0.364 | 0.419 | 0.478 | V | ss_cold and ss_hot at -6 dBm | gate_shape |
-| Pumped mean conductance g0 | 5.35 | 8.41 | 14.0 | mS | ss_hot | model |
-| LO at the rf pin, eight mismatch samples | -70.7 | | -63.6 | dBm | sample 7 | mixer |
-| LO at the rf pin, no mismatch | -70.6 | -69.2 | -66.6 | dBm | ff_hot | mixer |
-| 2 LO at the rf pin, RF idle | -62.1 | -57.1 | -57.0 | dBm | ss_hot | mixer |
-| 2 LO at the rf pin, RF idle, eight mismatch samples | -57.3 | | -55.66 | dBm | sample 7 | mixer |
-| Supply current, LO running | 1.88 | 2.42 | 3.27 | mA | tt (the only corner with a limit) | mixer |
-| if_out DC level, 5 kohm to vss | 0.57 | 0.62 | 0.68 | V | | mixer |
-| Calibration time from reset | 50 | 50 | 50 | cycles | | calib |
-| IF amplifier input noise at 25 MHz | 1.91 | 2.36 | 2.85 | nV/rtHz | ss_hot | ifamp_noise |
-| IF amplifier phase margin | 68.4 | 73.4 | 79.2 | deg | ss_cold | ifamp_loop |
-| LO splitter input stage phase margin | 65.7 | 74.8 | 83.4 | deg | ss_cold | losplit_loop |
-| Swing loop phase margin | 57.4 | 76.1 | 98.8 | deg | ff_cold | swing_loop |
-| IF amplifier start-up | 353 | 638 | 638 | ns | tt | startup |
-| Swing loop start-up, LO running | 303 | 514 | 552 | ns | ss_cold | splitter_startup |
-| Gate third harmonic | 0.64 | 1.24 | 3.40 | % | ff_cold | gate_shape |
-| Gate second harmonic | 3.85 | 5.47 | 9.06 | % | ff_cold | gate_shape |
-| Double-sideband noise figure (estimate from .noise) | 22.9 | 24.0 | 26.0 | dB | ff_cold | model |
-| IIP3 (switches, amplifier taken as linear) | 1.05 | 4.01 | 4.99 | dBm | ff_cold | model |
+| Parameter | Minimum | Typical (tt) | Maximum | Unit | Worst corner | View | Bench |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, IF output over RF pin, 25 MHz | 7.22 | 8.10 | 8.57 | dB | ff_cold | extracted core | mixer |
+| Gain spread over the five corners | | | 1.35 | dB | | extracted core | mixer |
+| Conversion gain, model | 7.15 | 8.08 | 8.62 | dB | ff_cold | model | model |
+| Model against transistors | 0.040 | 0.040 | 0.081 | dB | ss_hot | model against extracted core | model |
+| Gain step per code at the held code | 0.25 | 0.29 | 0.34 | dB | ss_cold | model | model |
+| Held code | 12 | 23 | 38 | | | extracted core, with logic | mixer |
+| Gate swing at -6, 0 and +6 dBm of LO | 0.364 | 0.419 | 0.478 | V | ss_cold and ss_hot at -6 dBm | extracted core | gate_shape |
+| Pumped mean conductance g0 | 5.35 | 8.41 | 14.0 | mS | ss_hot | model | model |
+| LO at the rf pin, eight mismatch samples | -70.7 | | -63.6 | dBm | sample 7 | extracted core | mixer |
+| LO at the rf pin, no mismatch | -70.6 | -69.2 | -66.6 | dBm | ff_hot | extracted core | mixer |
+| 2 LO at the rf pin, RF idle | -62.1 | -57.1 | -57.0 | dBm | ss_hot | extracted core | mixer |
+| 2 LO at the rf pin, RF idle, eight mismatch samples | -57.3 | | -55.66 | dBm | sample 7 | extracted core | mixer |
+| Supply current, LO running | 1.88 | 2.42 | 3.27 | mA | tt (the only corner with a limit) | extracted core | mixer |
+| if_out DC level, 5 kohm to vss | 0.57 | 0.62 | 0.68 | V | | extracted core | mixer |
+| Calibration time from reset | 50 | 50 | 50 | cycles | | extracted core, with logic | calib |
+| IF amplifier input noise at 25 MHz | 1.91 | 2.36 | 2.85 | nV/rtHz | ss_hot | schematic amplifier, .noise, extracted core as source | ifamp_noise |
+| IF amplifier phase margin | 68.4 | 73.4 | 79.2 | deg | ss_cold | schematic amplifier, extracted core as source | ifamp_loop |
+| LO splitter input stage phase margin | 65.7 | 74.8 | 83.4 | deg | ss_cold | schematic | losplit_loop |
+| Swing loop phase margin | 57.4 | 76.1 | 98.8 | deg | ff_cold | schematic splitter, extracted core | swing_loop |
+| IF amplifier start-up | 353 | 638 | 638 | ns | tt | extracted core | startup |
+| Swing loop start-up, LO running | 303 | 514 | 552 | ns | ss_cold | schematic splitter | splitter_startup |
+| Gate third harmonic | 0.64 | 1.24 | 3.40 | % | ff_cold | extracted core | gate_shape |
+| Gate second harmonic | 3.85 | 5.47 | 9.06 | % | ff_cold | extracted core | gate_shape |
+| Double-sideband noise figure (estimate from .noise) | 22.9 | 24.0 | 26.0 | dB | ff_cold | model | model |
+| IIP3 (switches, amplifier taken as linear) | 1.05 | 4.01 | 4.99 | dBm | ff_cold | model | model |
 
 The supply current is bounded at tt only, and the fast corners draw more (2.96 mA at ff_cold, 3.27 mA at ff_hot). The if_out level is the mean of if_out over the mixer bench's IF window, read from each corner's waveform.
 
@@ -114,11 +114,11 @@ Every row of the three sign-off configurations from the same run of `make check`
 | lo2_leak (project) | at most -55 dBm | -55.66 dBm | tt sample 7 | extracted core | met |
 | supply_current | at most 2.8 mA | 2.42 mA | tt | extracted core | met |
 | cal_time | at most 64 cycles | 50 cycles | every corner | extracted core, with logic | met |
-| if_noise | at most 3 nV/rtHz | 2.85 nV/rtHz | ss_hot | schematic, .noise | met |
+| if_noise | at most 3 nV/rtHz | 2.85 nV/rtHz | ss_hot | schematic amplifier, .noise, extracted core as source | met |
 | if_phase_margin | at least 55 deg | 68.4 deg | ss_cold | schematic amplifier, extracted core as source | met |
 | losplit_phase_margin | at least 55 deg | 65.7 deg | ss_cold | schematic | met |
-| ifamp_startup | at most 1000 ns | 638 ns | tt | schematic | met |
-| losplit_startup | at most 1000 ns | 0 ns | every corner | schematic | met |
+| ifamp_startup | at most 1000 ns | 638 ns | tt | extracted core | met |
+| losplit_startup | at most 1000 ns | 0 ns | every corner | extracted core | met |
 | model_agree | at most 1 dB | 0.081 dB | ss_hot | model against extracted core | met |
 | nf_dsb (stretch) | at most 14 dB | 26.0 dB | ff_cold | model, estimated from .noise | missed, printed only |
 | iip3 (stretch) | at least 0 dBm | 1.05 dBm | ff_cold | model | met on the model |
@@ -200,7 +200,7 @@ Open rows, each in signoff/pending with its reason:
 Not run on the present design:
 - The whole circuit with the drawn splitter in the sign-off. Its scratch runs are in Design failures (Layout).
 - LO levels other than -6, 0 and +6 dBm, and any level on the drawn splitter apart from the scratch runs above.
-- Mismatch at corners other than tt, and the crossings (Crossings and Mismatch samples hold the earlier design's).
+- Mismatch at corners other than tt, and the crossings (Crossings and Mismatch samples hold the earlier design's). The comparator's offset under mismatch was run at tt and ss_cold only (StrongARM offset under mismatch).
 - The model records and the datasheet curves.
 - LVS of the routed search logic (the flow's own LVS target fails as installed), and timing of it by the sign-off tool, which judges this configuration as kind models. The slacks come from the flow script's own OpenROAD sessions (Search logic through the OpenROAD flow).
 
