@@ -34,6 +34,8 @@ Each entry is a failure met in simulation while the first cut was built, with it
 
 **The standard-threshold input stages stopped squaring a weak LO at ss_cold (V4).** At ss_cold and -6 dBm the squarer's output x1 swung only from 0.55 to 1.63 V and never flipped the cross-coupled pair, so the gates carried 0.0005 V (gate_shape). Each stage drew 2.4 uA there, with a gain at 1.2 GHz of 0.48 (inverter) and 0.45 (squarer) in an .ac at the self-biased point. With the pair removed from a scratch copy the old chain did square, so the failure is the drive into the pair as much as the small-signal gain. Low-threshold stages at today's 60 uA (1/2 um) still did not flip the pair at ss_cold (16 uA, gains 2.29 and 1.53). The stages are now low-threshold units of 1.2/0.15 um NMOS and 5.4/0.35 um PMOS (the lvt PMOS's shortest length), one unit in the inverter and two in the squarer, repeated rather than widened so both trip points fall in one model bin (different widths put them 100 mV apart at tt). Wp of 2 to 3 times Wn gave 8 to 31 % of differential h2 at the squares through the slow PMOS, and 4.5 times gives an even duty cycle. Gains at 1.2 GHz are 2.15 and 4.47 at ss_cold and 2.03 and 3.01 at ss_hot. ss_cold now holds 0.398, 0.398 and 0.395 V at -6, 0 and +6 dBm, and ss_lv_cold_plow 0.423 V (gate_shape). The cost is current: at tt with the LO running the splitter draws 1.599 mA against 1.542 mA, and with the LO idle the two stages draw 0.36 mA at tt against 0.13 mA. The self-bias loop's margin stays 63.9 to 85.2 degrees (losplit_loop, five corners and the crossing).
 
+**+6 dBm of LO overstresses the input inverter (scratch copy of gate_shape, ff_cold).** The AC-coupled input has no termination or clamp, so +6 dBm from 50 ohm (1.26 V peak open circuit) reaches the inverter's gate sb almost whole. With the copy saving sb, it swung from -0.16 to 2.19 V at +6 dBm, beyond the 1.98 V supply maximum, against 0.42 to 1.59 V at 0 dBm. The circuit was not changed. The datasheet gives 0 dBm as the LO level and puts +6 dBm outside the operating conditions.
+
 **With the LO idle the swing loop railed, and every LO start slewed (V3).** The integrator saw pk about V_ofs under rs while the LO was idle, so trim rose to the top and the drivers sat at their ceiling: the splitter drew 1.80 mA at tt with the LO idle, and each start took 493 to 1110 ns (splitter_startup). The mixer's window check, with trim's drift added, refused tt on that loop at 600 ns (trim moved 7.95 mV between the halves while the IF moved 0.021 dB and the supply 0.81 %), and the model bench refused tt at 400 ns (trim 34.8 mV, supply 4.3 %), which confirms the cause of model_agree's 1.20 dB. A comparator now parks trim on a quarter copy of the actuator while pk stays under a follower three quarters of V_ofs under rs, and cuts the OTA's tail. At half of V_ofs the loop chattered between park and run at ss_hot, and a standard-threshold pass gate could not hold trim at ss_cold, so the threshold and the low-threshold pass gate are as built. With the LO idle the splitter now draws 1.39, 0.67, 0.97, 1.79 and 2.42 mA at tt, ss_cold, ss_hot, ff_cold and ff_hot against 1.80, 1.14, 1.20, 2.59 and 2.75 mA railed, and swing_startup is 640, 375 and 626 ns at tt, ff_cold and ff_hot (splitter_startup in the sign-off run). At ss_cold and ss_hot it gives no figure, because the loop creeps toward its ceiling there (below).
 
 **The ceiling followed (vdd - V_GS)/R and was lowest at ss_hot (V5).** It now mirrors a constant-gm reference (29 uA at tt, 17.5 uA at ss_cold, 23 uA at ss_hot, 28 uA at ff_cold, 45 uA at ff_hot), with trim on an 8/0.5 um device. The drivers themselves then set the limit at ss_hot: with a fixed ideal current in place of the trim device the gate swing there was 0.295, 0.319, 0.324 and 0.314 V at 50, 70, 90 and 110 uA, so past about 90 uA more current lowers the swing and raises h2. The estimated wire loads, raised to the last extraction, took about 0.02 V more off it. Four ceilings were run (gate_shape and mixer at ss_hot and ss_cold, schematic splitter, extracted core):
